@@ -1,0 +1,59 @@
+toddle-rail follower loop gain at four input levels
+.include fixture.spice
+
+* 0.5 v, handover centre, mid-supply, vdd - 0.5 v
+.param which=0
+.param level='which == 0 ? 0.5 : which == 1 ? 1.1 : which == 2 ? vdd/2 : vdd-0.5'
+vin src 0 {level}
+rsrc src inp 1k
+xdut vdd 0 inp fb out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
+
+* loop broken at the output: dc closed through lbreak, ac driven through cbreak
+lbreak out fb 1e9
+cbreak fb drive 1
+vdrive drive 0 dc 0 ac 1
+
+.options method=gear reltol=1e-4
+.control
+save v(out) v(fb)
+let ugb_low = 1e12
+let pm_low = 360
+let aol_low = 1000
+foreach position low handover mid high
+  if $position eq handover
+    alterparam which=1
+  end
+  if $position eq mid
+    alterparam which=2
+  end
+  if $position eq high
+    alterparam which=3
+  end
+  reset
+  ac dec 40 1 100meg
+  let gain = -v(out)/v(fb)
+  let gain_db = db(gain)
+  let phase_deg = cph(gain)*180/pi
+  meas ac aol find gain_db at=1
+  meas ac ugb when gain_db=0 fall=1
+  meas ac phase_at_ugb find phase_deg when gain_db=0 fall=1
+  let ugb_mhz = ugb/1e6
+  let pm = 180 + phase_at_ugb
+  echo "ugb_{$position}_mhz = $&ugb_mhz"
+  echo "pm_{$position}_deg = $&pm"
+  echo "aol_{$position}_db = $&aol"
+  if ugb_mhz < ugb_low
+    let ugb_low = ugb_mhz
+  end
+  if pm < pm_low
+    let pm_low = pm
+  end
+  if aol < aol_low
+    let aol_low = aol
+  end
+end
+echo "ugb_mhz = $&ugb_low"
+echo "pm_deg = $&pm_low"
+echo "aol_db = $&aol_low"
+.endc
+.end

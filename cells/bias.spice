@@ -1,0 +1,40 @@
+.subckt bias vdd vss iref xo2 xo1 xo0 nb nbc pb pbc vxo
+
+* nmos reference, wide-swing: the unit's gate is taken above its cascode
+xn_ref_casc iref nbc n_ref_mid vss sg13_hv_nmos w=4u l=1u
+xn_ref n_ref_mid iref vss vss sg13_hv_nmos w=4u l=4u
+* joins the reference pin to the gate line, no dc current
+xrnb iref nb vss rppd w=0.5u l=2u
+
+* pmos reference
+xn_pref_casc pb nbc n_pref_mid vss sg13_hv_nmos w=4u l=1u
+xn_pref n_pref_mid nb vss vss sg13_hv_nmos w=4u l=4u
+xp_ref_casc pb pbc p_ref_mid vdd sg13_hv_pmos w=4u l=1u
+xp_ref p_ref_mid pb vdd vdd sg13_hv_pmos w=4u l=4u
+
+* nmos cascode gate
+xp_nbc p_nbc_mid pb vdd vdd sg13_hv_pmos w=4u l=4u
+xp_nbc_casc nbc pbc p_nbc_mid vdd sg13_hv_pmos w=4u l=1u
+xn_nbc nbc nbc n_nbc_src vss sg13_hv_nmos w=4u l=1u
+* 300 kohm at 1 uA lifts the cascode-sized diode, so every nmos unit under a cascode keeps 0.3 v
+xrn_nbc n_nbc_src vss vss rppd w=0.5u l=575u
+
+* pmos cascode gate
+xn_pbc n_pbc_mid nb vss vss sg13_hv_nmos w=4u l=4u
+xn_pbc_casc pbc nbc n_pbc_mid vss sg13_hv_nmos w=4u l=1u
+xp_pbc pbc pbc p_pbc_src vdd sg13_hv_pmos w=4u l=1u
+xrp_pbc vdd p_pbc_src vss rppd w=0.5u l=575u
+
+* crossover string, 4 uA
+xp_xo p_xo_mid pb vdd vdd sg13_hv_pmos w=16u l=4u ng=4
+xp_xo_casc vxo pbc p_xo_mid vdd sg13_hv_pmos w=16u l=1u ng=4
+xrxo_base vxo xo_a vss rppd w=0.5u l=625u
+xrxo_4 xo_a xo_b vss rppd w=0.5u l=96u
+xrxo_2 xo_b xo_c vss rppd w=0.5u l=48u
+xrxo_1 xo_c vss vss rppd w=0.5u l=24u
+
+* segment shorts at the string's foot, where the switches see the whole supply
+xn_xo2 xo_a xo2 xo_b vss sg13_hv_nmos w=10u l=0.5u
+xn_xo1 xo_b xo1 xo_c vss sg13_hv_nmos w=10u l=0.5u
+xn_xo0 xo_c xo0 vss vss sg13_hv_nmos w=10u l=0.5u
+.ends

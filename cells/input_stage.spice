@@ -1,0 +1,33 @@
+.subckt input_stage vdd vss inp inn fp fn nb nbc pb pbc vxo td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0
+
+* direct pair
+* w/l = 1000 keeps the pair at ic near 0.03, w*l = 360 um^2 a device for mismatch and flicker
+xdirect_p fp inp common_d common_d sg13_hv_nmos w=600u l=0.6u ng=60
+xdirect_n fn inn common_d common_d sg13_hv_nmos w=600u l=0.6u ng=60
+* isolated p-well on the common source; box sized for both devices with margins
+xwell_d common_d vdd vss isolbox w=26u l=96u
+
+* level shift
+xfollower_p vdd vss inp shift_p pb follower
+xfollower_n vdd vss inn shift_n pb follower
+
+* shifted pair
+xshifted_p fp shift_p common_s common_s sg13_hv_nmos w=600u l=0.6u ng=60
+xshifted_n fn shift_n common_s common_s sg13_hv_nmos w=600u l=0.6u ng=60
+xwell_s common_s vdd vss isolbox w=26u l=96u
+
+* steer and tails
+xsteer vdd vss shift_p shift_n vxo nb nbc pb pbc ref_d ref_s common_d common_s steer
+
+* offset trim
+xtrim_d vdd vss ref_d nbc fp fn td4 td3 td2 td1 td0 trim_dac
+xtrim_s vdd vss ref_s nbc fp fn ts4 ts3 ts2 ts1 ts0 trim_dac
+
+* wire load estimates
+cwire_shift_p shift_p vss 100f
+cwire_shift_n shift_n vss 100f
+cwire_common_d common_d vss 50f
+cwire_common_s common_s vss 50f
+cwire_fp fp vss 150f
+cwire_fn fn vss 150f
+.ends

@@ -1,0 +1,27 @@
+.subckt output_stage vdd vss gp gn out nb pb stackp stackn
+
+* output devices
+xout_p out gp vdd vdd sg13_hv_pmos w=130u l=1u ng=26    ; 30 uA quiescent, 26/3 of the stack diode
+xout_n out gn vss vss sg13_hv_nmos w=130u l=1u ng=26    ; 30 uA quiescent, 26/3 of the stack diode
+
+* class-AB control pair
+xcontrol_p gn stackp gp vdd sg13_hv_pmos w=14u l=2u ng=7    ; 3.5 uA, 7/6 of the stack diode
+xcontrol_n gp stackn gn vss sg13_hv_nmos w=14u l=2u ng=7
+
+* p translinear stack
+xstack_p1 stack_p_mid stack_p_mid vdd vdd sg13_hv_pmos w=15u l=1u ng=3
+xstack_p2 stackp stackp stack_p_mid vdd sg13_hv_pmos w=12u l=2u ng=6
+xstack_p_sink stackp nb vss vss sg13_hv_nmos w=12u l=4u ng=3    ; 3 uA
+
+* n translinear stack
+xstack_n1 stack_n_mid stack_n_mid vss vss sg13_hv_nmos w=15u l=1u ng=3
+xstack_n2 stackn stackn stack_n_mid vss sg13_hv_nmos w=12u l=2u ng=6
+xstack_n_source stackn pb vdd vdd sg13_hv_pmos w=12u l=4u ng=3    ; 3 uA
+
+* miller compensation
+xcc_p out comp_p cap_cmim w=68.3u l=68.3u    ; 7.0 pF, gate and wiring caps add about 1.4 pF
+xrz_p comp_p gp vss rppd w=1u l=15u          ; 3.9 kOhm
+xcc_n out comp_n cap_cmim w=68.3u l=68.3u
+xrz_n comp_n gn vss rppd w=1u l=15u
+
+.ends output_stage

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was read against the requirements before any design work, by reading the kit's model cards and process specification and by hand calculation. A second reading of the plan added cases C1 to C3. Each row names the run that covers it. A run marked "built" exists in this tree and runs in CI; "pending" means the covering run is not built yet and stands in ``signoff/pending``.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - R1
+     - The steer sensed at the shifted pair's own common source is pulled down only by gate overlap on a falling input, so the direct pair keeps the tail and the follower stalls near 0.8 V (about 0.5 V tracking error, clipped THD).
+     - serious
+     - The steer senses the shifted common mode through a replica detector, two small NMOS followers on the level-shifter outputs with a fixed 1 uA tail, which is driven both ways and closes no loop through the shifted tail.
+     - follower bench (rows function_tt and function, 1 kHz sine falling through the handover), thd bench (built)
+   * - R2
+     - A cascoded follower source at 0.2 V of headroom has 150 uS to 200 uS of gm and pushes input noise to 59 nV/rtHz to 65 nV/rtHz.
+     - serious
+     - Each follower runs at 20 uA from one long-channel PMOS near 0.3 V of overdrive with no cascode.
+     - noise bench, row noise at every corner, with the largest contributors printed at the worst common mode (built)
+   * - R3
+     - Pairs at W/L near 100 sit in moderate inversion, so Gm rises 5.5% to 10% at mid-handover.
+     - serious
+     - Pair devices at W/L = 1000, L = 0.6 um, W·L = 360 um².
+     - gm bench with 10 mV steps through the handover (built); gm/ID against drain current in the pair_gmid bench (built); row model_agreement with three tail currents (pending)
+   * - R4
+     - With bodies at VSS the body effect alone moves relative Gm by ±4.4% over common mode.
+     - serious
+     - Both pairs sit in isolated p-wells with body tied to their common source, and the isolbox diode is in the schematic.
+     - pair_gmid bench, gm/ID against VSB isolated and with body at VSS (built); row gm_flatness (built); extraction of the isolated device once the core is drawn (pending)
+   * - R5
+     - Single tail devices move by about 6% as their drains swing 0.5 V to 2.2 V, so the tails stop summing to a constant.
+     - serious
+     - Tails and DAC units are cascoded from the steer diodes.
+     - tail_sum_spread_pct printed by the gm bench against common mode (built); model bench tail-share run (pending)
+   * - R6
+     - A crossover code chosen at 3.3 V and 27 C may end the handover too late at slow_cold, stranding tail current in a pair with no gain.
+     - serious
+     - The search keeps only codes whose shifted share is below 1% at least 0.4 V below the common mode where the follower gain has fallen 1%, and takes the flattest of those.
+     - gm bench prints the chosen code, the handover's end and the gain drop, row gm_flatness at slow_cold (built)
+   * - R7
+     - Plain decks cannot hold a code per process corner.
+     - serious
+     - The corners carry trim_set, and ``cells/trim_codes.spice``, written by ``make trim-table`` from the gm bench's own search, gives the code for each.
+     - gm bench prints xo_table_miss, held at zero by the project row trim_table (built)
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Case
+     - Finding
+     - Fix
+   * - m1
+     - The supply budget counted the tail current twice.
+     - Budget rewritten, 117 uA planned against 130 uA.
+   * - m2
+     - The follower had no vss port and the steer exported no diode gates.
+     - Ports added.
+   * - m3
+     - UGB and phase margin at fast_hot were budgeted with the wrong capacitance and output gm.
+     - fast_hot is simulated with bcs capacitors and hot devices in the loop bench.
+   * - m4
+     - The CPU estimate left out drift, faults and layout checks.
+     - Circuit faults are aimed at short rows.
+   * - m5
+     - The DAC step scales with n·UT while a threshold-type offset does not, about 11 uV/C for a 3.4 mV correction.
+     - Left open with the stretch row offset_drift (pending, drift bench not built).
+   * - m6
+     - 50 mV steps can miss the handover's bump by 25 mV.
+     - 10 mV steps over the common-mode range that holds every corner's handover, and the gm bench fails when the handover is not 0.2 V inside them.
+   * - m7
+     - Folding sources at IT/2 + 5 uA empty on a 100 mV step.
+     - IT/2 + 7 uA a source.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - C1
+     - On the uneven grid a plain mean of the points weights the handover by its point count, so a dip of 9.5% over 0.4 V reads 5.5% and passes.
+     - serious
+     - The mean is the trapezoidal integral of Gm over common mode divided by the span, in the row and in the code search alike.
+     - pytest case with the dip on the uneven grid
+   * - C2
+     - Phase margin measured only at mid-supply, where the level shifters are out of the loop.
+     - serious
+     - The loop bench runs at 0.5 V, at the handover centre (1.1 V), at mid-supply and at VDD - 0.5 V at every corner, and reports the lowest UGB and phase margin.
+     - loop bench, rows ugb and phase_margin
+   * - C3
+     - No row holds xo_table_miss, so a stale production table passes.
+     - serious
+     - Project row trim_table, max 0 at every corner.
+     - row trim_table on the gm bench
