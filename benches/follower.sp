@@ -11,7 +11,7 @@ xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 save v(inp) v(out)
 tran 0.2u 2m 0 0.5u
 let error_mv = abs(v(out)-v(inp))*1000
-meas tran track_error_mv max error_mv from=1m to=2m
-echo "track_error_mv = $&track_error_mv"
+meas tran error_peak max error_mv from=1m to=2m
+echo "track_error_mv = $&error_peak"
 .endc
 .end

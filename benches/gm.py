@@ -39,8 +39,8 @@ xdut_bias vdd 0 iref xo2 xo1 xo0 nb nbc pb pbc vxo bias
 xdut_input vdd 0 inp out fp_stage fn_stage nb nbc pb pbc vxo 0 0 0 0 0 0 0 0 0 0 input_stage
 vsense_p fp fp_stage 0
 vsense_n fn fn_stage 0
-xdut_summing vdd 0 fp fn gp gn nb nbc pb pbc summing_stage
-xdut_output vdd 0 gp gn out nb pb output_stage
+xdut_summing vdd 0 fp fn gp gn nb nbc pb pbc stackp stackn summing_stage
+xdut_output vdd 0 gp gn out nb pb stackp stackn output_stage
 
 * the top level's wire load estimates
 cwire_fp fp 0 40f

@@ -2,8 +2,7 @@ toddle-rail follower loop gain at four input levels
 .include fixture.spice
 
 * 0.5 v, handover centre, mid-supply, vdd - 0.5 v
-.param which=0
-.param level='which == 0 ? 0.5 : which == 1 ? 1.1 : which == 2 ? vdd/2 : vdd-0.5'
+.param level=0.5
 vin src 0 {level}
 rsrc src inp 1k
 xdut vdd 0 inp fb out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
@@ -21,13 +20,13 @@ let pm_low = 360
 let aol_low = 1000
 foreach position low handover mid high
   if $position eq handover
-    alterparam which=1
+    alterparam level=1.1
   end
   if $position eq mid
-    alterparam which=2
+    alterparam level='vdd/2'
   end
   if $position eq high
-    alterparam which=3
+    alterparam level='vdd-0.5'
   end
   reset
   ac dec 40 1 100meg

@@ -2,8 +2,7 @@ toddle-rail input noise over common mode
 .include fixture.spice
 
 * twelve common-mode points, 0.1 v inside each rail
-.param point=0
-.param level='0.1 + point*(vdd-0.2)/11'
+.param level=0.1
 vin inp 0 dc {level} ac 1
 xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 
@@ -13,14 +12,16 @@ xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 let worst = 0
 let worst_level = 0
 let worst_point = 0
+let level_now = 0
+let density_nv = 0
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11
-  alterparam point=$index
+  alterparam level={0.1+$index*(vdd-0.2)/11}
   reset
   op
   let level_now = v(inp)
-  noise v(out) vin dec 20 1k 100k
-  meas noise density find inoise_spectrum at=10k
-  let density_nv = density*1e9
+  noise v(out) vin dec 1 10k 100k
+  setplot previous
+  let density_nv = inoise_spectrum[0]*1e9
   echo "vn_point_{$index}_nv = $&density_nv"
   if density_nv > worst
     let worst = density_nv
@@ -34,10 +35,10 @@ echo "vn_worst_cm_v = $&worst_level"
 
 * contributors at the worst point, for the post script
 let pick = worst_point
-alterparam point=$&pick
+alterparam level={0.1+$&pick*(vdd-0.2)/11}
 reset
-noise v(out) vin dec 20 1k 100k
-setplot noise1
+noise v(out) vin dec 20 1k 100k 1
+setplot previous
 write noise_worst.raw all
 .endc
 .end

@@ -2,8 +2,7 @@ toddle-rail small-step overshoot at three input levels
 .include fixture.spice
 
 * 0.5 v, mid-supply and vdd - 0.5 v
-.param which=0
-.param level='which == 0 ? 0.5 : which == 1 ? vdd/2 : vdd-0.5'
+.param level=0.5
 vin src 0 pwl(0 {level} 20u {level} 20.05u {level+0.1} 60u {level+0.1} 60.05u {level})
 rsrc src inp 1k
 xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
@@ -14,10 +13,10 @@ save v(out)
 let worst = 0
 foreach position low mid high
   if $position eq mid
-    alterparam which=1
+    alterparam level='vdd/2'
   end
   if $position eq high
-    alterparam which=2
+    alterparam level='vdd-0.5'
   end
   reset
   tran 20n 100u 0 50n

@@ -1,27 +1,22 @@
 .subckt bias vdd vss iref xo2 xo1 xo0 nb nbc pb pbc vxo
 
-* nmos reference, wide-swing: the unit's gate is taken above its cascode
-xn_ref_casc iref nbc n_ref_mid vss sg13_hv_nmos w=4u l=1u
-xn_ref n_ref_mid iref vss vss sg13_hv_nmos w=4u l=4u
+* references from iref alone, without cascodes, so no loop through a cascode gate can hold
+* the bias at zero current when the supply ramps
+xn_ref iref iref vss vss sg13_hv_nmos w=4u l=4u
 * joins the reference pin to the gate line, no dc current
 xrnb iref nb vss rppd w=0.5u l=2u
 
-* pmos reference
-xn_pref_casc pb nbc n_pref_mid vss sg13_hv_nmos w=4u l=1u
-xn_pref n_pref_mid nb vss vss sg13_hv_nmos w=4u l=4u
-xp_ref_casc pb pbc p_ref_mid vdd sg13_hv_pmos w=4u l=1u
-xp_ref p_ref_mid pb vdd vdd sg13_hv_pmos w=4u l=4u
+xn_pref pb nb vss vss sg13_hv_nmos w=4u l=4u
+xp_ref pb pb vdd vdd sg13_hv_pmos w=4u l=4u
 
 * nmos cascode gate
-xp_nbc p_nbc_mid pb vdd vdd sg13_hv_pmos w=4u l=4u
-xp_nbc_casc nbc pbc p_nbc_mid vdd sg13_hv_pmos w=4u l=1u
+xp_nbc nbc pb vdd vdd sg13_hv_pmos w=4u l=4u
 xn_nbc nbc nbc n_nbc_src vss sg13_hv_nmos w=4u l=1u
 * 300 kohm at 1 uA lifts the cascode-sized diode, so every nmos unit under a cascode keeps 0.3 v
 xrn_nbc n_nbc_src vss vss rppd w=0.5u l=575u
 
 * pmos cascode gate
-xn_pbc n_pbc_mid nb vss vss sg13_hv_nmos w=4u l=4u
-xn_pbc_casc pbc nbc n_pbc_mid vss sg13_hv_nmos w=4u l=1u
+xn_pbc pbc nb vss vss sg13_hv_nmos w=4u l=4u
 xp_pbc pbc pbc p_pbc_src vdd sg13_hv_pmos w=4u l=1u
 xrp_pbc vdd p_pbc_src vss rppd w=0.5u l=575u
 

@@ -5,8 +5,12 @@ xout_p out gp vdd vdd sg13_hv_pmos w=130u l=1u ng=26    ; 30 uA quiescent, 26/3 
 xout_n out gn vss vss sg13_hv_nmos w=130u l=1u ng=26    ; 30 uA quiescent, 26/3 of the stack diode
 
 * class-AB control pair
-xcontrol_p gn stackp gp vdd sg13_hv_pmos w=14u l=2u ng=7    ; 3.5 uA, 7/6 of the stack diode
-xcontrol_n gp stackn gn vss sg13_hv_nmos w=14u l=2u ng=7
+* The cascode on pb takes about half of gp - gn off the control nmos. Without it,
+* at 3.6 V and 85 C, its avalanche current gives gp and gn a negative conductance
+* and the open-loop dc gain changes sign.
+xcontrol_p gn stackp gp vdd sg13_hv_pmos w=14u l=2u ng=7    ; about 3.5 uA, 7/6 of the stack diode
+xcontrol_n control_drain stackn gn vss sg13_hv_nmos w=14u l=2u ng=7
+xcontrol_cascode gp pb control_drain vss sg13_hv_nmos w=14u l=1u ng=7
 
 * p translinear stack
 xstack_p1 stack_p_mid stack_p_mid vdd vdd sg13_hv_pmos w=15u l=1u ng=3

@@ -9,10 +9,11 @@ xcascode_p gp pbc fp vdd sg13_hv_pmos w=14u l=1u ng=7    ; 7 uA at balance
 xcascode_n top pbc fn vdd sg13_hv_pmos w=14u l=1u ng=7
 
 * floating source in the mirror input branch
-* It copies the class-AB control pair and shares its gate stacks, so both
-* branches drop the same voltage and track over supply.
+* It copies the class-AB control pair, cascode included, and shares its gate
+* stacks, so the two folding cascodes see similar drains over supply.
 xfloat_p top stackp bottom vdd sg13_hv_pmos w=14u l=2u ng=7
-xfloat_n top stackn bottom vss sg13_hv_nmos w=14u l=2u ng=7
+xfloat_n float_drain stackn bottom vss sg13_hv_nmos w=14u l=2u ng=7
+xfloat_cascode top pb float_drain vss sg13_hv_nmos w=14u l=1u ng=7
 
 * wide-swing cascode mirror
 xmirror_in in_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=7    ; 7 uA, unit density
