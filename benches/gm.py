@@ -16,8 +16,11 @@ from toddle_rail.spice_output import read_table
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH_VDD, SEARCH_TEMP = 3.3, 27
 CODES = range(8)
-COARSE_STEP, FINE_STEP = 0.05, 0.01
-FINE_LOW, FINE_HIGH = 0.5, 1.8
+FINE_LOW, FINE_HIGH = 0.6, 1.7
+
+# steps outside and inside the handover's range, coarser for the search, which runs eight codes
+SEARCH_STEPS = (0.1, 0.02)
+CORNER_STEPS = (0.05, 0.01)
 MARGIN = 0.4
 TABLE = ROOT / "cells" / "trim_codes.spice"
 
@@ -74,26 +77,28 @@ end
 """
 
 
-def grid(vdd):
-    coarse = np.arange(0, vdd + COARSE_STEP / 2, COARSE_STEP)
-    fine = np.arange(FINE_LOW, FINE_HIGH + FINE_STEP / 2, FINE_STEP)
+def grid(vdd, steps):
+    coarse_step, fine_step = steps
+    coarse = np.arange(0, vdd + coarse_step / 2, coarse_step)
+    fine = np.arange(FINE_LOW, FINE_HIGH + fine_step / 2, fine_step)
     points = np.unique(np.round(np.concatenate([coarse, fine, [vdd]]), 6))
     return points[points <= vdd + 1e-9]
 
 
-def sweep(corner, name, header, code, vdd):
+def sweep(corner, name, header, code, vdd, steps):
     bits = {f"xo{bit}": (code >> bit) & 1 for bit in range(3)}
     table = f"{name}.txt"
     (corner.folder / table).unlink(missing_ok=True)
-    levels = " ".join(f"{level:.4f}" for level in grid(vdd))
+    points = grid(vdd, steps)
+    levels = " ".join(f"{level:.4f}" for level in points)
     text = f"gm sweep {name}\n{header}\n.include {corner.netlist}\n" + CIRCUIT % bits + CONTROL % {
         "levels": levels, "table": table, "shifted": TAIL_SHIFTED, "direct": TAIL_DIRECT, "follower": FOLLOWER_OUT}
     run(corner.folder, name, text)
 
     plot = read_table(corner.folder / table, ["level_now", "gm", "shifted", "direct", "gain"])
     vcm, transconductance, shifted, direct, gain = (plot.vector(name) for name in plot.names[1:])
-    if vcm.size != grid(vdd).size:
-        raise SimulationError(f"{table}: {vcm.size} points, expected {grid(vdd).size}")
+    if vcm.size != points.size or np.any(np.abs(vcm - points) > 1e-6):
+        raise SimulationError(f"{table}: {vcm.size} points, expected {points.size} on the grid asked for")
     share = shifted / (shifted + direct)
     return gm.CodeSweep(code, vcm, transconductance, share, gain), shifted + direct
 
@@ -112,14 +117,14 @@ def main():
     corner = Corner.from_environment()
 
     search_header = header_at(corner, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
-    sweeps = [sweep(corner, f"search_{code}", search_header, code, SEARCH_VDD)[0] for code in CODES]
+    sweeps = [sweep(corner, f"search_{code}", search_header, code, SEARCH_VDD, SEARCH_STEPS)[0] for code in CODES]
     code, rows = gm.choose_code(sweeps, SEARCH_VDD, MARGIN)
     for row in rows:
         print(f"code {row.code}: flat {row.flat_pct:.2f}% at {row.flat_vcm:.3f} V, handover middle "
               f"{row.handover_middle:.3f} V end {row.handover_end:.3f} V, gain drop {row.gain_drop_vcm:.3f} V, "
               f"room {row.room:.3f} V", file=sys.stderr)
 
-    chosen, tail_sum = sweep(corner, "corner", corner.header.read_text(), code, corner.vdd)
+    chosen, tail_sum = sweep(corner, "corner", corner.header.read_text(), code, corner.vdd, CORNER_STEPS)
     flat = gm.flatness(chosen.vcm, chosen.gm, corner.vdd)
     crossings = gm.handover(chosen.vcm, chosen.share)
     start = gm.falls_below(chosen.vcm, chosen.share, 0.99)

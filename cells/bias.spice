@@ -23,10 +23,12 @@ xrp_pbc vdd p_pbc_src vss rppd w=0.5u l=575u
 * crossover string, 4 uA
 xp_xo p_xo_mid pb vdd vdd sg13_hv_pmos w=16u l=4u ng=4
 xp_xo_casc vxo pbc p_xo_mid vdd sg13_hv_pmos w=16u l=1u ng=4
-xrxo_base vxo xo_a vss rppd w=0.5u l=625u
-xrxo_4 xo_a xo_b vss rppd w=0.5u l=96u
-xrxo_2 xo_b xo_c vss rppd w=0.5u l=48u
-xrxo_1 xo_c vss vss rppd w=0.5u l=24u
+* 4.1 uA through about 250 kohm puts code 7 at 1.03 v, each code below it 40 mv higher
+* (48 mv of handover), so codes 3 and 4 bracket the 1.17 v that centres the handover on 1.1 v
+xrxo_base vxo xo_a vss rppd w=0.5u l=490u
+xrxo_4 xo_a xo_b vss rppd w=0.5u l=78u
+xrxo_2 xo_b xo_c vss rppd w=0.5u l=39u
+xrxo_1 xo_c vss vss rppd w=0.5u l=20u
 
 * segment shorts at the string's foot, where the switches see the whole supply
 xn_xo2 xo_a xo2 xo_b vss sg13_hv_nmos w=10u l=0.5u

@@ -1,3 +1,7 @@
+.include follower.spice
+.include steer.spice
+.include trim_dac.spice
+
 .subckt input_stage vdd vss inp inn fp fn nb nbc pb pbc vxo td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0
 
 * direct pair
