@@ -16,7 +16,7 @@ from toddle_rail.spice_output import read_table
 ROOT = Path(__file__).resolve().parent.parent
 SEARCH_VDD, SEARCH_TEMP = 3.3, 27
 CODES = range(8)
-FINE_LOW, FINE_HIGH = 0.6, 1.7
+FINE_LOW, FINE_HIGH = 0.5, 1.9
 
 # steps outside and inside the handover's range, coarser for the search, which runs eight codes
 SEARCH_STEPS = (0.1, 0.02)
@@ -52,8 +52,7 @@ cwire_gp gp 0 30f
 cwire_gn gn 0 30f
 cwire_out out 0 60f
 
-vmid mid 0 {vdd/2}
-rload out mid 20k
+* no resistive load, so the output reaches the rails and the pairs stay balanced at vss and vdd
 cload out 0 20p
 """
 

@@ -1,7 +1,7 @@
 toddle-rail follower loop gain at four input levels
 .include fixture.spice
 
-* 0.5 v, handover centre, mid-supply, vdd - 0.5 v
+* positions 0 to 3: 0.5 v, handover centre, mid-supply, vdd - 0.5 v
 .param level=0.5
 vin src 0 {level}
 rsrc src inp 1k
@@ -14,19 +14,29 @@ vdrive drive 0 dc 0 ac 1
 
 .options method=gear reltol=1e-4
 .control
-save v(out) v(fb)
+save v(out) v(fb) v(vdd)
+
+* levels are set as numbers, since alterparam fails on expressions beside signoff's parameters
+let supply = 0
+let target = 0
+op
+let supply = v(vdd)
+setplot const
 let ugb_low = 1e12
 let pm_low = 360
 let aol_low = 1000
-foreach position low handover mid high
-  if $position eq handover
-    alterparam level=1.1
+foreach position 0 1 2 3
+  if $position = 1
+    let target = 1.1
+    alterparam level=$&target
   end
-  if $position eq mid
-    alterparam level='vdd/2'
+  if $position = 2
+    let target = supply/2
+    alterparam level=$&target
   end
-  if $position eq high
-    alterparam level='vdd-0.5'
+  if $position = 3
+    let target = supply - 0.5
+    alterparam level=$&target
   end
   reset
   ac dec 40 1 100meg

@@ -9,13 +9,21 @@ xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 * the sparse solver, because klu gives wrong .noise results
 .options sparse method=gear reltol=1e-4
 .control
+
+* levels are set as numbers, since alterparam fails on expressions beside signoff's parameters
+let supply = 0
+let target = 0
+op
+let supply = v(vdd)
+setplot const
 let worst = 0
 let worst_level = 0
 let worst_point = 0
 let level_now = 0
 let density_nv = 0
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11
-  alterparam level={0.1+$index*(vdd-0.2)/11}
+  let target = 0.1 + $index*(supply - 0.2)/11
+  alterparam level=$&target
   reset
   op
   let level_now = v(inp)
@@ -35,7 +43,8 @@ echo "vn_worst_cm_v = $&worst_level"
 
 * contributors at the worst point, for the post script
 let pick = worst_point
-alterparam level={0.1+$&pick*(vdd-0.2)/11}
+let target = 0.1 + pick*(supply - 0.2)/11
+alterparam level=$&target
 reset
 noise v(out) vin dec 20 1k 100k 1
 setplot previous

@@ -1,7 +1,7 @@
 """Two-point offset trim of one mismatch sample, then the trimmed offset over common mode.
 
-Offset is the input difference that a dc servo needs to hold the output at
-mid-supply, so the open-loop gain does not enter it.
+Offset is read as out - inp of the unity-gain follower with no resistive
+load; the open-loop gain adds at most VDD/AOL, about 20 uV at 100 dB.
 """
 import sys
 from pathlib import Path
@@ -30,18 +30,13 @@ vxo1 xo1 0 {vdd*xo1_bit}
 vxo0 xo0 0 {vdd*xo0_bit}
 %(trim_pins)s
 vcm inp 0 {vdd/2}
-xdut vdd 0 inp inn out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 toddle_rail
-vmid mid 0 {vdd/2}
-rload out mid 20k
-
-* bench servo: moves inn until out sits at mid-supply
-eservo inn inp out mid 1000
+xdut vdd 0 inp out out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 toddle_rail
+cload out 0 20p
 """
 
 MEASURE = """
 .options method=gear reltol=1e-5 abstol=1e-13
 .control
-set appendwrite
 %(steps)s
 .endc
 .end
@@ -58,19 +53,15 @@ def trim_pins():
 
 
 def at_level(table, td_code, ts_code, levels):
-    """Control lines that set both codes and write the offset at each level."""
-    sweep = " ".join(f"{level:.4f}" for level in levels)
+    """Control lines that set both codes and write the offset over an evenly spaced sweep."""
+    step = levels[1] - levels[0] if len(levels) > 1 else 1.0
     return f"""alterparam td_code={td_code}
 alterparam ts_code={ts_code}
 reset
-foreach level {sweep}
-  alter vcm dc = $level
-  op
-  let level_now = $level
-  let vos = v(inp) - v(inn)
-  wrdata {table} level_now vos
-  destroy all
-end"""
+dc vcm {levels[0]:.4f} {levels[-1]:.4f} {step:.4f}
+let vos = v(out) - v(inp)
+wrdata {table} vos
+destroy all"""
 
 
 def offsets(corner, name, steps):
@@ -84,10 +75,10 @@ def offsets(corner, name, steps):
 
     found = []
     for table, _, _, levels in steps:
-        plot = read_table(corner.folder / table, ["level_now", "vos"])
-        if plot.points != len(levels):
-            raise SimulationError(f"{table}: {plot.points} points, expected {len(levels)}")
-        found.append((plot.vector("level_now"), plot.vector("vos")))
+        plot = read_table(corner.folder / table, ["vos"])
+        if plot.points != len(levels) or np.any(np.abs(plot.scale - np.asarray(levels)) > 1e-6):
+            raise SimulationError(f"{table}: {plot.points} points, expected {len(levels)} on the levels asked for")
+        found.append((plot.scale, plot.vector("vos")))
     return found
 
 
@@ -95,12 +86,13 @@ def main():
     corner = Corner.from_environment()
     low, high = TRIM_INSET, corner.vdd - TRIM_INSET
 
-    untrimmed, shifted_probe, direct_probe = offsets(corner, "measure", [
-        ("untrimmed.txt", 0, 0, [low, high]),
+    untrimmed_low, untrimmed_high, shifted_probe, direct_probe = offsets(corner, "measure", [
+        ("untrimmed_low.txt", 0, 0, [low]),
+        ("untrimmed_high.txt", 0, 0, [high]),
         ("shifted_probe.txt", 0, PROBE_STEPS, [low]),
         ("direct_probe.txt", PROBE_STEPS, 0, [high]),
     ])
-    vos_low, vos_high = untrimmed[1]
+    vos_low, vos_high = untrimmed_low[1][0], untrimmed_high[1][0]
     step_shifted = (shifted_probe[1][0] - vos_low) / PROBE_STEPS
     step_direct = (direct_probe[1][0] - vos_high) / PROBE_STEPS
     trim = trim_codes(vos_low, vos_high, step_shifted, step_direct)

@@ -194,3 +194,19 @@ def test_choose_code_fails_when_no_code_qualifies():
     match = r"no code ends its handover 1\.2 V below .*code 0: 1\.004 V, code 1: 0\.704 V"
     with pytest.raises(MeasurementError, match=match):
         choose_code(sweeps, VDD, margin=1.2)
+
+
+def test_choose_code_breaks_a_flatness_tie_by_the_handover_nearest_the_centre():
+    # the same rail-limited dip in every code, so flatness ties; middles at 0.9, 1.15 and 1.3 V
+    sweeps = [code_sweep(code, middle=middle, dip=0.0) for code, middle in ((0, 1.3), (1, 1.15), (2, 0.9))]
+    for sweep in sweeps:
+        sweep.gm[0] = 0.98
+    assert choose_code(sweeps, VDD, margin=0.4)[0] == 1
+    assert choose_code(list(reversed(sweeps)), VDD, margin=0.4)[0] == 1
+    assert choose_code(sweeps, VDD, margin=0.4, centre=0.8)[0] == 2
+
+
+def test_choose_code_prefers_flatness_outside_the_tie():
+    # code 1 sits at the centre but is 0.2 % less flat than code 0
+    sweeps = [code_sweep(0, middle=1.3, dip=0.0), code_sweep(1, middle=1.1, dip=0.002)]
+    assert choose_code(sweeps, VDD, margin=0.4)[0] == 0

@@ -10,6 +10,9 @@ SPAN_TOLERANCE = 1e-6
 HANDOVER_END = 0.01
 HANDOVER_MIDDLE = 0.5
 
+# codes this close in flatness are taken as equally flat
+FLAT_TIE_PCT = 0.05
+
 
 def transconductance(i_p, i_n, v_p, v_n):
     """Magnitude of the differential transconductance from AC phasors.
@@ -119,10 +122,15 @@ class CodeRow:
     qualifies: bool
 
 
-def choose_code(sweeps, vdd, margin=0.4, vss=0.0):
+def choose_code(sweeps, vdd, margin=0.4, vss=0.0, centre=1.1):
     """The flattest code among those whose handover ends margin volts below the follower's 1 % gain drop.
 
-    Returns the code and one CodeRow a sweep, in the order given.
+    Codes within FLAT_TIE_PCT of the flattest count as equally flat, and of
+    those the one whose handover middle lies nearest centre is taken: where
+    the worst deviation sits at a rail, flatness alone cannot place the
+    handover, and the centre of the low-supply, cold window leaves the most
+    headroom on both sides. Returns the code and one CodeRow a sweep, in the
+    order given.
     """
     rows = [_judge(sweep, vdd, vss, margin) for sweep in sweeps]
     qualified = [row for row in rows if row.qualifies]
@@ -132,7 +140,9 @@ def choose_code(sweeps, vdd, margin=0.4, vss=0.0):
         raise MeasurementError(
             f"no code ends its handover {margin} V below the follower's gain drop ({rooms})"
         )
-    return min(qualified, key=lambda row: row.flat_pct).code, rows
+    flattest = min(row.flat_pct for row in qualified)
+    tied = [row for row in qualified if row.flat_pct <= flattest + FLAT_TIE_PCT]
+    return min(tied, key=lambda row: abs(row.handover_middle - centre)).code, rows
 
 
 def _judge(sweep, vdd, vss, margin):

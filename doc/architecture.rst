@@ -1,0 +1,60 @@
+Architecture as built
+=====================
+
+toddle-rail is a rail-to-rail input, class-AB output amplifier on IHP SG13G2, built from sg13_hv devices for 3.0 V to 3.6 V and -20 C to 85 C. Two NMOS pairs in deep weak inversion share one constant tail. The direct pair sees the inputs as they are, and the shifted pair sees them through PMOS source followers. A common-mode detection switch hands the tail from the shifted pair to the direct pair between about 0.86 V and 1.34 V of common mode, so the input-stage transconductance stays nearly constant from VSS to VDD. A folded-cascode summing stage drives a Monticelli class-AB output stage. Every block is one hand-written SPICE subcircuit in ``cells/``.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Contents
+   * - toddle_rail
+     - vdd vss inp inn out iref xo2 xo1 xo0 td4..td0 ts4..ts0
+     - the blocks below, with wire load estimates on the nets between them
+   * - bias
+     - vdd vss iref xo2 xo1 xo0 nb nbc pb pbc vxo
+     - NMOS and PMOS reference diodes fed from IREF, the cascode gates, and the crossover string
+   * - input_stage
+     - vdd vss inp inn fp fn nb nbc pb pbc vxo td4..td0 ts4..ts0
+     - both pairs in isolated p-wells, the followers, the steer and the two trim DACs
+   * - follower
+     - vdd vss in out pb
+     - PMOS follower in its own n-well, 20 uA from one PMOS source
+   * - steer
+     - vdd vss sp sn vxo nb nbc pb pbc ref_d ref_s tail_d tail_s
+     - replica detector, PMOS steer pair, cascoded diodes and the two cascoded tails
+   * - trim_dac
+     - vdd vss ref nbc fp fn s b3 b2 b1 b0
+     - sign and 4-bit magnitude, units of 1/220 of its own pair's tail
+   * - summing_stage
+     - vdd vss fp fn gp gn nb nbc pb pbc stackp stackn
+     - folded cascode with the floating current source in the mirror's input branch
+   * - output_stage
+     - vdd vss gp gn out nb pb stackp stackn
+     - class-AB control pair, translinear stacks, output devices, Cc and Rz
+
+The bias conventions are shared by every block. An NMOS unit (w = 4 um, l = 4 um) with its gate on nb sinks 1 uA, and a PMOS unit of the same size with its gate on pb sources 1 uA. A cascode of w = 4 um and l = 1 um per microampere on nbc or pbc holds its unit's drain about 0.3 V from the rail. The trim pins are static, high at vdd.
+
+Operation
+---------
+
+Both pairs are sg13_hv_nmos devices of w = 600 um, l = 0.6 um in 60 fingers (W/L = 1000, W·L = 360 um²), at gm/ID of 29 /V. Each pair sits in an isolated p-well with its body on its own common source, and the isolbox diode is in the schematic. The followers (w = 80 um, l = 5 um) lift the inputs by 0.95 V at tt and 1.04 V at slow_cold, which covers the shifted pair's VGS plus its cascoded tail's headroom plus 0.1 V.
+
+The replica detector copies the shifted common mode one NMOS VGS lower. The PMOS steer pair compares it with vxo and splits 2 uA between two cascoded NMOS diodes. The two tails, ten units each, are mirrored from the diodes, so they sum to 10 uA whatever the split. The DAC of each pair samples its pair's tail at one tenth, so a code's correction scales with that pair's share and fades out with it.
+
+The crossover string is 4 uA from PMOS units in about 250 kohm of rppd referred to VSS. XO[2:0] short binary segments at the string's foot, so code 7 gives the lowest vxo. At tt, code 3 gives 1.196 V and code 4 gives 1.156 V, against the 1.17 V that centres the handover on 1.1 V of common mode. Because the followers' VSG and the replica's VGS track, the right vxo moves by only a few millivolts between corners, and the code mainly absorbs the rppd spread.
+
+The folding sources carry 12 uA each (half the tail plus 7 uA). The folding nodes sit about 0.26 V below vdd. The output devices (w = 130 um, l = 1 um) idle near 30 uA. Miller capacitors of 7.0 pF (cap_cmim) with 3.9 kohm nulling resistors (rppd) go from the output to gp and to gn.
+
+Departures from the plan
+------------------------
+
+* The bias references are plain diodes and the cascode gates come from plain units. A first version with cascoded reference diodes had a second stable state at zero current during the supply ramp. The plain references cost a unit error of -2% (NMOS) and +3.4% (PMOS), measured at tt.
+* steer and trim_dac carry nbc and pbc for their cascodes, and the summing and output stages share the class-AB stack gates stackp and stackn, because the floating current source copies the control pair.
+* The handover is 0.20 V to 0.28 V wide (10% to 90%) instead of 0.18 V. The PMOS steer pair's slope factor and the replica's gain set it. The window still fits at every corner.
+* Offset is read as out - inp of the unity-gain follower with no resistive load, instead of through a DC servo. The open-loop gain then adds at most VDD/AOL, about 20 uV at 100 dB.
+* The gm bench closes the amplifier as a follower with no resistive load and reads Gm as the AC difference current at the folding nodes over the AC input difference, so the input stage is loaded by the summing stage. Without the load the output reaches both rails, so the pairs stay balanced at VSS and VDD. The code search runs at 20 mV steps through the handover's range and 100 mV elsewhere. The sweep at the corner uses 10 mV and 50 mV.
