@@ -7,10 +7,9 @@ vin src 0 {level}
 rsrc src inp 1k
 xdut vdd 0 inp fb out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 
-* loop broken at the output: dc closed through lbreak, ac driven through cbreak
-lbreak out fb 1e9
-cbreak fb drive 1
-vdrive drive 0 dc 0 ac 1
+* series voltage injection at the output, where the gate on fb is the far higher impedance;
+* an inductor break was dropped because it leaves the transient op fallback unsettled
+vinject fb out dc 0 ac 1
 
 .options method=gear reltol=1e-4
 .control

@@ -1,12 +1,17 @@
 .subckt summing_stage vdd vss fp fn gp gn nb nbc pb pbc stackp stackn
 
 * folding sources
-xsource_p fp pb vdd vdd sg13_hv_pmos w=48u l=4u ng=12    ; 12 uA, half tail plus 7 uA margin
-xsource_n fn pb vdd vdd sg13_hv_pmos w=48u l=4u ng=12
+* They run at a quarter of the unit's density from a local gate, so they stay saturated 0.18 v below vdd
+* and the folding nodes can sit high enough for the direct pair at vcm = vdd at fast_hot.
+xsource_bias_casc source_gate nbc source_bias_mid vss sg13_hv_nmos w=4u l=1u
+xsource_bias source_bias_mid nb vss vss sg13_hv_nmos w=4u l=4u
+xsource_diode source_gate source_gate vdd vdd sg13_hv_pmos w=16u l=4u ng=4
+xsource_p fp source_gate vdd vdd sg13_hv_pmos w=192u l=4u ng=48    ; 12 uA, half tail plus 7 uA margin
+xsource_n fn source_gate vdd vdd sg13_hv_pmos w=192u l=4u ng=48
 
 * folding cascodes
-xcascode_p gp pbc fp vdd sg13_hv_pmos w=14u l=1u ng=7    ; 7 uA at balance
-xcascode_n top pbc fn vdd sg13_hv_pmos w=14u l=1u ng=7
+xcascode_p gp pbc fp vdd sg13_hv_pmos w=7u l=1u ng=7    ; 7 uA at four times the unit cascode density lifts fp to vdd - 0.21 v at tt
+xcascode_n top pbc fn vdd sg13_hv_pmos w=7u l=1u ng=7
 
 * floating source in the mirror input branch
 * It copies the class-AB control pair, cascode included, and shares its gate

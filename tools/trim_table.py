@@ -12,8 +12,11 @@ TABLE = ROOT / "cells" / "trim_codes.spice"
 
 
 def searched_codes(names):
-    """Run the gm bench at every corner in one signoff session and read the code each search chose."""
-    subprocess.run(["signoff", "sim", CONFIG, "gm", "--samples", "0"], cwd=ROOT, check=True, stdout=sys.stderr)
+    """Run the gm bench at every corner in one signoff session and read the code each search chose.
+
+    signoff exits non-zero while a row misses, so the logs, not the exit code, tell whether a search ran.
+    """
+    subprocess.run(["signoff", "sim", CONFIG, "gm", "--samples", "0"], cwd=ROOT, stdout=sys.stderr)
     codes = {}
     for name in names:
         log = ROOT / "build" / "signoff" / "toddle_rail.sim.gm" / "spec" / "gm" / name / "command.log"
