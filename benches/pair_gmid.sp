@@ -1,65 +1,83 @@
 pair device gm/id against source voltage and drain current
 
-* each device sits in a loop that holds its drain at vdd - 0.3 v while an ideal source sets its current;
-* gm/id comes from the gate step between copies run at 0.5 % below and above the nominal current
-vdd vdd 0 {vdd}
-vdrain drain_set 0 {vdd-0.3}
+* one pair device isolated (body on its source) and one with its body at vss,
+* gates swept from the common source, drains 0.5 v above it
+vsupply rail 0 {vdd}
+rsupply rail 0 1meg
 vsource source 0 0
-iset vdd set_mid 5u
-vset set_mid set_sense 0
-
-* isolated, body on the source
-flow_iso vdd d_low_iso vset {1/1.005}
-xlow_iso d_low_iso g_low_iso source source sg13_hv_nmos w=600u l=0.6u ng=60
-elow_iso g_low_iso 0 d_low_iso drain_set 1e4
-fhigh_iso vdd d_high_iso vset 1.005
-xhigh_iso d_high_iso g_high_iso source source sg13_hv_nmos w=600u l=0.6u ng=60
-ehigh_iso g_high_iso 0 d_high_iso drain_set 1e4
-
-* body at vss
-flow_vss vdd d_low_vss vset {1/1.005}
-xlow_vss d_low_vss g_low_vss source 0 sg13_hv_nmos w=600u l=0.6u ng=60
-elow_vss g_low_vss 0 d_low_vss drain_set 1e4
-fhigh_vss vdd d_high_vss vset 1.005
-xhigh_vss d_high_vss g_high_vss source 0 sg13_hv_nmos w=600u l=0.6u ng=60
-ehigh_vss g_high_vss 0 d_high_vss drain_set 1e4
-
-rset set_sense 0 1
+vgate gate source 0.5
+vdrain_isolated drain_isolated source 0.5
+vdrain_grounded drain_grounded source 0.5
+xisolated drain_isolated gate source source sg13_hv_nmos w=600u l=0.6u ng=60
+xgrounded drain_grounded gate source 0 sg13_hv_nmos w=600u l=0.6u ng=60
 
 .control
-* source from vss to vdd - 0.5 v at 5 uA
-let top = @vdd[dc] - 0.5
-dc vsource 0 $&top 0.05
-let gmid_iso = ln(1.005*1.005)/(v(g_high_iso)-v(g_low_iso))
-let gmid_vss = ln(1.005*1.005)/(v(g_high_vss)-v(g_low_vss))
-let mean_iso = mean(gmid_iso)
-let mean_vss = mean(gmid_vss)
-let gmid_spread_iso_pct = 100*vecmax(abs(gmid_iso-mean_iso))/mean_iso
-let gmid_spread_vss_pct = 100*vecmax(abs(gmid_vss-mean_vss))/mean_vss
-let gmid_iso_5u = mean_iso
-let gmid_vss_low = gmid_vss[0]
-let gmid_vss_high = gmid_vss[length(gmid_vss)-1]
+let isolated_low = 1e6
+let isolated_high = 0
+let grounded_low = 1e6
+let grounded_high = 0
+let gmid_isolated_now = 0
+let gmid_grounded_now = 0
+let supply = 0
+let level = 0
+op
+let supply = v(rail)
+setplot const
+
+* common source from vss to vdd - 0.8 v, the range the pairs' sources reach, at 5 ua
+foreach step 0 1 2 3 4 5 6 7 8 9 10
+  let level = $step*(supply - 0.8)/10
+  alter vsource dc = $&level
+  dc vgate 0.1 1.3 0.002
+  let current_isolated = abs(i(vdrain_isolated))
+  let current_grounded = abs(i(vdrain_grounded))
+  let slope_isolated = deriv(ln(current_isolated))
+  let slope_grounded = deriv(ln(current_grounded))
+  meas dc at_isolated find slope_isolated when current_isolated=5u
+  meas dc at_grounded find slope_grounded when current_grounded=5u
+  let gmid_isolated_now = at_isolated
+  let gmid_grounded_now = at_grounded
+  setplot const
+  echo "gmid_isolated_step_{$step}_per_v = $&gmid_isolated_now"
+  echo "gmid_grounded_step_{$step}_per_v = $&gmid_grounded_now"
+  if gmid_isolated_now < isolated_low
+    let isolated_low = gmid_isolated_now
+  end
+  if gmid_isolated_now > isolated_high
+    let isolated_high = gmid_isolated_now
+  end
+  if gmid_grounded_now < grounded_low
+    let grounded_low = gmid_grounded_now
+  end
+  if gmid_grounded_now > grounded_high
+    let grounded_high = gmid_grounded_now
+  end
+end
+
+* spread as half the range over its centre
+let gmid_spread_iso_pct = 100*(isolated_high - isolated_low)/(isolated_high + isolated_low)
+let gmid_spread_vss_pct = 100*(grounded_high - grounded_low)/(grounded_high + grounded_low)
 echo "gmid_spread_iso_pct = $&gmid_spread_iso_pct"
 echo "gmid_spread_vss_pct = $&gmid_spread_vss_pct"
-echo "gmid_iso_5u_per_v = $&gmid_iso_5u"
-echo "gmid_vss_source_low_per_v = $&gmid_vss_low"
-echo "gmid_vss_source_high_per_v = $&gmid_vss_high"
 
-* drain current 1, 2.5, 5 and 10 uA, isolated, source at vss
+* drain current 1, 2.5, 5 and 10 ua, isolated, source at vss
 alter vsource dc = 0
-dc iset 1u 10u 0.5u
-let gmid_current = ln(1.005*1.005)/(v(g_high_iso)-v(g_low_iso))
+dc vgate 0.1 1.3 0.002
+let current = abs(i(vdrain_isolated))
+let slope = deriv(ln(current))
+meas dc at_1u find slope when current=1u
+meas dc at_2u5 find slope when current=2.5u
+meas dc at_5u find slope when current=5u
+meas dc at_10u find slope when current=10u
 let picks = vector(4)
-let picks[0] = gmid_current[0]
-let picks[1] = gmid_current[3]
-let picks[2] = gmid_current[8]
-let picks[3] = gmid_current[18]
-let mean_current = mean(picks)
-let gmid_slope_current_pct = 100*vecmax(abs(picks-mean_current))/mean_current
-
+let picks[0] = at_1u
+let picks[1] = at_2u5
+let picks[2] = at_5u
+let picks[3] = at_10u
+let gmid_slope_current_pct = 100*(vecmax(picks) - vecmin(picks))/(vecmax(picks) + vecmin(picks))
+let gmid_1u = at_1u
+let gmid_10u = at_10u
 echo "gmid_slope_current_pct = $&gmid_slope_current_pct"
-let gmid_1u = picks[0]
-let gmid_10u = picks[3]
 echo "gmid_1u_per_v = $&gmid_1u"
 echo "gmid_10u_per_v = $&gmid_10u"
 .endc

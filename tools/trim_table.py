@@ -11,15 +11,17 @@ LIMITS = ROOT / "signoff" / "toddle_rail.limits.toml"
 TABLE = ROOT / "cells" / "trim_codes.spice"
 
 
-def searched_codes(names):
-    """Run the gm bench at every corner in one signoff session and read the code each search chose.
+def searched_codes(names, run):
+    """Read the code that the gm bench's search chose at each corner, running the bench first unless run names a finished one.
 
     signoff exits non-zero while a row misses, so the logs, not the exit code, tell whether a search ran.
     """
-    subprocess.run(["signoff", "sim", CONFIG, "gm", "--samples", "0"], cwd=ROOT, stdout=sys.stderr)
+    if run is None:
+        subprocess.run(["signoff", "sim", CONFIG, "gm", "--samples", "0"], cwd=ROOT, stdout=sys.stderr)
+        run = ROOT / "build" / "signoff" / "toddle_rail.sim.gm"
     codes = {}
     for name in names:
-        log = ROOT / "build" / "signoff" / "toddle_rail.sim.gm" / "spec" / "gm" / name / "command.log"
+        log = Path(run) / "spec" / "gm" / name / "command.log"
         found = re.findall(r"(?m)^xo_code = (\d+)$", log.read_text()) if log.exists() else []
         if len(found) != 1:
             raise SystemExit(f"{log}: {len(found)} lines 'xo_code = N', expected one")
@@ -29,7 +31,8 @@ def searched_codes(names):
 
 def main():
     corners = tomllib.loads(LIMITS.read_text())["corner"]
-    found = searched_codes([corner["name"] for corner in corners])
+    # an optional argument names the output folder of a finished signoff run to read instead
+    found = searched_codes([corner["name"] for corner in corners], sys.argv[1] if len(sys.argv) > 1 else None)
     codes = {int(corner["params"]["trim_set"]): (corner["name"], found[corner["name"]]) for corner in corners}
 
     choice = " : ".join(f"trim_set == {trim_set} ? {code}" for trim_set, (_, code) in sorted(codes.items()))
