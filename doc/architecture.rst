@@ -46,14 +46,15 @@ Both pairs are sg13_hv_nmos devices of w = 600 um, l = 0.6 um in 60 fingers (W/L
 
 The replica detector copies the shifted common mode one NMOS VGS lower. The PMOS steer pair compares it with vxo and splits 2 uA between two cascoded NMOS diodes. The two tails, ten units each, are mirrored from the diodes, so they sum to 10 uA whatever the split. The DAC of each pair samples its pair's tail at one tenth, so a code's correction scales with that pair's share and fades out with it.
 
-The crossover string is 4 uA from PMOS units in about 250 kohm of rppd referred to VSS. XO[2:0] short binary segments at the string's foot, so code 7 gives the lowest vxo. At tt, code 3 gives 1.196 V and code 4 gives 1.156 V, against the 1.17 V that centres the handover on 1.1 V of common mode. Because the followers' VSG and the replica's VGS track, the right vxo moves by only a few millivolts between corners, and the code mainly absorbs the rppd spread.
+The crossover string is 4 uA from PMOS units in about 250 kohm of rppd referred to VSS. XO[2:0] short binary segments at the string's foot, so code 7 gives the lowest vxo. At tt, code 3 gives 1.196 V and code 4 gives 1.156 V, against the 1.17 V that centres the handover on 1.1 V of common mode. Because the followers' VSG and the replica's VGS track, the right vxo moves by only a few millivolts between corners, and the code mainly absorbs the rppd spread. The search chose code 3 at tt, 6 at slow_cold (wcs rppd) and 0 at fast_hot (bcs rppd), so the process spread uses six of the seven steps and fast_hot sits at the end of the range.
 
-The folding sources carry 12 uA each (half the tail plus 7 uA). The folding nodes sit about 0.26 V below vdd. The output devices (w = 130 um, l = 1 um) idle near 30 uA. Miller capacitors of 7.0 pF (cap_cmim) with 3.9 kohm nulling resistors (rppd) go from the output to gp and to gn.
+The folding sources carry 12 uA each (half the tail plus 7 uA). They run at a quarter of the unit's density from a local gate made by one nb unit, so they stay saturated with the folding nodes 0.18 V to 0.25 V below vdd, and the direct pair keeps 0.2 V to 0.37 V across it at vcm = vdd. The output devices (w = 130 um, l = 1 um) idle near 30 uA. Miller capacitors of 7.0 pF (cap_cmim) with 3.9 kohm nulling resistors (rppd) go from the output to gp and to gn.
 
 Departures from the plan
 ------------------------
 
 * The bias references are plain diodes and the cascode gates come from plain units. A first version with cascoded reference diodes had a second stable state at zero current during the supply ramp. The plain references cost a unit error of -2% (NMOS) and +3.4% (PMOS), measured at tt.
+* The summing stage makes a local gate for its folding sources from one nb unit, because sources at the unit's density could not leave the direct pair enough drain voltage at fast_hot.
 * steer and trim_dac carry nbc and pbc for their cascodes, and the summing and output stages share the class-AB stack gates stackp and stackn, because the floating current source copies the control pair.
 * The handover is 0.20 V to 0.28 V wide (10% to 90%) instead of 0.18 V. The PMOS steer pair's slope factor and the replica's gain set it. The window still fits at every corner.
 * Offset is read as out - inp of the unity-gain follower with no resistive load, instead of through a DC servo. The open-loop gain then adds at most VDD/AOL, about 20 uV at 100 dB.
