@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the requirements before any design work, by reading the kit's model cards and process specification and by hand calculation. A second reading of the plan added cases C1 to C3. Each row names the run that covers it. A run marked "built" exists in this tree and runs in CI; "pending" means the covering run is not built yet and stands in ``signoff/pending``.
+The plan was read against the requirements before any design work, by reading the kit's model cards and process specification and by hand calculation. A second reading of the plan added cases C1 to C3. Each row names the run that covers it. A run marked "built" exists in this tree and runs in CI unless it says otherwise; "pending" means the covering run is not built yet and stands in ``signoff/pending``.
 
 Serious findings
 ----------------
@@ -29,12 +29,12 @@ Serious findings
      - Pairs at W/L near 100 sit in moderate inversion, so Gm rises 5.5% to 10% at mid-handover.
      - serious
      - Pair devices at W/L = 1000, L = 0.6 um, W·L = 360 um².
-     - gm bench with 10 mV steps through the handover (built); gm/ID against drain current in the pair_gmid bench (built); row model_agreement with three tail currents (pending)
+     - gm bench with 10 mV steps through the handover (built); gm/ID against drain current in the pair_gmid bench (built, run by ``signoff sim`` since no row reads it); row model_agreement with three tail currents (pending)
    * - R4
      - With bodies at VSS the body effect alone moves relative Gm by ±4.4% over common mode.
      - serious
      - Both pairs sit in isolated p-wells with body tied to their common source, and the isolbox diode is in the schematic.
-     - pair_gmid bench, gm/ID against VSB isolated and with body at VSS (built); row gm_flatness (built); extraction of the isolated device once the core is drawn (pending)
+     - pair_gmid bench, gm/ID against VSB isolated and with body at VSS (built, run by ``signoff sim``); row gm_flatness (built); extraction of the isolated device once the core is drawn (pending)
    * - R5
      - Single tail devices move by about 6% as their drains swing 0.5 V to 2.2 V, so the tails stop summing to a constant.
      - serious
@@ -96,7 +96,7 @@ Second reading of the plan
      - Fix or reason for none
      - Covering test or run
    * - C1
-     - On the uneven grid a plain mean of the points weights the handover by its point count, so a dip of 9.5% over 0.4 V reads 5.5% and passes.
+     - On the uneven grid a plain mean of the points weights the handover by its point count. For a dip of 9.5% from 0.9 V to 1.3 V at 3.0 V, on 50 mV steps with 10 mV from 0.7 V to 1.5 V, the plain mean gives 6.59% where the trapezoidal mean gives 8.31%, and the code search ranks codes by the same figure.
      - serious
      - The mean is the trapezoidal integral of Gm over common mode divided by the span, in the row and in the code search alike.
      - pytest case with the dip on the uneven grid
