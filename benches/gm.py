@@ -108,8 +108,9 @@ def table_code(trim_set):
     if not found:
         raise SimulationError(f"{TABLE} has no xo_code line")
     codes = dict(re.findall(r"trim_set == (\d+) \? (\d+)", found.group(1)))
-    fallback = re.search(r": (\d+)\s*$", found.group(1))
-    return int(codes.get(str(trim_set), fallback.group(1) if fallback else -1))
+    if str(trim_set) not in codes:
+        raise SimulationError(f"{TABLE} holds no code for trim_set {trim_set}")
+    return int(codes[str(trim_set)])
 
 
 def main():

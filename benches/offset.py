@@ -1,7 +1,7 @@
 """Two-point offset trim of one mismatch sample, then the trimmed offset over common mode.
 
 Offset is read as out - inp of the unity-gain follower with no resistive
-load; the open-loop gain adds at most VDD/AOL, about 20 uV at 100 dB.
+load; the open-loop gain adds at most VDD/AOL, about 35 uV at 3.6 V and 100 dB.
 """
 import sys
 from pathlib import Path

@@ -57,5 +57,5 @@ Departures from the plan
 * The summing stage makes a local gate for its folding sources from one nb unit, because sources at the unit's density could not leave the direct pair enough drain voltage at fast_hot.
 * steer and trim_dac carry nbc and pbc for their cascodes, and the summing and output stages share the class-AB stack gates stackp and stackn, because the floating current source copies the control pair.
 * The handover is 0.20 V to 0.28 V wide (10% to 90%) instead of 0.18 V. The PMOS steer pair's slope factor and the replica's gain set it. The window still fits at every corner.
-* Offset is read as out - inp of the unity-gain follower with no resistive load, instead of through a DC servo. The open-loop gain then adds at most VDD/AOL, about 20 uV at 100 dB.
+* Offset is read as out - inp of the unity-gain follower with no resistive load, instead of through a DC servo. The open-loop gain then adds at most VDD/AOL, about 35 uV at 3.6 V and 100 dB.
 * The gm bench closes the amplifier as a follower with no resistive load and reads Gm as the AC difference current at the folding nodes over the AC input difference, so the input stage is loaded by the summing stage. Without the load the output reaches both rails, so the pairs stay balanced at VSS and VDD. The code search runs at 20 mV steps through the handover's range and 100 mV elsewhere. The sweep at the corner uses 10 mV and 50 mV.

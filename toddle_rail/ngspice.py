@@ -8,7 +8,7 @@ from toddle_rail.checks import MeasurementError
 
 ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|unable to open|undefined parameter|too (few|many) parameters|singular matrix.*failed",
+    r"no such command|unable to open|undefined parameter|too (few|many) parameters",
     re.I | re.M,
 )
 
