@@ -20,7 +20,7 @@ Transconductance falling at the top rail at fast_hot
 
 The first gm run at every corner (``signoff sim signoff/toddle_rail.toml gm``) gave a flatness of 1.71% at tt and 2.95% at slow_cold, but 6.94% at fast_hot, with Gm falling from 121.8 uS at 1.95 V of common mode to 117.1 uS at 3.15 V and 112.3 uS at 3.6 V. The folding sources sat at the unit's density with a saturation voltage of 0.236 V, so the folding nodes could not rise above vdd - 0.234 V, and at vcm = vdd the direct pair, whose VGS is only about 0.4 V at ff and 85 C, kept 0.158 V across it.
 
-The folding sources now run at a quarter of the unit's density from a local gate (saturation voltage 0.161 V at fast_hot) and the folding cascodes at four times the unit cascode density. Short runs of the gm deck at fast_hot with the summing stage changed by hand gave 116.0 uS at 3.6 V and 118.9 uS at 3.2 V, with the folding sources 24 mV inside saturation at fast_hot, 73 mV at tt and 121 mV at slow_cold. The remaining slope of Gm between 2 V and 3.2 V is not explained yet. The CI run of commit 72e9902 gave 5.065% at fast_hot, which meets the 6% row with little margin, with the worst point now at vcm = 0.
+The folding sources now run at a quarter of the unit's density from a local gate (saturation voltage 0.161 V at fast_hot) and the folding cascodes at four times the unit cascode density. Short runs of the gm deck at fast_hot with the summing stage changed by hand gave 116.0 uS at 3.6 V and 118.9 uS at 3.2 V, with the folding sources 24 mV inside saturation at fast_hot, 73 mV at tt and 121 mV at slow_cold. The remaining slope of Gm between 2 V and 3.2 V is not explained yet. The CI runs of commits 72e9902 and d7a76db gave 5.065% at fast_hot, which meets the 6% row with little margin, with the worst point now at vcm = 0.
 
 Loop bench stuck by its inductor break at slow_cold
 ---------------------------------------------------

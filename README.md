@@ -15,7 +15,7 @@ toddle-rail is a rail-to-rail input, class-AB output amplifier for a wearable bi
 
 ## Results
 
-The figures below are the worst over the locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every one comes from the schematic netlists (no layout is drawn yet), simulated by `signoff run signoff/toddle_rail.toml` inside `.ci/run` on a clean clone of commit 72e9902, and was copied from that run's `spec/table.md`.
+The figures below are the worst over the locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). Every one comes from the schematic netlists (no layout is drawn yet), simulated by `signoff run signoff/toddle_rail.toml` inside `.ci/run` on a clean clone of commit d7a76db (the same figures as the earlier run of 72e9902), and was copied from that run's `spec/table.md`.
 
 | Row | Limit | Worst | Where | Range over corners | Netlist |
 |---|---|---|---|---|---|
