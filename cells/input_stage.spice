@@ -20,6 +20,12 @@ xshifted_p fp shift_p common_s common_s sg13_hv_nmos w=600u l=0.6u ng=60
 xshifted_n fn shift_n common_s common_s sg13_hv_nmos w=600u l=0.6u ng=60
 xwell_s common_s vdd vss isolbox w=26u l=96u
 
+* keepers
+* a pair whose tail the steer has turned off keeps about 30 nA, so its common source and well
+* always have a dc path and the operating point needs no transient fallback
+xkeeper_d common_d nb vss vss sg13_hv_nmos w=0.3u l=10u
+xkeeper_s common_s nb vss vss sg13_hv_nmos w=0.3u l=10u
+
 * steer and tails
 xsteer vdd vss shift_p shift_n vxo nb nbc pb pbc ref_d ref_s common_d common_s steer
 
@@ -27,11 +33,4 @@ xsteer vdd vss shift_p shift_n vxo nb nbc pb pbc ref_d ref_s common_d common_s s
 xtrim_d vdd vss ref_d nbc fp fn td4 td3 td2 td1 td0 trim_dac
 xtrim_s vdd vss ref_s nbc fp fn ts4 ts3 ts2 ts1 ts0 trim_dac
 
-* wire load estimates
-cwire_shift_p shift_p vss 100f
-cwire_shift_n shift_n vss 100f
-cwire_common_d common_d vss 50f
-cwire_common_s common_s vss 50f
-cwire_fp fp vss 150f
-cwire_fn fn vss 150f
 .ends
