@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= gm
 CORNER ?= tt
 
-.PHONY: all venv signoff check test trim-table bench clean
+.PHONY: all venv signoff check test trim-table crossings bench clean
 
 all: venv signoff
 
@@ -28,6 +28,10 @@ check: test signoff
 
 trim-table: venv
 	PYTHONPATH=. $(PYTHON) tools/trim_table.py
+
+# the crossing corners, once outside CI; writes doc/crossings.rst
+crossings: venv
+	PYTHONPATH=. $(PYTHON) tools/crossings.py
 
 # one bench at one corner, for design work: make bench BENCH=loop CORNER=slow_cold
 bench: venv

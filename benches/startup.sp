@@ -2,39 +2,76 @@ toddle-rail start-up with the supply ramp
 .include ../cells/toddle_rail.spice
 .include ../cells/trim_codes.spice
 
-* supply ramps in 10 us, the reference and the input are there from the start
-vdd vdd 0 pwl(0 0 10u {vdd})
-vbench bench 0 {vdd}
-iref bench iref 1u
-vxo2 xo2 0 pwl(0 0 10u {vdd*xo2_bit})
-vxo1 xo1 0 pwl(0 0 10u {vdd*xo1_bit})
-vxo0 xo0 0 pwl(0 0 10u {vdd*xo0_bit})
-vmid mid 0 {vdd/2}
+* cases 0 to 2 ramp in 1 us with the input at 0.2 v, mid-supply and vdd - 0.2 v; case 3 ramps in 10 us at mid-supply
+.param ramp=1u level=0.2
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vsupply supply 0 {vdd}
+
+* the bench reference ramps with the supply, so iref is not there before the supply is
+vbench bench 0 pwl(0 0 {ramp} {vdd})
+iref bench iref pwl(0 0 {ramp} 1u)
+
+vxo2 xo2 0 pwl(0 0 {ramp} {vdd*xo2_bit})
+vxo1 xo1 0 pwl(0 0 {ramp} {vdd*xo1_bit})
+vxo0 xo0 0 pwl(0 0 {ramp} {vdd*xo0_bit})
+vmid mid 0 pwl(0 0 {ramp} {vdd/2})
 rload out mid 20k
 cload out 0 20p
 
-vin src 0 {vdd/2}
+* the sensor's output ramps with the supply to its level
+vin src 0 pwl(0 0 {ramp} {level})
 rsrc src inp 1k
 xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 
 .options method=gear reltol=1e-4
 .control
-save v(out) v(inp)
-tran 0.1u 100u uic
-let error = abs(v(out)-v(inp))
-meas tran last_out when error=0.01 cross=last
-meas tran final_error_v max error from=90u to=100u
-let final_error_mv = final_error_v*1000
-let settle_us = (last_out - 10u)*1e6
-if settle_us < 0
-  let settle_us = 0
-end
 
-* still outside 10 mv at the end: not settled within the record
-if final_error_v > 0.01
-  let settle_us = 1000
+* levels are set as numbers, since alterparam fails on expressions beside signoff's parameters
+let full = 0
+let worst = 0
+let ramp_now = 1e-6
+let target = 0
+op
+let full = v(supply)
+setplot const
+foreach case 0 1 2 3
+  let ramp_now = 1e-6
+  let target = 0.2
+  if $case = 1
+    let target = full/2
+  end
+  if $case = 2
+    let target = full - 0.2
+  end
+  if $case = 3
+    let ramp_now = 10e-6
+    let target = full/2
+  end
+  alterparam ramp=$&ramp_now
+  alterparam level=$&target
+  reset
+  save v(out) v(inp)
+  tran 0.05u 100u uic
+  let error = abs(v(out)-v(inp))
+  meas tran last_out when error=0.01 cross=last
+  meas tran final_error_v max error from=90u to=100u
+  let settle = (last_out - ramp_now)*1e6
+  if settle < 0
+    let settle = 0
+  end
+
+  * still outside 10 mv at the end: not settled within the record
+  if final_error_v > 0.01
+    let settle = 1000
+  end
+  let final_mv = final_error_v*1000
+  echo "settle_{$case}_us = $&settle"
+  echo "final_error_{$case}_mv = $&final_mv"
+  if settle > worst
+    let worst = settle
+  end
+  destroy all
 end
-echo "settle_us = $&settle_us"
-echo "final_error_mv = $&final_error_mv"
+echo "settle_us = $&worst"
 .endc
 .end

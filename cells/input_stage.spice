@@ -5,10 +5,8 @@
 .subckt input_stage vdd vss inp inn fp fn nb nbc pb pbc vxo td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0
 
 * direct pair
-* w/l = 1000 keeps the pair at ic near 0.03, w*l = 360 um^2 a device for mismatch and flicker
-xdirect_p fp inp common_d common_d sg13_hv_nmos w=600u l=0.6u ng=60
-xdirect_n fn inn common_d common_d sg13_hv_nmos w=600u l=0.6u ng=60
-* isolated p-well on the common source; box sized for both devices with margins
+xdirect_p fp inp common_d common_d sg13_hv_nmos w=600u l=0.6u ng=60    ; w/l 1000, ic near 0.03
+xdirect_n fn inn common_d common_d sg13_hv_nmos w=600u l=0.6u ng=60    ; 360 um^2 for mismatch and flicker
 xwell_d common_d vdd vss isolbox w=26u l=96u
 
 * level shift
@@ -21,8 +19,8 @@ xshifted_n fn shift_n common_s common_s sg13_hv_nmos w=600u l=0.6u ng=60
 xwell_s common_s vdd vss isolbox w=26u l=96u
 
 * keepers
-* a pair whose tail the steer has turned off keeps about 30 nA, so its common source and well
-* always have a dc path and the operating point needs no transient fallback
+* A pair whose tail the steer has turned off keeps about 30 nA, so its common source and
+* well always have a dc path and no operating point needs the transient fallback.
 xkeeper_d common_d nb vss vss sg13_hv_nmos w=0.3u l=10u
 xkeeper_s common_s nb vss vss sg13_hv_nmos w=0.3u l=10u
 
@@ -32,5 +30,4 @@ xsteer vdd vss shift_p shift_n vxo nb nbc pb pbc ref_d ref_s common_d common_s s
 * offset trim
 xtrim_d vdd vss ref_d nbc fp fn td4 td3 td2 td1 td0 trim_dac
 xtrim_s vdd vss ref_s nbc fp fn ts4 ts3 ts2 ts1 ts0 trim_dac
-
 .ends

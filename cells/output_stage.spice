@@ -2,12 +2,11 @@
 
 * output devices
 xout_p out gp vdd vdd sg13_hv_pmos w=130u l=1u ng=26    ; 30 uA quiescent, 26/3 of the stack diode
-xout_n out gn vss vss sg13_hv_nmos w=130u l=1u ng=26    ; 30 uA quiescent, 26/3 of the stack diode
+xout_n out gn vss vss sg13_hv_nmos w=130u l=1u ng=26
 
 * class-AB control pair
-* The cascode on pb takes about half of gp - gn off the control nmos. Without it,
-* at 3.6 V and 85 C, its avalanche current gives gp and gn a negative conductance
-* and the open-loop dc gain changes sign.
+* The cascode on pb takes about half of gp - gn off the control nmos. Without it, avalanche
+* current at 3.6 V and 85 C gives gp and gn a negative conductance and flips the dc gain.
 xcontrol_p gn stackp gp vdd sg13_hv_pmos w=14u l=2u ng=7    ; about 3.5 uA, 7/6 of the stack diode
 xcontrol_n control_drain stackn gn vss sg13_hv_nmos w=14u l=2u ng=7
 xcontrol_cascode gp pb control_drain vss sg13_hv_nmos w=14u l=1u ng=7
@@ -23,9 +22,8 @@ xstack_n2 stackn stackn stack_n_mid vss sg13_hv_nmos w=12u l=2u ng=6
 xstack_n_source stackn pb vdd vdd sg13_hv_pmos w=12u l=4u ng=3    ; 3 uA
 
 * miller compensation
-xcc_p out comp_p cap_cmim w=68.3u l=68.3u    ; 7.0 pF, gate and wiring caps add about 1.4 pF
-xrz_p comp_p gp vss rppd w=1u l=15u          ; 3.9 kOhm
+xcc_p out comp_p cap_cmim w=68.3u l=68.3u    ; 7.0 pF, gates and wiring add about 1.4 pF
+xrz_p comp_p gp vss rppd w=1u l=15u          ; 3.9 kohm
 xcc_n out comp_n cap_cmim w=68.3u l=68.3u
 xrz_n comp_n gn vss rppd w=1u l=15u
-
 .ends output_stage

@@ -6,8 +6,8 @@ xsample sample_mid ref vss vss sg13_hv_nmos w=4u l=4u
 xcopy_diode copy copy vdd vdd sg13_hv_pmos w=4u l=4u
 xcopy unit_ref copy vdd vdd sg13_hv_pmos w=4u l=4u
 
-* 22 units share the copy, so one unit is 1/220 of the tail (0.45 %)
-xunit_ref_casc unit_ref nbc unit_ref_mid vss sg13_hv_nmos w=88u l=1u ng=22
+* unit reference
+xunit_ref_casc unit_ref nbc unit_ref_mid vss sg13_hv_nmos w=88u l=1u ng=22    ; 22 units, one is 0.45 % of the tail
 xunit_ref unit_ref_mid unit_ref vss vss sg13_hv_nmos w=88u l=4u ng=22
 
 * binary units
@@ -20,8 +20,7 @@ xunit2 unit2_mid unit_ref vss vss sg13_hv_nmos w=16u l=4u ng=4
 xunit3_casc unit3 nbc unit3_mid vss sg13_hv_nmos w=32u l=1u ng=8
 xunit3 unit3_mid unit_ref vss vss sg13_hv_nmos w=32u l=4u ng=8
 
-* magnitude switches
-* selected units go to the sign bus, the rest are dumped to vdd
+* magnitude switches, unselected units dumped to vdd
 xselect0 unit0 b0_n sign_bus vdd sg13_hv_pmos w=1u l=0.4u
 xdump0 unit0 b0 vdd vdd sg13_hv_pmos w=1u l=0.4u
 xselect1 unit1 b1_n sign_bus vdd sg13_hv_pmos w=1u l=0.4u

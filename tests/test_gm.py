@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from toddle_rail.checks import MeasurementError
-from toddle_rail.gm import CodeSweep, choose_code, flatness, gain_drop, handover, transconductance
+from toddle_rail.gm import CodeSweep, choose_code, flatness, gain_drop, handover, slope, transconductance
 
 
 def sweep_grid(vdd, fine_from, fine_to):
@@ -153,6 +153,23 @@ def test_gain_drop_is_relative_to_the_gain_at_low_common_mode():
     assert gain_drop(vcm, gain) == pytest.approx(0.2597 / 0.0967, abs=1e-12)
 
 
+# follower gain by slope
+
+def test_slope_of_a_follower_curve():
+    vcm = sweep_grid(3.3, 0.9, 1.7)
+    out = 0.95 + 0.98 * vcm - 0.05 * np.clip(vcm - 2.5, 0, None) ** 2
+
+    gain = slope(vcm, out)
+    assert gain[vcm < 2.45] == pytest.approx(np.full(np.count_nonzero(vcm < 2.45), 0.98), abs=1e-12)
+    # central difference of the parabola is exact: 0.98 - 0.1 * (3.0 - 2.5) at 3.0 V
+    assert gain[np.isclose(vcm, 3.0)] == pytest.approx(0.93, abs=1e-12)
+
+
+def test_slope_needs_matching_curves():
+    with pytest.raises(MeasurementError, match="y has 3 points, x has 4"):
+        slope([0, 1, 2, 3], [0, 1, 2])
+
+
 # code choice
 
 VDD = 3.3
@@ -160,53 +177,44 @@ VCM = sweep_grid(VDD, 0.7, 2.3)
 GAIN = 0.98 - 0.098 * np.clip(VCM - 2.1, 0, None)
 
 
-def code_sweep(code, middle, dip, never_ends=False):
+def code_sweep(code, middle, never_ends=False):
     share = np.clip((middle + 0.2 - VCM) / 0.4, 0.05 if never_ends else 0, 1)
-    gm = 1.0 - triangle(VCM, middle, 0.1, dip)
-    return CodeSweep(code, VCM, gm, share, GAIN)
+    return CodeSweep(code, VCM, share, GAIN)
 
 
-def test_choose_code_skips_flatter_codes_that_hand_over_too_late():
+def test_choose_code_skips_codes_that_hand_over_too_late():
     # the follower gain is 1 % down at 2.2 V; each handover ends 0.196 V past its middle
     sweeps = [
-        code_sweep(0, middle=1.0, dip=0.06),
-        code_sweep(1, middle=1.3, dip=0.04),
-        code_sweep(2, middle=1.7, dip=0.02),
-        code_sweep(3, middle=1.7, dip=0.0, never_ends=True),
+        code_sweep(0, middle=0.8),
+        code_sweep(1, middle=1.3),
+        code_sweep(2, middle=1.7),
+        code_sweep(3, middle=1.1, never_ends=True),
     ]
-    code, rows = choose_code(sweeps, VDD, margin=0.4)
+    code, rows = choose_code(sweeps, margin=0.4)
 
     assert code == 1
     assert [row.code for row in rows] == [0, 1, 2, 3]
     assert [row.qualifies for row in rows] == [True, True, False, False]
 
     by_code = {row.code: row for row in rows}
-    assert by_code[2].flat_pct < by_code[1].flat_pct
-    assert by_code[3].flat_pct == pytest.approx(0.0)
     assert by_code[1].gain_drop_vcm == pytest.approx(2.2)
     assert by_code[1].handover_end == pytest.approx(1.496)
     assert by_code[2].room == pytest.approx(2.2 - 1.896)
+    assert by_code[3].handover_middle == pytest.approx(1.1)
     assert by_code[3].handover_end == math.inf and by_code[3].room == -math.inf
 
 
 def test_choose_code_fails_when_no_code_qualifies():
-    sweeps = [code_sweep(0, middle=1.0, dip=0.06), code_sweep(1, middle=1.3, dip=0.04)]
+    sweeps = [code_sweep(0, middle=1.0), code_sweep(1, middle=1.3)]
     match = r"no code ends its handover 1\.2 V below .*code 0: 1\.004 V, code 1: 0\.704 V"
     with pytest.raises(MeasurementError, match=match):
-        choose_code(sweeps, VDD, margin=1.2)
+        choose_code(sweeps, margin=1.2)
 
 
-def test_choose_code_breaks_a_flatness_tie_by_the_handover_nearest_the_centre():
-    # the same rail-limited dip in every code, so flatness ties; middles at 0.9, 1.15 and 1.3 V
-    sweeps = [code_sweep(code, middle=middle, dip=0.0) for code, middle in ((0, 1.3), (1, 1.15), (2, 0.9))]
-    for sweep in sweeps:
-        sweep.gm[0] = 0.98
-    assert choose_code(sweeps, VDD, margin=0.4)[0] == 1
-    assert choose_code(list(reversed(sweeps)), VDD, margin=0.4)[0] == 1
-    assert choose_code(sweeps, VDD, margin=0.4, centre=0.8)[0] == 2
-
-
-def test_choose_code_prefers_flatness_outside_the_tie():
-    # code 1 sits at the centre but is 0.2 % less flat than code 0
-    sweeps = [code_sweep(0, middle=1.3, dip=0.0), code_sweep(1, middle=1.1, dip=0.002)]
-    assert choose_code(sweeps, VDD, margin=0.4)[0] == 0
+def test_choose_code_takes_the_handover_nearest_the_centre_in_either_order():
+    # middles at 0.9, 1.15 and 1.3 V
+    sweeps = [code_sweep(code, middle=middle) for code, middle in ((0, 1.3), (1, 1.15), (2, 0.9))]
+    assert choose_code(sweeps, margin=0.4)[0] == 1
+    assert choose_code(list(reversed(sweeps)), margin=0.4)[0] == 1
+    assert choose_code(sweeps, margin=0.4, centre=0.8)[0] == 2
+    assert choose_code(sweeps, margin=0.4, centre=1.5)[0] == 0

@@ -10,9 +10,6 @@ SPAN_TOLERANCE = 1e-6
 HANDOVER_END = 0.01
 HANDOVER_MIDDLE = 0.5
 
-# codes this close in flatness are taken as equally flat
-FLAT_TIE_PCT = 0.05
-
 
 def transconductance(i_p, i_n, v_p, v_n):
     """Magnitude of the differential transconductance from AC phasors.
@@ -99,13 +96,18 @@ def falls_below(x, y, level):
     return float(np.interp(level, [y[i], y[i - 1]], [x[i], x[i - 1]]))
 
 
+def slope(x, y):
+    """dy/dx of a sampled curve, by central differences inside and one-sided ones at the ends."""
+    x, y = sweep_arrays("x", x, y=y)
+    return np.gradient(y, x)
+
+
 @dataclass(frozen=True)
 class CodeSweep:
-    """One crossover code's common-mode sweep: gm, shifted share of the tail and follower gain."""
+    """One crossover code's dc common-mode sweep: shifted pair's share of the tail and follower gain."""
 
     code: int
     vcm: np.ndarray
-    gm: np.ndarray
     share: np.ndarray
     gain: np.ndarray
 
@@ -113,8 +115,6 @@ class CodeSweep:
 @dataclass(frozen=True)
 class CodeRow:
     code: int
-    flat_pct: float
-    flat_vcm: float
     handover_middle: float
     handover_end: float
     gain_drop_vcm: float
@@ -122,17 +122,16 @@ class CodeRow:
     qualifies: bool
 
 
-def choose_code(sweeps, vdd, margin=0.4, vss=0.0, centre=1.1):
-    """The flattest code among those whose handover ends margin volts below the follower's 1 % gain drop.
+def choose_code(sweeps, margin=0.4, centre=1.1):
+    """The code whose handover middle lies nearest centre, among those that end it margin volts below the follower's 1 % gain drop.
 
-    Codes within FLAT_TIE_PCT of the flattest count as equally flat, and of
-    those the one whose handover middle lies nearest centre is taken: where
-    the worst deviation sits at a rail, flatness alone cannot place the
-    handover, and the centre of the low-supply, cold window leaves the most
-    headroom on both sides. Returns the code and one CodeRow a sweep, in the
-    order given.
+    Flatness does not enter: the code moves the handover along the
+    common mode without changing its shape, so every code gives nearly the
+    same flatness, and the centre of the low-supply, cold window leaves the
+    most headroom on both sides. Returns the code and one CodeRow a sweep, in
+    the order given.
     """
-    rows = [_judge(sweep, vdd, vss, margin) for sweep in sweeps]
+    rows = [_judge(sweep, margin) for sweep in sweeps]
     qualified = [row for row in rows if row.qualifies]
 
     if not qualified:
@@ -140,18 +139,13 @@ def choose_code(sweeps, vdd, margin=0.4, vss=0.0, centre=1.1):
         raise MeasurementError(
             f"no code ends its handover {margin} V below the follower's gain drop ({rooms})"
         )
-    flattest = min(row.flat_pct for row in qualified)
-    tied = [row for row in qualified if row.flat_pct <= flattest + FLAT_TIE_PCT]
-    return min(tied, key=lambda row: abs(row.handover_middle - centre)).code, rows
+    return min(qualified, key=lambda row: abs(row.handover_middle - centre)).code, rows
 
 
-def _judge(sweep, vdd, vss, margin):
-    flat = flatness(sweep.vcm, sweep.gm, vdd, vss)
+def _judge(sweep, margin):
     crossings = handover(sweep.vcm, sweep.share)
     drop = gain_drop(sweep.vcm, sweep.gain)
 
     # inf - inf is nan, which fails the margin as it should
     room = drop - crossings.end
-    return CodeRow(
-        sweep.code, flat.percent, flat.vcm, crossings.middle, crossings.end, drop, room, room >= margin
-    )
+    return CodeRow(sweep.code, crossings.middle, crossings.end, drop, room, room >= margin)

@@ -6,8 +6,11 @@ from pathlib import Path
 
 from toddle_rail.checks import MeasurementError
 
+# a transient operating point is refused too, because a point that ngspice reaches only by its
+# transient fallback can differ from the same point solved alone
 ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"transient op started|"
     r"no such command|unable to open|undefined parameter|too (few|many) parameters",
     re.I | re.M,
 )

@@ -1,0 +1,104 @@
+import re
+from dataclasses import dataclass
+
+from toddle_rail.checks import MeasurementError
+
+MOS_TERMINALS = ("d", "g", "s", "b")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class NetlistError(MeasurementError):
+    """A netlist lacks the subcircuit or the devices asked for."""
+
+
+@dataclass(frozen=True)
+class Device:
+    """A kit transistor of a flattened subcircuit: its instance path, cell, nets by terminal and width."""
+
+    path: tuple
+    cell: str
+    nets: dict
+    width: float
+
+    def probe(self, top_instance, quantity="ids"):
+        """The ngspice vector of a quantity of this device under an instance of the flattened subcircuit."""
+        return f"@n.{'.'.join((top_instance,) + self.path)}.n{self.cell}[{quantity}]"
+
+
+def value(text):
+    """A SPICE number with its scale suffix (4u, 0.6u, 1meg) as a float."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not found:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(found.group(1)) * SCALE.get(found.group(2) or "", 1.0)
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist: its ports and its instance lines, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            ports = [word.lower() for word in words[2:] if "=" not in word]
+            found[current] = (ports, [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            found[current][1].append(words)
+    return found
+
+
+def flatten(text, top, kit_cells=("sg13_hv_nmos", "sg13_hv_pmos")):
+    """The kit transistors under subcircuit top, with every net named as seen from top.
+
+    A net inside an instance x1 of top is named x1_net, as in a flat extracted netlist.
+    """
+    cells = subcircuits(text)
+    if top.lower() not in cells:
+        raise NetlistError(f"no subcircuit {top!r} in the netlist")
+    devices = []
+    _flatten(cells, top.lower(), {}, (), "", kit_cells, devices)
+    return devices
+
+
+def _flatten(cells, name, mapping, path, prefix, kit_cells, devices):
+    ports, instances = cells[name]
+    for words in instances:
+        positional = [word.lower() for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        cell, nets = positional[-1], [mapping.get(net, prefix + net if net not in ("0",) else net) for net in positional[:-1]]
+        instance = words[0].lower()
+
+        if cell in kit_cells:
+            devices.append(Device(path + (instance,), cell, dict(zip(MOS_TERMINALS, nets)), value(parameters.get("w", "0"))))
+        elif cell in cells:
+            inner_ports = cells[cell][0]
+            if len(inner_ports) != len(nets):
+                raise NetlistError(f"{instance} gives {len(nets)} nets to {cell}, which has {len(inner_ports)} ports")
+            _flatten(cells, cell, dict(zip(inner_ports, nets)), path + (instance,), prefix + instance + "_", kit_cells, devices)
+
+
+def widest_group(devices, cell, **terminals):
+    """The devices of one cell that share every terminal named and one drain, the drain group of largest total width.
+
+    A multi-finger device extracted as parallel fingers comes back whole, so its currents can be summed.
+    """
+    matching = [device for device in devices if device.cell == cell
+                and all(device.nets[terminal] == net for terminal, net in terminals.items())]
+    if not matching:
+        named = ", ".join(f"{terminal} on {net}" for terminal, net in terminals.items())
+        raise NetlistError(f"no {cell} with {named}")
+    groups = {}
+    for device in matching:
+        groups.setdefault(device.nets["d"], []).append(device)
+    return max(groups.values(), key=lambda group: sum(device.width for device in group))
