@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= gm
 CORNER ?= tt
 
-.PHONY: all venv signoff check test trim-table bench clean
+.PHONY: all venv signoff check test trim-table bench layout clean
 
 all: venv signoff
 
@@ -32,6 +32,11 @@ trim-table: venv
 # one bench at one corner, for design work: make bench BENCH=loop CORNER=slow_cold
 bench: venv
 	signoff sim signoff/toddle_rail.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# drawn input stage and the single-device cell that first checked the kit's isolbox
+layout:
+	$(PYTHON_EXE) layout/input_stage.py
+	$(PYTHON_EXE) layout/input_stage.py nmos_iso
 
 clean:
 	rm -rf build/signoff
