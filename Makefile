@@ -37,6 +37,7 @@ bench: venv
 layout:
 	$(PYTHON_EXE) layout/input_stage.py
 	$(PYTHON_EXE) layout/input_stage.py nmos_iso
+	$(PYTHON_EXE) layout/input_stage.py picture
 
 clean:
 	rm -rf build/signoff

@@ -81,7 +81,7 @@ class Floor:
         self.pins = []
         return grid(bottom + 0.6 + len(nets) * TRACK + 0.6)
 
-    def route(self, ports, supplies):
+    def route(self, ports, supplies, names=()):
         spans = defaultdict(list)
         for index, (tracks, pins) in enumerate(self.channels):
             xs = sorted(pins, key=lambda pin: pin[1])
@@ -116,10 +116,11 @@ class Floor:
                     x, width = trunks[net]
                     for offset in ([-0.25, 0.25] if width > 0.5 else [0]):
                         via(self.cell, 3, x + offset, y)
-                if net in ports and net not in labelled:
+                if (net in ports or net in names) and net not in labelled:
                     labelled.add(net)
                     x = min(xs)
-                    rect(self.cell, 'm3pin', x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+                    if net in ports:
+                        rect(self.cell, 'm3pin', x - 0.2, y - 0.15, x + 0.2, y + 0.15)
                     self.cell.shapes(L['m3text']).insert(db.DText(net, db.DTrans(x, y)))
             for net, x, y in pins:
                 top = tracks[net]
@@ -155,7 +156,7 @@ def mos(floor, x0, base, kind, wf, l, ng, d, g, s, tap_net):
 
     # drains
     drains = strips[1::2]
-    bar_y = grid(top - 0.4 if wf < 2 else top - 0.6)
+    bar_y = grid(base + wf / 2 if wf < 1 else top - 0.4 if wf < 2 else top - 0.6)
     for x in drains:
         via(cell, 1, x, bar_y)
     rect(cell, 'm2', drains[0] - 0.15, bar_y - 0.15, drains[-1] + 0.15, bar_y + 0.15)
@@ -295,6 +296,9 @@ def trim_dac(prefix, ref, bits, sign):
 PORTS = ['vdd', 'vss', 'inp', 'inn', 'fp', 'fn', 'nb', 'nbc', 'pb', 'pbc', 'vxo',
          'td4', 'td3', 'td2', 'td1', 'td0', 'ts4', 'ts3', 'ts2', 'ts1', 'ts0']
 
+# inner nets labelled for probes and for the isolbox check
+PROBES = ['shift_p', 'shift_n', 'common_d', 'common_s', 'ref_d', 'ref_s', 'replica', 'steer_common']
+
 
 def input_stage():
     cell = layout.create_cell('input_stage')
@@ -349,7 +353,7 @@ def input_stage():
     right, top = pair(floor, right + 5.0, y_box, 'shift_p', 'shift_n', 'fp', 'fn', 'common_s', units)
     floor.close_channel(top)
 
-    floor.route(PORTS, {'vdd', 'vss'})
+    floor.route(PORTS, {'vdd', 'vss'}, PROBES)
     return cell
 
 
@@ -367,8 +371,21 @@ def nmos_iso():
     return cell
 
 
+def picture(gds, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(kit, 'tech/sg13g2.lyp'))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 1400, 860)
+
+
 if __name__ == '__main__':
     name = sys.argv[1] if len(sys.argv) > 1 else 'input_stage'
+    if name == 'picture':
+        picture('build/layout/input_stage.gds', 'doc/input_stage_layout.png')
+        sys.exit()
     top_cell = {'input_stage': input_stage, 'nmos_iso': nmos_iso}[name]()
     os.makedirs('build/layout', exist_ok=True)
     options = db.SaveLayoutOptions()
