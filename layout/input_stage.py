@@ -66,8 +66,9 @@ def tap(cell, x1, x2, y1, y2, p_type):
 
 
 class Floor:
-    def __init__(self, cell):
+    def __init__(self, cell, trunks=None):
         self.cell = cell
+        self.trunks = trunks
         self.pins = []
         self.channels = []
 
@@ -75,23 +76,32 @@ class Floor:
         self.pins.append((net, grid(x), grid(y)))
 
     def close_channel(self, bottom):
-        nets = sorted({net for net, _, _ in self.pins}, key=lambda n: min(x for m, x, _ in self.pins if m == n))
-        tracks = {net: grid(bottom + 0.6 + i * TRACK) for i, net in enumerate(nets)}
+        spans = {}
+        for net, x, _ in self.pins:
+            xs = [x, self.trunks[net][0]] if self.trunks and net in self.trunks else [x]
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, *xs), max(high, *xs))
+
+        # nets whose spans do not overlap share a track
+        ends = []
+        tracks = {}
+        for net in sorted(spans, key=lambda n: spans[n]):
+            low, high = spans[net]
+            index = next((i for i, end in enumerate(ends) if end + 1.2 < low), len(ends))
+            if index == len(ends):
+                ends.append(high)
+            ends[index] = high
+            tracks[net] = grid(bottom + 0.6 + index * TRACK)
         self.channels.append((tracks, self.pins))
         self.pins = []
-        return grid(bottom + 0.6 + len(nets) * TRACK + 0.6)
+        return grid(bottom + 0.6 + len(ends) * TRACK + 0.6)
 
-    def route(self, ports, supplies, names=()):
-        spans = defaultdict(list)
-        for index, (tracks, pins) in enumerate(self.channels):
-            xs = sorted(pins, key=lambda pin: pin[1])
-            for left, right in zip(xs, xs[1:]):
-                if right[1] - left[1] < STUB - 1e-6:
-                    raise ValueError(f'stubs too close in channel {index}: {left} {right}')
+    def plan_trunks(self, supplies):
+        spans = defaultdict(set)
+        for index, (tracks, _) in enumerate(self.channels):
             for net in tracks:
-                spans[net].append(index)
+                spans[net].add(index)
         trunks = {}
-        used = []
         for net, channels in sorted(spans.items()):
             if len(channels) < 2:
                 continue
@@ -100,10 +110,18 @@ class Floor:
             median = xs[len(xs) // 2]
             for step in range(800):
                 x = grid(median + (step + 1) // 2 * 0.5 * (1 if step % 2 else -1))
-                if all(abs(x - other) >= (width + other_width) / 2 + 0.6 for other, other_width in used):
+                if all(abs(x - other) >= (width + other_width) / 2 + 0.6 for other, other_width in trunks.values()):
                     break
-            used.append((x, width))
             trunks[net] = (x, width)
+        return trunks
+
+    def route(self, ports, supplies, names=()):
+        for index, (_, pins) in enumerate(self.channels):
+            xs = sorted(pins, key=lambda pin: pin[1])
+            for left, right in zip(xs, xs[1:]):
+                if right[1] - left[1] < STUB - 1e-6:
+                    raise ValueError(f'stubs too close in channel {index}: {left} {right}')
+        trunks = self.trunks if self.trunks is not None else self.plan_trunks(supplies)
         labelled = set()
         for tracks, pins in self.channels:
             for net, y in tracks.items():
@@ -297,12 +315,22 @@ PORTS = ['vdd', 'vss', 'inp', 'inn', 'fp', 'fn', 'nb', 'nbc', 'pb', 'pbc', 'vxo'
          'td4', 'td3', 'td2', 'td1', 'td0', 'ts4', 'ts3', 'ts2', 'ts1', 'ts0']
 
 # inner nets labelled for probes and for the isolbox check
+SUPPLIES = {'vdd', 'vss'}
 PROBES = ['shift_p', 'shift_n', 'common_d', 'common_s', 'ref_d', 'ref_s', 'replica', 'steer_common']
 
 
 def input_stage():
+    # trunk columns come from a first pass, since the channel heights depend on them
+    scratch = layout.create_cell('scratch')
+    plan = draw_stage(Floor(scratch))
+    trunks = plan.plan_trunks(SUPPLIES)
+    layout.delete_cell(scratch.cell_index())
     cell = layout.create_cell('input_stage')
-    floor = Floor(cell)
+    draw_stage(Floor(cell, trunks)).route(PORTS, SUPPLIES, PROBES)
+    return cell
+
+
+def draw_stage(floor):
     dac_d = trim_dac('trim_d', 'ref_d', ['td0', 'td1', 'td2', 'td3'], 'td4')
     dac_s = trim_dac('trim_s', 'ref_s', ['ts0', 'ts1', 'ts2', 'ts3'], 'ts4')
     dummy_source = (4.0, 4.0, 1, 'vss', 'vss', 'vss')
@@ -352,9 +380,7 @@ def input_stage():
     right, top = pair(floor, 1.05, y_box, 'inp', 'inn', 'fp', 'fn', 'common_d', units)
     right, top = pair(floor, right + 5.0, y_box, 'shift_p', 'shift_n', 'fp', 'fn', 'common_s', units)
     floor.close_channel(top)
-
-    floor.route(PORTS, {'vdd', 'vss'}, PROBES)
-    return cell
+    return floor
 
 
 def nmos_iso():
@@ -367,7 +393,7 @@ def nmos_iso():
     via(cell, 1, 1.0, tie_y + 0.3)
     floor.pin('vss', 1.0, tie_y + 0.3)
     floor.close_channel(tie_y + 0.6)
-    floor.route(['d', 'g', 's', 'vdd', 'vss'], {'vdd', 'vss'})
+    floor.route(['d', 'g', 's', 'vdd', 'vss'], SUPPLIES)
     return cell
 
 
@@ -378,7 +404,8 @@ def picture(gds, png):
     view.load_layer_props(os.path.join(kit, 'tech/sg13g2.lyp'))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1400, 860)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(png, 1400, int(1400 * box.height() / box.width()) + 40)
 
 
 if __name__ == '__main__':
