@@ -153,7 +153,6 @@ class Floor:
 
 
 def mos(floor, x0, base, kind, wf, l, ng, d, g, s, tap_net):
-    """One device with gate bar on top, drain bar on Metal2 and sources to the tap or their own bar."""
     cell = floor.cell
     pitch = l + 0.38
     pcell(cell, 'nmosHV' if kind == 'n' else 'pmosHV', x0, base, w=um(wf * ng), l=um(l), ng=ng)
@@ -195,7 +194,6 @@ def mos(floor, x0, base, kind, wf, l, ng, d, g, s, tap_net):
 
 
 def row(floor, base, kind, groups):
-    """Groups of devices that share a well and a tap strip; returns the top of the row."""
     cell = floor.cell
     x = 0.0
     row_top = base
@@ -223,7 +221,6 @@ def row(floor, base, kind, groups):
 
 
 def pair(floor, x_box, y_box, gate_a, gate_b, drain_a, drain_b, common, units):
-    """Interdigitated pair with a dummy unit at each end, in an isolbox with its p-well on the common source."""
     cell = floor.cell
     wf, l = 10.0, 0.6
     pitch = l + 0.38
@@ -288,7 +285,6 @@ def pair(floor, x_box, y_box, gate_a, gate_b, drain_a, drain_b, common, units):
 
 
 def trim_dac(prefix, ref, bits, sign):
-    """Device lists of one offset DAC, by row."""
     def net(name):
         return f'{prefix}.{name}'
     units = [(4.0, 4.0, 2 ** k, net(f'unit{k}_mid'), net('unit_ref'), 'vss') for k in range(3, -1, -1)]
@@ -314,8 +310,9 @@ def trim_dac(prefix, ref, bits, sign):
 PORTS = ['vdd', 'vss', 'inp', 'inn', 'fp', 'fn', 'nb', 'nbc', 'pb', 'pbc', 'vxo',
          'td4', 'td3', 'td2', 'td1', 'td0', 'ts4', 'ts3', 'ts2', 'ts1', 'ts0']
 
-# inner nets labelled for probes and for the isolbox check
 SUPPLIES = {'vdd', 'vss'}
+
+# inner nets labelled for probes and for the isolbox check
 PROBES = ['shift_p', 'shift_n', 'common_d', 'common_s', 'ref_d', 'ref_s', 'replica', 'steer_common']
 
 
@@ -330,6 +327,7 @@ def input_stage():
     return cell
 
 
+# devices as (finger width, length, fingers, drain, gate, source)
 def draw_stage(floor):
     dac_d = trim_dac('trim_d', 'ref_d', ['td0', 'td1', 'td2', 'td3'], 'td4')
     dac_s = trim_dac('trim_s', 'ref_s', ['ts0', 'ts1', 'ts2', 'ts3'], 'ts4')
@@ -383,8 +381,8 @@ def draw_stage(floor):
     return floor
 
 
+# two units of the pair in an isolbox, checked alone against layout/nmos_iso.spice
 def nmos_iso():
-    """One pair device in an isolbox with its ties, for a first check of the kit's devices."""
     cell = layout.create_cell('nmos_iso')
     floor = Floor(cell)
     right, top = pair(floor, 1.05, 1.05, 'g', 'g', 'd', 'd', 's', ['a', 'b'])
