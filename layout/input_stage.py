@@ -343,16 +343,17 @@ def draw_stage(floor):
     base = floor.close_channel(top) + 2.3
     top = row(floor, base, 'n', [('vss', [dummy_source] + steer_sources[2:] + dac_s[0][::-1] + [dummy_source], False)])
 
-    # cascodes, replica followers and inverters
+    # cascodes, replica followers, inverters and keepers
     steer_cascodes = [(4.0, 1.0, 10, 'common_d', 'nbc', 'tail_d_mid'), (4.0, 1.0, 2, 'ref_d', 'nbc', 'diode_d_mid'),
                       (4.0, 1.0, 2, 'ref_s', 'nbc', 'diode_s_mid'), (4.0, 1.0, 10, 'common_s', 'nbc', 'tail_s_mid')]
     replica_a = (2.0, 1.0, 1, 'vdd', 'shift_p', 'replica')
     replica_b = (2.0, 1.0, 1, 'vdd', 'shift_n', 'replica')
     dummy_replica = (2.0, 1.0, 1, 'vss', 'vss', 'vss')
+    keepers = [(0.3, 10.0, 1, 'common_d', 'nb', 'vss'), (0.3, 10.0, 1, 'common_s', 'nb', 'vss')]
     base = floor.close_channel(top) + 2.3
     top = row(floor, base, 'n', [('vss', [dummy_cascode] + dac_d[1] + steer_cascodes + dac_s[1][::-1] + [dummy_cascode]
                                   + [dummy_replica, replica_a, replica_b, replica_b, replica_a, dummy_replica]
-                                  + dac_d[2] + dac_s[2], False)])
+                                  + dac_d[2] + dac_s[2] + keepers, False)])
 
     # pmos: dac copies and switches, steer tail, steer pair in its own well
     steer_a = (10.0, 1.0, 2, 'ref_s', 'replica', 'steer_common')
