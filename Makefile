@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= gm
 CORNER ?= tt
 
-.PHONY: all venv signoff check test trim-table crossings bench layout clean
+.PHONY: all venv signoff check test trim-table crossings bench layout picture clean
 
 all: venv signoff
 
@@ -16,7 +16,7 @@ build/venv/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: venv
@@ -26,7 +26,7 @@ check: test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-trim-table: venv
+trim-table: venv layout
 	PYTHONPATH=. $(PYTHON) tools/trim_table.py
 
 # the crossing corners, once outside CI; writes doc/crossings.rst
@@ -34,14 +34,27 @@ crossings: venv
 	PYTHONPATH=. $(PYTHON) tools/crossings.py
 
 # one bench at one corner, for design work: make bench BENCH=loop CORNER=slow_cold
-bench: venv
+bench: venv layout
 	signoff sim signoff/toddle_rail.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# drawn input stage and the single-device cell that first checked the kit's isolbox
-layout:
-	$(PYTHON_EXE) layout/input_stage.py
-	$(PYTHON_EXE) layout/input_stage.py nmos_iso
-	$(PYTHON_EXE) layout/input_stage.py picture
+# drawn input stage, the single-device cell that first checked the kit's isolbox, and the
+# netlist that the configurations simulate
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT := build/layout/input_stage.gds build/layout/input_stage.extracted.spice
+
+layout: $(LAYOUT)
+
+build/layout/input_stage.gds: layout/input_stage.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE, a Python with the klayout module, is not set" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/input_stage.py
+	$(KLAYOUT_PYTHON) layout/input_stage.py nmos_iso
+
+build/layout/input_stage.extracted.spice: build/layout/input_stage.gds layout/extract.py $(wildcard cells/*.spice)
+	python3 layout/extract.py
+
+# the committed picture of the layout
+picture: build/layout/input_stage.gds
+	$(KLAYOUT_PYTHON) layout/input_stage.py picture
 
 clean:
-	rm -rf build/signoff
+	rm -rf build/signoff build/layout build/standin build/extracted

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from toddle_rail import gm
-from toddle_rail.netlist import flatten, widest_group
+from toddle_rail.netlist import current, flatten, widest_group
 from toddle_rail.ngspice import Corner, SimulationError, header_at, run
 from toddle_rail.spice_output import read_table
 
@@ -105,14 +105,24 @@ def pins(vdd, code, shifted_steps=0):
 
 
 def tail_probes(netlist):
-    """ngspice vectors whose sums are the shifted and the direct tail currents, found by their connections."""
+    """The tail devices of each pair, found in the netlist by their connections (gate on the diode, source on vss)."""
     devices = flatten(Path(netlist).read_text(), "input_stage")
-    return {side: [device.probe("xinput") for device in widest_group(devices, "sg13_hv_nmos", g=gate, s="vss")]
+    return {side: widest_group(devices, "sg13_hv_nmos", g=gate, s="vss")
             for side, gate in (("shifted", "ref_s"), ("direct", "ref_d"))}
 
 
+def blocks(netlist):
+    """The netlist that signoff gives, and the schematic of every other block of the amplifier."""
+    text = Path(netlist).read_text()
+    lines = [f".include {netlist}"]
+    for block in ("bias", "input_stage", "summing_stage", "output_stage"):
+        if not re.search(rf"(?mi)^\.subckt {block}\s", text):
+            lines.append(f".include {ROOT / 'cells' / block}.spice")
+    return "\n".join(lines)
+
+
 def deck(corner, title, header, vdd, code, circuit, control, shifted_steps=0):
-    return (f"{title}\n{header}\n.include {corner.netlist}\n"
+    return (f"{title}\n{header}\n{blocks(corner.netlist)}\n"
             + SUPPLIES % {"vdd": f"{vdd:g}", "pins": pins(vdd, code, shifted_steps)} + circuit
             + "\n.options method=gear reltol=1e-4\n.control\nset appendwrite\n" + control + "\n.endc\n.end\n")
 
@@ -122,10 +132,11 @@ def loop_circuit(vdd):
 
 
 def dc_lines(probes, vdd, table):
-    return f"""save all {" ".join(probes["shifted"] + probes["direct"])}
+    saved = " ".join(device.probe("xinput") for device in probes["shifted"] + probes["direct"])
+    return f"""save all {saved}
 dc vin 0 {vdd:g} {DC_STEP:g}
-let shifted = {" + ".join(probes["shifted"])}
-let direct = {" + ".join(probes["direct"])}
+let shifted = {current(probes["shifted"], "xinput")}
+let direct = {current(probes["direct"], "xinput")}
 let follower = v(xinput.shift_p)
 let fold_p = v(fp)
 let fold_n = v(fn)

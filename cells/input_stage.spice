@@ -7,7 +7,7 @@
 * direct pair
 xdirect_p fp inp common_d common_d sg13_hv_nmos w=600u l=0.6u ng=60    ; w/l 1000, ic near 0.03
 xdirect_n fn inn common_d common_d sg13_hv_nmos w=600u l=0.6u ng=60    ; 360 um^2 for mismatch and flicker
-xwell_d common_d vdd vss isolbox w=26u l=96u
+xwell_d common_d vdd vss isolbox w=17.4u l=129.72u
 
 * level shift
 xfollower_p vdd vss inp shift_p pb follower
@@ -16,7 +16,7 @@ xfollower_n vdd vss inn shift_n pb follower
 * shifted pair
 xshifted_p fp shift_p common_s common_s sg13_hv_nmos w=600u l=0.6u ng=60
 xshifted_n fn shift_n common_s common_s sg13_hv_nmos w=600u l=0.6u ng=60
-xwell_s common_s vdd vss isolbox w=26u l=96u
+xwell_s common_s vdd vss isolbox w=17.4u l=129.72u
 
 * keepers
 * A pair whose tail the steer has turned off keeps about 30 nA, so its common source and

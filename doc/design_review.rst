@@ -110,3 +110,53 @@ Second reading of the plan
      - serious
      - Project row trim_table, max 0 at every corner.
      - row trim_table on the gm bench
+
+Review of the landed circuit
+----------------------------
+
+The netlists, benches and CI run of the first whole amplifier were read, and the gm bench was rerun at single points. The input stage itself was found flat, and most of what the gm row reported came from the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - D1
+     - The gm bench closed the follower with 20 pF only, so at vcm = 0 and vcm = vdd the output stood on a rail, the summing stage saturated and the pairs were unbalanced. At ff, bcs, 3.0 V, 85 C it read 10.1% at vcm = 0 where the short-circuit Gm is flat.
+     - serious
+     - The bench now holds the output at mid-supply with a dc servo that shifts inn by the common mode's distance from mid-supply, and reads Gm on the input stage at that dc point with the folding nodes held.
+     - crossing run ff_low of ``make crossings`` (``doc/crossings.rst``); row gm_flatness at every corner
+   * - D2
+     - A common-mode ac drive with inn = out gave the pairs 1 V of common-mode signal, so the bench read Gm / (1 + T·dVos/dVcm), 8.3 uS instead of 150.5 uS at tt with the shifted DAC at 8 steps.
+     - serious
+     - Differential drive of +0.5 and -0.5 through 1 kohm on each input, no common-mode ac.
+     - project row gm_under_trim (bench gm_dac, tt)
+   * - D3
+     - With a tail steered off, that pair's common source and isolated well had no dc path, and operating points came from ngspice's transient fallback, one with a pair carrying more than its tail.
+     - serious
+     - A 30 nA keeper on each common source, 1 Tohm from every node to ground (``rshunt``) in every bench, and the command benches fail on a transient operating point.
+     - every bench; ``toddle_rail/ngspice.py`` refuses "Transient op started"
+   * - D4
+     - fast_hot (bcs rppd) and ss with bcs passives needed code 0, the end of the range.
+     - minor
+     - The crossover string's step grew from about 40 mV to about 70 mV a code, centred on the typical code.
+     - project row crossover_range at every corner, and the crossing runs
+   * - D5
+     - The shifted and direct tails are not equal under mismatch, which steps Gm between the two regions, and no run showed Gm under mismatch.
+     - minor
+     - Project row gm_mismatch on the production table's code, with the tail ratio printed for each sample.
+     - row gm_mismatch, 10 samples at tt
+   * - D6
+     - The start-up bench had an ideal IREF present at t = 0 from a supply that did not ramp, a 10 us ramp and the input at mid-supply only.
+     - minor
+     - IREF and its bench supply ramp with vdd in 1 us, with the input at 0.2 V, mid-supply and vdd - 0.2 V, and the 10 us ramp as a fourth case.
+     - row startup, worst of the four cases
+   * - D7
+     - Into 20 kohm and 20 pF the unity-gain bandwidth falls near the rails as the output saturates (0.76 MHz at vdd - 0.1 V at fast_hot), while the loop bench stops 0.5 V inside them.
+     - minor
+     - No circuit change. The README states the range of the loop bench, and the datasheet will state the output range over which the rows hold.
+     - loop bench at 0.5 V, 1.1 V, mid-supply and vdd - 0.5 V

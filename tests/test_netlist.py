@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from toddle_rail.netlist import NetlistError, flatten, value, widest_group
+from toddle_rail.netlist import NetlistError, current, flatten, value, widest_group
 
 CASES = Path(__file__).parent / "cases"
 
@@ -54,3 +54,12 @@ def test_instance_with_the_wrong_port_count_fails():
     text = (CASES / "tails_hierarchical.spice").read_text().replace("xright vdd vss ref_b common_b", "xright vdd vss ref_b")
     with pytest.raises(NetlistError, match="xright gives 3 nets to mirror, which has 4 ports"):
         flatten(text, "stage")
+
+
+def test_fingers_written_source_first_come_back_reversed():
+    text = (CASES / "tails_flat.spice").read_text().replace("X1 xleft_tail_mid ref_a vss vss", "X1 vss ref_a xleft_tail_mid vss")
+    tail = widest_group(flatten(text, "stage"), "sg13_hv_nmos", g="ref_a", s="vss")
+
+    assert [(device.path, device.reversed) for device in tail] == [(("x0",), False), (("x1",), True)]
+    assert tail[1].nets["s"] == "vss" and tail[1].nets["d"] == "xleft_tail_mid"
+    assert current(tail, "xinput") == "0 + @n.xinput.x0.nsg13_hv_nmos[ids] - @n.xinput.x1.nsg13_hv_nmos[ids]"

@@ -19,10 +19,16 @@ class Device:
     cell: str
     nets: dict
     width: float
+    reversed: bool = False
 
     def probe(self, top_instance, quantity="ids"):
         """The ngspice vector of a quantity of this device under an instance of the flattened subcircuit."""
         return f"@n.{'.'.join((top_instance,) + self.path)}.n{self.cell}[{quantity}]"
+
+
+def current(devices, top_instance):
+    """An ngspice expression for the summed drain current of devices under an instance of the flattened subcircuit."""
+    return "0" + "".join((" - " if device.reversed else " + ") + device.probe(top_instance) for device in devices)
 
 
 def value(text):
@@ -92,9 +98,19 @@ def widest_group(devices, cell, **terminals):
     """The devices of one cell that share every terminal named and one drain, the drain group of largest total width.
 
     A multi-finger device extracted as parallel fingers comes back whole, so its currents can be summed.
+    An extractor may write drain and source either way round: a device that matches only with the two
+    exchanged comes back exchanged, with reversed set, so its ids is the negative of the current meant.
     """
-    matching = [device for device in devices if device.cell == cell
-                and all(device.nets[terminal] == net for terminal, net in terminals.items())]
+    matching = []
+    for device in devices:
+        if device.cell != cell:
+            continue
+        if all(device.nets[terminal] == net for terminal, net in terminals.items()):
+            matching.append(device)
+            continue
+        exchanged = dict(device.nets, d=device.nets["s"], s=device.nets["d"])
+        if all(exchanged[terminal] == net for terminal, net in terminals.items()):
+            matching.append(Device(device.path, device.cell, exchanged, device.width, not device.reversed))
     if not matching:
         named = ", ".join(f"{terminal} on {net}" for terminal, net in terminals.items())
         raise NetlistError(f"no {cell} with {named}")
