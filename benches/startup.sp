@@ -51,7 +51,9 @@ foreach case 0 1 2 3
   alterparam level=$&target
   reset
   save v(out) v(inp)
-  tran 0.05u 100u uic
+
+  * a 20 ns step limit carries the well boxes' diode model through the ramp at sf, 3.0 V, -20 C
+  tran 0.05u 100u 0 0.02u uic
   let error = abs(v(out)-v(inp))
   meas tran last_out when error=0.01 cross=last
   meas tran final_error_v max error from=90u to=100u

@@ -36,3 +36,33 @@ Flatness could not place the handover
 -------------------------------------
 
 With the load fixed, the worst deviation at tt sat at vcm = 0 for every code, so the eight codes differed in flatness by 0.01% and the search took code 0, the latest handover. Codes within 0.05% of the flattest now count as equally flat, and the one whose handover middle lies nearest 1.1 V, the centre of the 3.0 V, -20 C window, is taken.
+
+The gm bench measured its own loop
+----------------------------------
+
+The gm bench drove inp alone with inn tied to out, so the pairs saw 1 V of common-mode ac and the bench read Gm / (1 + T·dVos/dVcm). With 20 pF and no resistive load the follower's output also stood on a rail at vcm = 0 and vcm = vdd, where the summing stage saturated. The fast_hot figure of 5.065% and the slope above 2 V that this page once left unexplained were both the bench's. The whole amplifier now finds its dc points in a servo that keeps the output at mid-supply, and the input stage is then driven differentially at each point with its folding nodes held at the voltages that the summing stage gave them. The same corner now reads 0.26% (``signoff sim signoff/toddle_rail.toml gm --corner fast_hot``), and the crossing ff, bcs, 3.0 V, 85 C reads 0.267% (``make crossings``).
+
+Operating points from the transient fallback
+--------------------------------------------
+
+When the steer turns a tail off, that pair's common source and isolated well were held only by junction leakage, and ngspice reached some points of the noise, follower and gm benches only through its transient operating point. Each common source now has a 30 nA keeper. The keepers alone made the noise bench at slow_cold worse (two points failed outright where one had fallen back), because gmin stepping still failed on the pairs' high-impedance nodes. Every configuration now also sets ``rshunt=1e12``, after which the noise bench at slow_cold reached every point directly, and the command benches fail on any "Transient op started" in a log.
+
+Closed-loop ac points failed to converge at fast_hot
+----------------------------------------------------
+
+The first version of the new gm bench ran an ac analysis of the whole closed-loop amplifier at each common mode. Every point needed its own operating point from scratch, about 1.1 s each with gmin stepping, and eight points above 2.3 V at fast_hot failed altogether ("AC operating point failed"). The closed loop is now solved once as a dc sweep, which converges from point to point, and the ac analysis runs on the input stage and bias alone with the folding nodes and inn held at that sweep's values. The gm bench at fast_hot went from failing after 6 minutes to 93 s.
+
+No crossover code left at low resistance
+----------------------------------------
+
+The crossover string stepped vxo by about 40 mV a code, so the bcs rppd corner needed code 0, the end of the range (fast_hot, and ss with bcs passives). The segments were scaled by 1.7 (34 um, 68 um and 136 um of 0.5 um rppd) and the base shortened to keep the typical code in the middle. The search now picks codes 2 to 5 over the locked and crossing corners.
+
+Start-up stopped by the well diode at sf_cold
+---------------------------------------------
+
+With the reference and the supply ramping together in 1 us, the start-up deck at sf, 3.0 V, -20 C with the input at vdd - 0.2 V stopped at 154 ns with "Timestep too small" in the isolbox's diode model. A 20 ns limit on the time step carries it through the ramp, and the case settles in 7.25 us.
+
+Extracted netlist with every finger a device
+--------------------------------------------
+
+Magic writes each finger of the drawn stage as its own device (577 in all), and the first dc sweep of the extracted stage inside the amplifier at tt reached its first point only through the transient fallback. ``layout/extract.py`` now joins parallel fingers into one device of ng fingers with their areas and perimeters added, as the schematic writes them (96 devices), and the same sweep converges directly.

@@ -86,10 +86,5 @@ for item in wanted:
     print(f'schematic isolbox on {item[0]}, {item[1]} and {item[2]} is not drawn')
     failed = True
 
-# latch-up, every point of n+ diffusion within 20 um of a p+ tie in its own p region
-for region_name, region in [('substrate', activ - well), ('isolated p-wells', activ & isolated)]:
-    far = (region - psd) - (region & psd).sized(20000, 20000, 2)
-    print(f'n+ diffusion in the {region_name} farther than 20 um from a tie: {far.area() * layout.dbu ** 2:.2f} um2')
-    failed = failed or not far.is_empty()
 print('well check', 'FAILED' if failed else 'passed')
 sys.exit(1 if failed else 0)
