@@ -1,8 +1,3 @@
-"""Two-point offset trim of one mismatch sample, then the trimmed offset over common mode.
-
-Offset is read as out - inp of the unity-gain follower with no resistive
-load; the open-loop gain adds at most VDD/AOL, about 35 uV at 3.6 V and 100 dB.
-"""
 import sys
 from pathlib import Path
 
@@ -29,8 +24,15 @@ vxo2 xo2 0 {vdd*xo2_bit}
 vxo1 xo1 0 {vdd*xo1_bit}
 vxo0 xo0 0 {vdd*xo0_bit}
 %(trim_pins)s
-vcm inp 0 {vdd/2}
-xdut vdd 0 inp out out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 toddle_rail
+
+* dc servo: inn follows out shifted by the common mode's distance from mid-supply, so the output
+* idles at mid-supply at every common mode and the amplifier's gain adds no error that moves with it
+vcm src 0 {vdd/2}
+vmid mid 0 {vdd/2}
+rsource_p src inp 1k
+eservo drive out src mid 1
+rsource_n drive inn 1k
+xdut vdd 0 inp inn out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 toddle_rail
 cload out 0 20p
 """
 
@@ -59,7 +61,7 @@ def at_level(table, td_code, ts_code, levels):
 alterparam ts_code={ts_code}
 reset
 dc vcm {levels[0]:.4f} {levels[-1]:.4f} {step:.4f}
-let vos = v(out) - v(inp)
+let vos = v(inn) - v(inp)
 wrdata {table} vos
 destroy all"""
 

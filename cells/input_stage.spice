@@ -19,7 +19,7 @@ xshifted_n fn shift_n common_s common_s sg13_hv_nmos w=600u l=0.6u ng=60
 xwell_s common_s vdd vss isolbox w=17.4u l=129.72u
 
 * keepers
-* A pair whose tail the steer has turned off keeps about 30 nA, so its common source and
+* A pair whose tail the steer has turned off keeps about 27 nA, so its common source and
 * well always have a dc path and no operating point needs the transient fallback.
 xkeeper_d common_d nb vss vss sg13_hv_nmos w=0.3u l=10u
 xkeeper_s common_s nb vss vss sg13_hv_nmos w=0.3u l=10u

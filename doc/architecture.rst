@@ -44,7 +44,7 @@ Operation
 
 Both pairs are sg13_hv_nmos devices of w = 600 um, l = 0.6 um in 60 fingers (W/L = 1000, W·L = 360 um²), at gm/ID of 29 /V. Each pair sits in an isolated p-well with its body on its own common source, and the isolbox diode is in the schematic. The followers (w = 80 um, l = 5 um) lift the inputs by 0.95 V at tt and 1.04 V at slow_cold, which covers the shifted pair's VGS plus its cascoded tail's headroom plus 0.1 V.
 
-The replica detector copies the shifted common mode one NMOS VGS lower. The PMOS steer pair compares it with vxo and splits 2 uA between two cascoded NMOS diodes. The two tails, ten units each, are mirrored from the diodes, so they sum to 10 uA whatever the split. The DAC of each pair samples its pair's tail at one tenth, so a code's correction scales with that pair's share and fades out with it. A keeper of about 30 nA (w = 0.3 um, l = 10 um on nb) sits on each common source, so a pair whose tail is steered off still has a dc path through its source and isolated well.
+The replica detector copies the shifted common mode one NMOS VGS lower. The PMOS steer pair compares it with vxo and splits 2 uA between two cascoded NMOS diodes. The two tails, ten units each, are mirrored from the diodes, so they sum to 10 uA whatever the split. The DAC of each pair samples its pair's tail at one tenth, so a code's correction scales with that pair's share and fades out with it. A keeper of about 27 nA at tt (w = 0.3 um, l = 10 um on nb) sits on each common source, so a pair whose tail is steered off still has a dc path through its source and isolated well.
 
 The crossover string is 4 uA from PMOS units in about 290 kohm of rppd referred to VSS. XO[2:0] short binary segments at the string's foot, so code 7 gives the lowest vxo, and one code moves vxo by about 70 mV and the handover by about 55 mV to 77 mV. Because the followers' VSG and the replica's VGS track, the right vxo moves little between transistor corners, and the code mainly absorbs the rppd spread. The search chose code 3 at tt, 5 at slow_cold (wcs rppd) and 2 at fast_hot (bcs rppd), and codes 2 to 5 at the crossing corners (``doc/crossings.rst``), so at least two codes are left on each side.
 
@@ -86,7 +86,7 @@ Circuit and testbench details
 * The summing stage makes a local gate for its folding sources from one nb unit, because sources at the unit's density could not leave the direct pair enough drain voltage at fast_hot.
 * steer and trim_dac carry nbc and pbc for their cascodes, and the summing and output stages share the class-AB stack gates stackp and stackn, because the floating current source copies the control pair.
 * The handover is 0.20 V to 0.28 V wide (10% to 90%). The PMOS steer pair's slope factor and the replica's gain set it.
-* Offset is read as out - inp of the unity-gain follower with no resistive load. The open-loop gain then adds at most VDD/AOL, about 35 uV at 3.6 V and 100 dB.
+* Offset is read as inn - inp of the whole amplifier in the same dc servo as the gm bench, so the output idles at mid-supply at every common mode and the finite gain adds no error that moves with common mode. The follower form (out - inp with out on inn) reached one point of a mismatch sample only through the transient fallback.
 * The gm bench first closes the whole amplifier in a dc servo that shifts inn by the common mode's distance from mid-supply, so the output idles at mid-supply and both pairs are balanced from VSS to VDD, and sweeps the common mode by dc in 10 mV steps. It then runs the input stage and the bias alone at each level's dc point, with the folding nodes held at the voltages that the summing stage gave them, and reads the short-circuit Gm at 1 kHz under a differential drive of ±0.5 through 1 kohm on each input. Levels are 50 mV apart, and 10 mV apart from 0.2 V below the handover to 0.2 V above it.
 * The crossover code search uses only the shifted pair's share of the tail and the follower gain, both from dc sweeps at 3.3 V and 27 C. It takes the code whose handover middle lies nearest 1.1 V among those whose handover ends at least 0.4 V below the common mode where the follower gain has fallen 1%. The bench finds the tail devices in the netlist by their connections (gate on the diode, source on vss), so the same probes serve the schematic and an extracted netlist.
 * Every bench runs with ``rshunt=1e12``, set once in the configuration's spice options. It puts 1 Tohm from every node to ground (3.6 pA at 3.6 V), because ngspice's gmin stepping fails at some common modes on the pairs' high-impedance nodes even with the keepers.

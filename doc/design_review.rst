@@ -138,7 +138,7 @@ The netlists, benches and CI run of the first whole amplifier were read, and the
    * - D3
      - With a tail steered off, that pair's common source and isolated well had no dc path, and operating points came from ngspice's transient fallback, one with a pair carrying more than its tail.
      - serious
-     - A 30 nA keeper on each common source, 1 Tohm from every node to ground (``rshunt``) in every bench, and the command benches fail on a transient operating point.
+     - A keeper of about 27 nA on each common source, 1 Tohm from every node to ground (``rshunt``) in every bench, and the command benches fail on a transient operating point.
      - every bench; ``toddle_rail/ngspice.py`` refuses "Transient op started"
    * - D4
      - fast_hot (bcs rppd) and ss with bcs passives needed code 0, the end of the range.

@@ -45,7 +45,7 @@ The gm bench drove inp alone with inn tied to out, so the pairs saw 1 V of commo
 Operating points from the transient fallback
 --------------------------------------------
 
-When the steer turns a tail off, that pair's common source and isolated well were held only by junction leakage, and ngspice reached some points of the noise, follower and gm benches only through its transient operating point. Each common source now has a 30 nA keeper. The keepers alone made the noise bench at slow_cold worse (two points failed outright where one had fallen back), because gmin stepping still failed on the pairs' high-impedance nodes. Every configuration now also sets ``rshunt=1e12``, after which the noise bench at slow_cold reached every point directly, and the command benches fail on any "Transient op started" in a log.
+When the steer turns a tail off, that pair's common source and isolated well were held only by junction leakage, and ngspice reached some points of the noise, follower and gm benches only through its transient operating point. Each common source now has a keeper of about 27 nA at tt. The keepers alone made the noise bench at slow_cold worse (two points failed outright where one had fallen back), because gmin stepping still failed on the pairs' high-impedance nodes. Every configuration now also sets ``rshunt=1e12``, after which the noise bench at slow_cold reached every point directly, and the command benches fail on any "Transient op started" in a log.
 
 Closed-loop ac points failed to converge at fast_hot
 ----------------------------------------------------
