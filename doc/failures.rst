@@ -66,3 +66,8 @@ Extracted netlist with every finger a device
 --------------------------------------------
 
 Magic writes each finger of the drawn stage as its own device (577 in all), and the first dc sweep of the extracted stage inside the amplifier at tt reached its first point only through the transient fallback. ``layout/extract.py`` now joins parallel fingers into one device of ng fingers with their areas and perimeters added, as the schematic writes them (96 devices), and the same sweep converges directly.
+
+Offset bench through the transient fallback
+-------------------------------------------
+
+Once a transient operating point counted as a failure, the offset bench failed in one of 20 mismatch samples at tt (sample 7), where the unity-gain follower's operating point at one trim point was found only by the fallback. The bench now holds the amplifier in the gm bench's dc servo, with the output at mid-supply, and reads the offset as inn - inp. All 20 samples then reached every point directly (``signoff sim signoff/toddle_rail.toml offset --corner tt``).
