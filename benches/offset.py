@@ -54,60 +54,69 @@ def trim_pins():
     return "\n".join(lines)
 
 
-def at_level(table, td_code, ts_code, levels):
-    """Control lines that set both codes and write the offset over an evenly spaced sweep."""
-    step = levels[1] - levels[0] if len(levels) > 1 else 1.0
-    return f"""alterparam td_code={td_code}
-alterparam ts_code={ts_code}
-reset
-dc vcm {levels[0]:.4f} {levels[-1]:.4f} {step:.4f}
-let vos = v(inn) - v(inp)
-wrdata {table} vos
-destroy all"""
+def sweep_lines(table, source, start, stop, step, td_code, ts_code):
+    """Control lines for one dc sweep with both codes set.
+
+    Every measurement is a sweep from vcm = 0 to the point wanted, because a lone point near vdd
+    solved from scratch reached ngspice's transient fallback in some mismatch samples.
+    """
+    lines = [f"alterparam td_code={td_code}", f"alterparam ts_code={ts_code}", "reset"]
+    lines += [f"dc {source} {start:.4f} {stop:.4f} {step:.4f}", "let vos = v(inn) - v(inp)", f"wrdata {table} vos",
+              "destroy all"]
+    return "\n".join(lines)
 
 
 def offsets(corner, name, steps):
-    """Run one deck of (table, td_code, ts_code, levels) steps and read each table back."""
-    for table, *_ in steps:
+    """Run one deck of (table, control lines) steps and read each table back as (sweep, vos)."""
+    for table, _ in steps:
         (corner.folder / table).unlink(missing_ok=True)
     text = (f"offset {name}\n.include {corner.header}\n.include {corner.netlist}\n"
             + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins()}
-            + MEASURE % {"steps": "\n".join(at_level(*step) for step in steps)})
+            + MEASURE % {"steps": "\n".join(lines for _, lines in steps)})
     run(corner.folder, name, text)
 
     found = []
-    for table, _, _, levels in steps:
+    for table, _ in steps:
         plot = read_table(corner.folder / table, ["vos"])
-        if plot.points != len(levels) or np.any(np.abs(plot.scale - np.asarray(levels)) > 1e-6):
-            raise SimulationError(f"{table}: {plot.points} points, expected {len(levels)} on the levels asked for")
         found.append((plot.scale, plot.vector("vos")))
     return found
 
 
+def at(sweep, level):
+    scale, vos = sweep
+    index = int(np.argmin(np.abs(scale - level)))
+    if abs(scale[index] - level) > 1e-6:
+        raise SimulationError(f"the sweep holds no point at {level:.4f}")
+    return float(vos[index])
+
+
 def main():
     corner = Corner.from_environment()
-    low, high = TRIM_INSET, corner.vdd - TRIM_INSET
+    vdd = corner.vdd
+    low, high = TRIM_INSET, vdd - TRIM_INSET
 
-    untrimmed_low, untrimmed_high, shifted_probe, direct_probe = offsets(corner, "measure", [
-        ("untrimmed_low.txt", 0, 0, [low]),
-        ("untrimmed_high.txt", 0, 0, [high]),
-        ("shifted_probe.txt", 0, PROBE_STEPS, [low]),
-        ("direct_probe.txt", PROBE_STEPS, 0, [high]),
+    # the probes set 8 steps on one dac; every sweep starts at vcm = 0, where its first operating point is easy
+    untrimmed, shifted_probe, direct_probe = offsets(corner, "measure", [
+        ("untrimmed.txt", sweep_lines("untrimmed.txt", "vcm", 0, vdd, SWEEP_STEP, 0, 0)),
+        ("shifted_probe.txt", sweep_lines("shifted_probe.txt", "vcm", 0, low, SWEEP_STEP, 0, PROBE_STEPS)),
+        ("direct_probe.txt", sweep_lines("direct_probe.txt", "vcm", 0, high, SWEEP_STEP, PROBE_STEPS, 0)),
     ])
-    vos_low, vos_high = untrimmed_low[1][0], untrimmed_high[1][0]
-    step_shifted = (shifted_probe[1][0] - vos_low) / PROBE_STEPS
-    step_direct = (direct_probe[1][0] - vos_high) / PROBE_STEPS
+    vos_low, vos_high = at(untrimmed, low), at(untrimmed, high)
+    step_shifted = (at(shifted_probe, low) - vos_low) / PROBE_STEPS
+    step_direct = (at(direct_probe, high) - vos_high) / PROBE_STEPS
     trim = trim_codes(vos_low, vos_high, step_shifted, step_direct)
 
-    levels = np.round(np.arange(0, corner.vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
+    levels = np.round(np.arange(0, vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
     repeat, trimmed = offsets(corner, "trimmed", [
-        ("repeat.txt", 0, 0, [low]),
-        ("trimmed.txt", trim.direct.code, trim.shifted.code, levels),
+        ("repeat.txt", sweep_lines("repeat.txt", "vcm", 0, vdd, SWEEP_STEP, 0, 0)),
+        ("trimmed.txt", sweep_lines("trimmed.txt", "vcm", 0, vdd, SWEEP_STEP, trim.direct.code, trim.shifted.code)),
     ])
+    if trimmed[0].size != levels.size or np.any(np.abs(trimmed[0] - levels) > 1e-6):
+        raise SimulationError(f"trimmed.txt: {trimmed[0].size} points, expected {levels.size} from 0 V to {vdd:g} V")
 
     # the second run must draw the same sample as the first
-    if abs(repeat[1][0] - vos_low) > REPEAT_TOLERANCE:
-        raise SimulationError(f"untrimmed offset moved from {vos_low:.7f} V to {repeat[1][0]:.7f} V between runs")
+    if abs(at(repeat, low) - vos_low) > REPEAT_TOLERANCE:
+        raise SimulationError(f"untrimmed offset moved from {vos_low:.7f} V to {at(repeat, low):.7f} V between runs")
 
     worst = worst_offset(*trimmed)
     print(f"codes: shifted {trim.shifted.code} ({trim.shifted.steps} steps), direct {trim.direct.code} "

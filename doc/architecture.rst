@@ -46,7 +46,7 @@ Both pairs are sg13_hv_nmos devices of w = 600 um, l = 0.6 um in 60 fingers (W/L
 
 The replica detector copies the shifted common mode one NMOS VGS lower. The PMOS steer pair compares it with vxo and splits 2 uA between two cascoded NMOS diodes. The two tails, ten units each, are mirrored from the diodes, so they sum to 10 uA whatever the split. The DAC of each pair samples its pair's tail at one tenth, so a code's correction scales with that pair's share and fades out with it. A keeper of about 27 nA at tt (w = 0.3 um, l = 10 um on nb) sits on each common source, so a pair whose tail is steered off still has a dc path through its source and isolated well.
 
-The crossover string is 4 uA from PMOS units in about 290 kohm of rppd referred to VSS. XO[2:0] short binary segments at the string's foot, so code 7 gives the lowest vxo, and one code moves vxo by about 70 mV and the handover by about 55 mV to 77 mV. Because the followers' VSG and the replica's VGS track, the right vxo moves little between transistor corners, and the code mainly absorbs the rppd spread. The search chose code 3 at tt, 5 at slow_cold (wcs rppd) and 2 at fast_hot (bcs rppd), and codes 2 to 5 at the crossing corners (``doc/crossings.rst``), so at least two codes are left on each side.
+The crossover string is 4 uA from PMOS units in about 290 kohm of rppd (at code 3) referred to VSS. XO[2:0] short binary segments at the string's foot, so code 7 gives the lowest vxo. One code moves vxo by 71 mV with typical rppd, 79 mV with wcs and 64 mV with bcs (a dc run of the bias alone with tt devices at 3.3 V and 27 C, from 1.427 V at code 0 to 0.927 V at code 7 with typical rppd), and moves the handover by 77 mV to 95 mV in the gm bench's search at the three locked corners. Because the followers' VSG and the replica's VGS track, the right vxo moves little between transistor corners, and the code mainly absorbs the rppd spread. The search chose code 3 at tt, 5 at slow_cold (wcs rppd) and 2 at fast_hot (bcs rppd), and codes 2 to 5 at the crossing corners (``doc/crossings.rst``), so at least two codes are left on each side.
 
 The folding sources carry 12 uA each (half the tail plus 7 uA). They run at a quarter of the unit's density from a local gate made by one nb unit, so they stay saturated with the folding nodes 0.18 V to 0.25 V below vdd, and the direct pair keeps 0.2 V to 0.37 V across it at vcm = vdd. The output devices (w = 130 um, l = 1 um) idle near 30 uA. Miller capacitors of 7.0 pF (cap_cmim) with 3.9 kohm nulling resistors (rppd) go from the output to gp and to gn.
 
@@ -66,7 +66,7 @@ The trim pins are static, driven from the host chip's trim register in the vdd d
    * - Crossover
      - xo2 xo1 xo0
      - 0 to 7, binary; 7 gives the lowest vxo
-     - about 70 mV of vxo, 55 mV to 77 mV of handover
+     - 64 mV to 79 mV of vxo, 77 mV to 95 mV of handover
      - chosen at 3.3 V and 27 C for each part, held over supply and temperature
    * - Direct pair offset
      - td4 td3 td2 td1 td0
@@ -86,7 +86,7 @@ Circuit and testbench details
 * The summing stage makes a local gate for its folding sources from one nb unit, because sources at the unit's density could not leave the direct pair enough drain voltage at fast_hot.
 * steer and trim_dac carry nbc and pbc for their cascodes, and the summing and output stages share the class-AB stack gates stackp and stackn, because the floating current source copies the control pair.
 * The handover is 0.20 V to 0.28 V wide (10% to 90%). The PMOS steer pair's slope factor and the replica's gain set it.
-* Offset is read as inn - inp of the whole amplifier in the same dc servo as the gm bench, so the output idles at mid-supply at every common mode and the finite gain adds no error that moves with common mode. The follower form (out - inp with out on inn) reached one point of a mismatch sample only through the transient fallback.
+* Offset is read as inn - inp of the whole amplifier in the same dc servo as the gm bench, so the output idles at mid-supply at every common mode and the finite gain adds no error that moves with common mode. Each reading is a dc sweep from vcm = 0 to the point wanted, because lone points near vdd solved from scratch reached the transient fallback in some mismatch samples.
 * The gm bench first closes the whole amplifier in a dc servo that shifts inn by the common mode's distance from mid-supply, so the output idles at mid-supply and both pairs are balanced from VSS to VDD, and sweeps the common mode by dc in 10 mV steps. It then runs the input stage and the bias alone at each level's dc point, with the folding nodes held at the voltages that the summing stage gave them, and reads the short-circuit Gm at 1 kHz under a differential drive of ±0.5 through 1 kohm on each input. Levels are 50 mV apart, and 10 mV apart from 0.2 V below the handover to 0.2 V above it.
 * The crossover code search uses only the shifted pair's share of the tail and the follower gain, both from dc sweeps at 3.3 V and 27 C. It takes the code whose handover middle lies nearest 1.1 V among those whose handover ends at least 0.4 V below the common mode where the follower gain has fallen 1%. The bench finds the tail devices in the netlist by their connections (gate on the diode, source on vss), so the same probes serve the schematic and an extracted netlist.
 * Every bench runs with ``rshunt=1e12``, set once in the configuration's spice options. It puts 1 Tohm from every node to ground (3.6 pA at 3.6 V), because ngspice's gmin stepping fails at some common modes on the pairs' high-impedance nodes even with the keepers.

@@ -70,4 +70,4 @@ Magic writes each finger of the drawn stage as its own device (577 in all), and 
 Offset bench through the transient fallback
 -------------------------------------------
 
-Once a transient operating point counted as a failure, the offset bench failed in one of 20 mismatch samples at tt (sample 7), where the unity-gain follower's operating point at one trim point was found only by the fallback. The bench now holds the amplifier in the gm bench's dc servo, with the output at mid-supply, and reads the offset as inn - inp. All 20 samples then reached every point directly (``signoff sim signoff/toddle_rail.toml offset --corner tt``).
+Once a transient operating point counted as a failure, the offset bench failed in one of 20 mismatch samples at tt (sample 7), where the unity-gain follower's operating point at one trim point was found only by the fallback. Holding the amplifier in the gm bench's dc servo, with the output at mid-supply and the offset read as inn - inp, passed all 20 samples on the extracted input stage but failed 13 of 20 on the schematic, always at a lone point near vdd solved from scratch (``signoff sim signoff/toddle_rail.toml offset --schematic --corner tt``). Every measurement is now a dc sweep from vcm = 0, where the first operating point is easy, to the point wanted, and the same command then passed all 20 schematic samples.

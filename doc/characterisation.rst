@@ -1,0 +1,113 @@
+Characterisation
+================
+
+The figures on this page come from the CI run of commit fc9b25a (``signoff run`` inside ``.ci/run`` on a clean clone), where every bench simulates the drawn input stage's extracted netlist, unless a paragraph names another run.
+
+Input stage
+-----------
+
+The gm bench chose crossover codes 3 (tt), 5 (slow_cold) and 2 (fast_hot) at 3.3 V and 27 C. At the corner itself these put the handover's middle at 1.136 V, 1.076 V and 1.085 V and its 1% end at 1.371 V, 1.277 V and 1.366 V. In the search the chosen codes end the handover 0.70 V, 0.69 V and 0.83 V below the common mode where the follower gain has fallen 1%, against the 0.4 V that the search requires. One code moves the handover by 86 mV at tt, 95 mV at slow_cold (wcs rppd) and 77 mV at fast_hot (bcs rppd). At slow_cold codes 0 and 1 end the handover too close to the follower's gain drop and do not qualify.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Mean Gm
+     - Lowest and highest Gm
+     - Worst deviation
+     - Tail sum spread
+   * - tt
+     - 3
+     - 150.63 uS
+     - 150.14 uS, 151.38 uS
+     - 0.495% at 1.14 V
+     - 0.133%
+   * - slow_cold
+     - 5
+     - 178.40 uS
+     - 177.49 uS, 179.83 uS
+     - 0.804% at 1.08 V
+     - 0.124%
+   * - fast_hot
+     - 2
+     - 124.40 uS
+     - 124.08 uS, 124.61 uS
+     - 0.260% at 0 V
+     - 0.161%
+
+At tt and slow_cold the worst point is the handover's bump, where each pair carries part of the tail. At fast_hot the curve falls smoothly by 0.3 uS from 0.3 V down to 0 V and that end is the worst point. The loop's dc servo leaves the inputs balanced within 15 uV at every level. The schematic gives the same Gm figures within 0.001 percentage points.
+
+In the ten mismatch samples at tt with the production table's code, the ratio of the shifted pair's whole tail to the direct pair's ranges from 0.9775 to 1.0248, and the flatness from 0.393% to 1.691%. The worst sample (sample 9) also has the ratio farthest from unity, 1.0248, which steps Gm between the two regions.
+
+The pair device's gm/ID was measured against its source voltage and its drain current by the pair_gmid bench (``signoff sim signoff/toddle_rail.toml pair_gmid`` at all three corners, in the run of commit 72e9902; no row reads it, and the pair device has not changed since). With the body tied to the source, gm/ID does not move with VSB in the model: 28.94 /V at tt, 34.51 /V at slow_cold and 23.77 /V at fast_hot at 5 uA, from VSB = 0 to VDD - 0.8 V. With the body at VSS it rises from 28.94 /V to 32.68 /V at tt over the same range, a spread of ±6.07% (half the range over its centre), ±5.08% at slow_cold and ±7.66% at fast_hot. Against drain current, 1 uA to 10 uA with the body on the source, gm/ID moves by ±0.95% at tt, ±1.56% at slow_cold and ±0.44% at fast_hot.
+
+Noise and offset
+----------------
+
+The worst input noise is at 0.1 V of common mode at every corner, where the shifted pair and the followers carry the signal. The largest contributors at fast_hot, input-referred at 10 kHz, are the two follower sources (17.36 nV/rtHz each), the two followers (15.74 nV/rtHz each) and the shifted pair (15.26 nV/rtHz each). The extracted netlist names these devices x1 and x4, x65 and x21, and x9 and x16. The schematic run (``signoff sim ... noise --schematic``) gives the same densities under the schematic's names.
+
+Over the 20 mismatch samples at tt the untrimmed offset is at most 1.53 mV near VSS and 1.58 mV near VDD, one DAC step moves it by 0.296 mV to 0.338 mV (shifted DAC 0.296 mV to 0.334 mV, direct DAC 0.299 mV to 0.338 mV), and no code reached the end of its range. The trimmed offset over common mode is 0.103 mV to 0.484 mV.
+
+Bench times
+-----------
+
+Wall times in the CI run of commit fc9b25a on 8 cores, read from the run folders. Runs at different corners and samples overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - Wall time
+   * - gm (search and sweep)
+     - 3
+     - 128 s (fast_hot)
+     - 128 s
+   * - gm_table (mismatch)
+     - 10
+     - 96 s
+     - 182 s
+   * - gm_dac
+     - 1
+     - 47 s
+     - 47 s
+   * - offset
+     - 20
+     - 14 s
+     - 47 s
+   * - noise
+     - 3
+     - 46 s
+     - 63 s
+   * - startup
+     - 3
+     - 50 s
+     - 58 s
+   * - thd
+     - 3
+     - 44 s
+     - 44 s
+   * - step
+     - 3
+     - 20 s
+     - 22 s
+   * - follower
+     - 3
+     - 11 s
+     - 16 s
+   * - loop
+     - 3
+     - 8 s
+     - 13 s
+   * - idd
+     - 1
+     - 2 s
+     - 2 s
+   * - gm on the drawn stage alone (input_stage configuration)
+     - 3
+     - 116 s
+     - 116 s
+
+signoff reported 300 s for the amplifier's rows and 120 s for the drawn stage's, and the whole ``.ci/run`` took 7 min 52 s.
