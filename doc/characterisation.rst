@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The figures on this page come from the CI run of commit fc9b25a (``signoff run`` inside ``.ci/run`` on a clean clone), where every bench simulates the drawn input stage's extracted netlist, unless a paragraph names another run.
+The figures on this page come from the CI run of commit cf11c6f (``signoff run`` inside ``.ci/run`` on a clean clone), where every bench simulates the drawn input stage's extracted netlist, unless a paragraph names another run.
 
 Input stage
 -----------
@@ -52,7 +52,7 @@ Over the 20 mismatch samples at tt the untrimmed offset is at most 1.53 mV near 
 Bench times
 -----------
 
-Wall times in the CI run of commit fc9b25a on 8 cores, read from the run folders. Runs at different corners and samples overlap.
+Wall times in the CI run of commit cf11c6f on 8 cores, read from the times of the files in each run folder. Runs at different corners and samples overlap.
 
 .. list-table::
    :header-rows: 1
@@ -63,51 +63,51 @@ Wall times in the CI run of commit fc9b25a on 8 cores, read from the run folders
      - Wall time
    * - gm (search and sweep)
      - 3
-     - 128 s (fast_hot)
-     - 128 s
+     - 115 s (fast_hot)
+     - 115 s
    * - gm_table (mismatch)
      - 10
-     - 96 s
-     - 182 s
+     - 92 s
+     - 169 s
    * - gm_dac
      - 1
-     - 47 s
-     - 47 s
+     - 43 s
+     - 43 s
    * - offset
      - 20
-     - 14 s
-     - 47 s
+     - 15 s
+     - 45 s
    * - noise
      - 3
-     - 46 s
-     - 63 s
+     - 36 s
+     - 54 s
    * - startup
      - 3
-     - 50 s
-     - 58 s
+     - 40 s
+     - 44 s
    * - thd
      - 3
-     - 44 s
-     - 44 s
+     - 39 s
+     - 43 s
    * - step
      - 3
-     - 20 s
-     - 22 s
+     - 16 s
+     - 18 s
    * - follower
      - 3
-     - 11 s
+     - 9 s
      - 16 s
    * - loop
      - 3
      - 8 s
-     - 13 s
+     - 15 s
    * - idd
      - 1
-     - 2 s
-     - 2 s
+     - 3 s
+     - 3 s
    * - gm on the drawn stage alone (input_stage configuration)
      - 3
-     - 116 s
-     - 116 s
+     - 106 s
+     - 106 s
 
-signoff reported 300 s for the amplifier's rows and 120 s for the drawn stage's, and the whole ``.ci/run`` took 7 min 52 s.
+signoff reported 277 s for the amplifier's rows and 109 s for the drawn stage's, and the whole ``.ci/run`` took 7 min 19 s.
