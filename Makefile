@@ -49,9 +49,9 @@ build/layout/input_stage.gds: layout/input_stage.py
 	$(KLAYOUT_PYTHON) layout/input_stage.py
 	$(KLAYOUT_PYTHON) layout/input_stage.py nmos_iso
 
-build/layout/input_stage.extracted.spice: build/layout/input_stage.gds layout/extract.py layout/check_wells.py $(wildcard cells/*.spice)
+build/layout/input_stage.extracted.spice: build/venv/.done build/layout/input_stage.gds layout/extract.py layout/check_wells.py $(wildcard cells/*.spice)
 	$(KLAYOUT_PYTHON) layout/check_wells.py build/layout/input_stage.gds cells/input_stage.spice
-	python3 layout/extract.py
+	PYTHONPATH=. $(PYTHON) layout/extract.py
 
 # the committed picture of the layout
 picture: build/layout/input_stage.gds

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from toddle_rail.netlist import NetlistError, current, flatten, value, widest_group
+from toddle_rail.netlist import NetlistError, current, flatten, join_fingers, value, widest_group
 
 CASES = Path(__file__).parent / "cases"
 
@@ -63,3 +63,37 @@ def test_fingers_written_source_first_come_back_reversed():
     assert [(device.path, device.reversed) for device in tail] == [(("x0",), False), (("x1",), True)]
     assert tail[1].nets["s"] == "vss" and tail[1].nets["d"] == "xleft_tail_mid"
     assert current(tail, "xinput") == "0 + @n.xinput.x0.nsg13_hv_nmos[ids] - @n.xinput.x1.nsg13_hv_nmos[ids]"
+
+
+def joined_devices():
+    text = join_fingers((CASES / "fingers_extracted.spice").read_text())
+    return text, {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+def test_fingers_join_with_areas_on_their_own_nets():
+    text, devices = joined_devices()
+
+    # three 4 um fingers of the tail, one written source first: source on vss, 0.88 pF of area each there
+    tail = devices["X0"]
+    assert tail[1:6] == ["tail_mid", "ref", "vss", "vss", "sg13_hv_nmos"]
+    parameters = dict(word.split("=") for word in tail[6:])
+    assert value(parameters["w"]) == pytest.approx(12e-6)
+    assert parameters["ng"] == "3"
+    assert value(parameters["as"]) == pytest.approx(3 * 0.88e-12)
+    assert value(parameters["ad"]) == pytest.approx(3 * 0.76e-12)
+    assert value(parameters["ps"]) == pytest.approx(3 * 5.24e-6)
+    assert parameters["pre_layout"] == "0"
+
+    # the pair's two fingers join, in the first finger's order; a longer finger stays apart
+    pair = dict(word.split("=") for word in devices["X3"][6:])
+    assert devices["X3"][1:4] == ["a", "g", "common"] and pair["ng"] == "2"
+    assert value(pair["ad"]) == pytest.approx(1.9e-12 + 1.9e-12)
+    assert value(pair["as"]) == pytest.approx(1.9e-12 + 1.1e-12)
+    assert "X5" in devices and "X1" not in devices and "X4" not in devices
+
+
+def test_lines_that_are_not_one_finger_devices_are_kept():
+    text, devices = joined_devices()
+    assert "X6 vdd pb b vdd sg13_hv_pmos ad=0.5p pd=3u as=0.6p ps=4u w=2u l=1u ng=2" in text
+    assert "C0 a vss 1.2f" in text
+    assert text.rstrip().endswith(".ends")

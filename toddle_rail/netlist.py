@@ -118,3 +118,51 @@ def widest_group(devices, cell, **terminals):
     for device in matching:
         groups.setdefault(device.nets["d"], []).append(device)
     return max(groups.values(), key=lambda group: sum(device.width for device in group))
+
+
+def join_fingers(text, cells=("sg13_hv_nmos", "sg13_hv_pmos")):
+    """A flat netlist with the parallel one-finger devices of each kit transistor joined into one device of ng fingers.
+
+    Fingers join when they share cell, length, gate, body and the pair of diffusion nets, in either
+    order. Widths add, and areas and perimeters add on the side of their own net. The rail, where
+    a device has one (vss for nmos, vdd for pmos), is put on the source side. Every other line is
+    kept as it is.
+    """
+    joined, kept = {}, []
+    for line in text.splitlines():
+        words = line.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        if not words or words[0][0].lower() != "x" or len(positional) != 5 or positional[4] not in cells:
+            kept.append(line)
+            continue
+        drain, gate, source, body, cell = positional
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if value(parameters.get("ng", "1")) != 1:
+            kept.append(line)
+            continue
+
+        key = (cell, parameters["l"], gate, body, *sorted((drain, source)))
+        if key not in joined:
+            rail = "vss" if cell.endswith("nmos") else "vdd"
+            ends = (source, drain) if drain == rail else (drain, source)
+            others = {name: text for name, text in parameters.items() if name not in ("w", "l", "ng", "ad", "pd", "as", "ps")}
+            joined[key] = {"name": words[0], "ends": ends, "fingers": 0, "w": 0.0, "others": others,
+                           "sides": {ends[0]: [0.0, 0.0], ends[1]: [0.0, 0.0]}}
+        device = joined[key]
+        device["fingers"] += 1
+        device["w"] += value(parameters["w"])
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            side = device["sides"][net]
+            side[0] += value(parameters.get(area, "0"))
+            side[1] += value(parameters.get(perimeter, "0"))
+
+    lines = [line for line in kept if not line.lower().startswith(".ends")]
+    for (cell, length, gate, body, *_), device in joined.items():
+        drain, source = device["ends"]
+        ad, pd = device["sides"][drain] if drain != source else [x / 2 for x in device["sides"][drain]]
+        as_, ps = device["sides"][source] if drain != source else [ad, pd]
+        others = "".join(f" {name}={text}" for name, text in device["others"].items())
+        lines.append(f"{device['name']} {drain} {gate} {source} {body} {cell} w={device['w']:.6g} l={length} "
+                     f"ng={device['fingers']} ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g}{others}")
+    lines += [line for line in kept if line.lower().startswith(".ends")]
+    return "\n".join(lines) + "\n"
