@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The figures on this page come from the CI run of commit cf11c6f (``signoff run`` inside ``.ci/run`` on a clean clone), where every bench simulates the drawn input stage's extracted netlist, unless a paragraph names another run.
+The figures on this page come from the CI run of commit cf11c6f (``signoff run`` inside ``.ci/run`` on a clean clone), where every bench simulates the drawn input stage's extracted netlist, unless a paragraph names another run. The CI run of commit 8c5927d, whose extraction step orders each joined device's drain and source differently, gave the same figures.
 
 Input stage
 -----------

@@ -15,7 +15,7 @@ toddle-rail is a rail-to-rail input, class-AB output amplifier for a wearable bi
 
 ## Results
 
-The figures below are the worst over the locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives), or over the fixed-seed mismatch samples at tt where the row names them. The extracted column comes from `signoff run` inside `.ci/run` on a clean clone of commit cf11c6f (its `spec/values.csv`), where every bench simulates the drawn input stage's extracted netlist with the bias, summing and output stages as schematics. signoff labels those rows "schematic" because three of the four blocks are. The schematic column comes from `signoff sim signoff/toddle_rail.toml BENCH --schematic` on the same netlists. A mismatch sample draws differently on the two netlists, because the extracted devices have other names, so the sample rows compare spreads rather than samples.
+The figures below are the worst over the locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives), or over the fixed-seed mismatch samples at tt where the row names them. The extracted column comes from `signoff run` inside `.ci/run` on a clean clone of commit 8c5927d (its `spec/values.csv`), where every bench simulates the drawn input stage's extracted netlist with the bias, summing and output stages as schematics. signoff labels those rows "schematic" because three of the four blocks are. The schematic column comes from `signoff sim signoff/toddle_rail.toml BENCH --schematic` on the same netlists. A mismatch sample draws differently on the two netlists, because the extracted devices have other names, so the sample rows compare spreads rather than samples.
 
 | Row | Limit | Extracted input stage | Schematic |
 |---|---|---|---|
@@ -45,7 +45,7 @@ The project's own rows, in the same run:
 
 The drawn input stage has its own configuration, `signoff/input_stage.toml`, of kind analog. In the same CI run it passed drc with no error, its gm bench gave 0.495 %, 0.804 % and 0.26 % at tt, slow_cold and fast_hot on the extracted netlist with the production table's code, and its planted layout fault was caught. Its area is 35,027 um² (287.6 um by 121.8 um). Its lvs item stays open with a reason that starts with 'tool:', because signoff 1.6c refuses the kit's isolbox in a schematic ("neither a defined subcircuit nor a device of the kit") although the kit's ngspice models define it. `make layout` stands in for it: it runs `signoff extract` against the schematic without the two well boxes, which matches the other 93 devices and all 21 ports, and `layout/check_wells.py` checks that each drawn isolbox has the schematic's p-well, ring and substrate nets and size.
 
-Both configurations end in SIGNOFF OPEN. The open items are the lvs item above, the row model_agreement, and the parts listed in `signoff/pending` that are not built yet (the model, its bench and fault, the production trim on the model, the drift bench, the Monte Carlo and drift targets and the datasheet). The whole `.ci/run` took 7 min 19 s on 8 cores, and an earlier run of commit fc9b25a gave the same figures.
+Both configurations end in SIGNOFF OPEN. The open items are the lvs item above, the row model_agreement, and the parts listed in `signoff/pending` that are not built yet (the model, its bench and fault, the production trim on the model, the drift bench, the Monte Carlo and drift targets and the datasheet). The whole `.ci/run` took 8 min 28 s on 8 cores, and the earlier runs of commits fc9b25a, cf11c6f and 4d2ae08 gave the same figures.
 
 The loop bench measures bandwidth and phase margin with the input at 0.5 V, 1.1 V, mid-supply and VDD - 0.5 V, and the rows above hold over that range. Closer to the rails the output saturates into 20 kOhm and 20 pF and the bandwidth falls, so no row is claimed there.
 
