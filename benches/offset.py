@@ -54,29 +54,24 @@ def trim_pins():
     return "\n".join(lines)
 
 
-def sweep_lines(table, source, start, stop, step, td_code, ts_code):
-    """Control lines for one dc sweep with both codes set.
+def offsets(corner, name, sweeps):
+    """Run one deck of (table, stop, td_code, ts_code) sweeps and read each table back as (vcm, vos).
 
-    Every measurement is a sweep from vcm = 0 to the point wanted, because a lone point near vdd
+    Every reading is a dc sweep from vcm = 0 to the point wanted, because a lone point near vdd
     solved from scratch reached ngspice's transient fallback in some mismatch samples.
     """
-    lines = [f"alterparam td_code={td_code}", f"alterparam ts_code={ts_code}", "reset"]
-    lines += [f"dc {source} {start:.4f} {stop:.4f} {step:.4f}", "let vos = v(inn) - v(inp)", f"wrdata {table} vos",
-              "destroy all"]
-    return "\n".join(lines)
-
-
-def offsets(corner, name, steps):
-    """Run one deck of (table, control lines) steps and read each table back as (sweep, vos)."""
-    for table, _ in steps:
+    lines = []
+    for table, stop, td_code, ts_code in sweeps:
         (corner.folder / table).unlink(missing_ok=True)
+        lines += [f"alterparam td_code={td_code}", f"alterparam ts_code={ts_code}", "reset",
+                  f"dc vcm 0 {stop:.4f} {SWEEP_STEP:.4f}", "let vos = v(inn) - v(inp)", f"wrdata {table} vos",
+                  "destroy all"]
     text = (f"offset {name}\n.include {corner.header}\n.include {corner.netlist}\n"
-            + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins()}
-            + MEASURE % {"steps": "\n".join(lines for _, lines in steps)})
+            + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins()} + MEASURE % {"steps": "\n".join(lines)})
     run(corner.folder, name, text)
 
     found = []
-    for table, _ in steps:
+    for table, *_ in sweeps:
         plot = read_table(corner.folder / table, ["vos"])
         found.append((plot.scale, plot.vector("vos")))
     return found
@@ -95,11 +90,11 @@ def main():
     vdd = corner.vdd
     low, high = TRIM_INSET, vdd - TRIM_INSET
 
-    # the probes set 8 steps on one dac; every sweep starts at vcm = 0, where its first operating point is easy
+    # the probes set 8 steps on one dac
     untrimmed, shifted_probe, direct_probe = offsets(corner, "measure", [
-        ("untrimmed.txt", sweep_lines("untrimmed.txt", "vcm", 0, vdd, SWEEP_STEP, 0, 0)),
-        ("shifted_probe.txt", sweep_lines("shifted_probe.txt", "vcm", 0, low, SWEEP_STEP, 0, PROBE_STEPS)),
-        ("direct_probe.txt", sweep_lines("direct_probe.txt", "vcm", 0, high, SWEEP_STEP, PROBE_STEPS, 0)),
+        ("untrimmed.txt", vdd, 0, 0),
+        ("shifted_probe.txt", low, 0, PROBE_STEPS),
+        ("direct_probe.txt", high, PROBE_STEPS, 0),
     ])
     vos_low, vos_high = at(untrimmed, low), at(untrimmed, high)
     step_shifted = (at(shifted_probe, low) - vos_low) / PROBE_STEPS
@@ -108,8 +103,8 @@ def main():
 
     levels = np.round(np.arange(0, vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
     repeat, trimmed = offsets(corner, "trimmed", [
-        ("repeat.txt", sweep_lines("repeat.txt", "vcm", 0, vdd, SWEEP_STEP, 0, 0)),
-        ("trimmed.txt", sweep_lines("trimmed.txt", "vcm", 0, vdd, SWEEP_STEP, trim.direct.code, trim.shifted.code)),
+        ("repeat.txt", vdd, 0, 0),
+        ("trimmed.txt", vdd, trim.direct.code, trim.shifted.code),
     ])
     if trimmed[0].size != levels.size or np.any(np.abs(trimmed[0] - levels) > 1e-6):
         raise SimulationError(f"trimmed.txt: {trimmed[0].size} points, expected {levels.size} from 0 V to {vdd:g} V")

@@ -65,7 +65,7 @@ With the reference and the supply ramping together in 1 us, the start-up deck at
 Extracted netlist with every finger a device
 --------------------------------------------
 
-Magic writes each finger of the drawn stage as its own device (577 in all), and the first dc sweep of the extracted stage inside the amplifier at tt reached its first point only through the transient fallback. ``layout/extract.py`` now joins parallel fingers into one device of ng fingers with their areas and perimeters added, as the schematic writes them (96 devices), and the same sweep converges directly.
+Magic writes each finger of the drawn stage as its own device (577 in all), and the first dc sweep of the extracted stage inside the amplifier at tt reached its first point only through the transient fallback. ``layout/extract.py`` now joins parallel fingers into one device of ng fingers with their areas and perimeters added, as the schematic writes them (97 devices, fingers of different widths kept apart), and the same sweep converges directly.
 
 Offset bench through the transient fallback
 -------------------------------------------

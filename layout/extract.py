@@ -11,26 +11,8 @@ STANDIN = ROOT / "build" / "standin"
 OUTPUT = ROOT / "build" / "layout" / "input_stage.extracted.spice"
 WELL = re.compile(r"(?m)^x\S+ .* isolbox .*$")
 
-CONFIG = """kind = "analog"
-kit = "ihp-sg13g2"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 3.3
-temp = 27
-
-[[corner]]
-name = "slow_cold"
-process = "ss"
-vdd = 3.0
-temp = -20
-
-[[corner]]
-name = "fast_hot"
-process = "ff"
-vdd = 3.6
-temp = 85
+# the drawn stage's own configuration, read against the copy of the schematic
+CONFIG = """include = "signoff/input_stage.limits.toml"
 
 [library]
 cells = ["input_stage"]

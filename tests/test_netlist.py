@@ -97,3 +97,12 @@ def test_lines_that_are_not_one_finger_devices_are_kept():
     assert "X6 vdd pb b vdd sg13_hv_pmos ad=0.5p pd=3u as=0.6p ps=4u w=2u l=1u ng=2" in text
     assert "C0 a vss 1.2f" in text
     assert text.rstrip().endswith(".ends")
+
+
+def test_fingers_of_another_width_stay_apart():
+    text = (CASES / "fingers_extracted.spice").read_text().replace(
+        "X2 tail_mid ref vss vss sg13_hv_nmos ad=0.76p pd=4.38u as=0.88p ps=5.24u w=4u",
+        "X2 tail_mid ref vss vss sg13_hv_nmos ad=0.76p pd=4.38u as=0.88p ps=5.24u w=8u")
+    devices = {line.split()[0]: line for line in join_fingers(text).splitlines() if line.startswith("X")}
+    assert "ng=2" in devices["X0"] and "w=8e-06" in devices["X0"]
+    assert "ng=1" in devices["X2"] and "w=8e-06" in devices["X2"]

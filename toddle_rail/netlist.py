@@ -49,18 +49,18 @@ def subcircuits(text):
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.strip())
 
-    found, current = {}, None
+    found, name = {}, None
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            current = words[1].lower()
+            name = words[1].lower()
             ports = [word.lower() for word in words[2:] if "=" not in word]
-            found[current] = (ports, [])
+            found[name] = (ports, [])
         elif keyword == ".ends":
-            current = None
-        elif current and keyword.startswith("x"):
-            found[current][1].append(words)
+            name = None
+        elif name and keyword.startswith("x"):
+            found[name][1].append(words)
     return found
 
 
@@ -123,8 +123,8 @@ def widest_group(devices, cell, **terminals):
 def join_fingers(text, cells=("sg13_hv_nmos", "sg13_hv_pmos")):
     """A flat netlist with the parallel one-finger devices of each kit transistor joined into one device of ng fingers.
 
-    Fingers join when they share cell, length, gate, body and the pair of diffusion nets, in either
-    order. Widths add, and areas and perimeters add on the side of their own net. The rail, where
+    Fingers join when they share cell, width, length, gate, body and the pair of diffusion nets, in
+    either order, so a joined device has equal fingers as the kit's model assumes. Widths add, and areas and perimeters add on the side of their own net. The rail, where
     a device has one (vss for nmos, vdd for pmos), is put on the source side. Every other line is
     kept as it is.
     """
@@ -141,7 +141,7 @@ def join_fingers(text, cells=("sg13_hv_nmos", "sg13_hv_pmos")):
             kept.append(line)
             continue
 
-        key = (cell, parameters["l"], gate, body, *sorted((drain, source)))
+        key = (cell, value(parameters["w"]), parameters["l"], gate, body, *sorted((drain, source)))
         if key not in joined:
             rail = "vss" if cell.endswith("nmos") else "vdd"
             ends = (source, drain) if drain == rail else (drain, source)
@@ -157,7 +157,7 @@ def join_fingers(text, cells=("sg13_hv_nmos", "sg13_hv_pmos")):
             side[1] += value(parameters.get(perimeter, "0"))
 
     lines = [line for line in kept if not line.lower().startswith(".ends")]
-    for (cell, length, gate, body, *_), device in joined.items():
+    for (cell, _, length, gate, body, *_), device in joined.items():
         drain, source = device["ends"]
         ad, pd = device["sides"][drain] if drain != source else [x / 2 for x in device["sides"][drain]]
         as_, ps = device["sides"][source] if drain != source else [ad, pd]
