@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The figures on this page come from the CI run of commit cf11c6f (``signoff run`` inside ``.ci/run`` on a clean clone), where every bench simulates the drawn input stage's extracted netlist, unless a paragraph names another run. The CI run of commit 8c5927d, whose extraction step orders each joined device's drain and source differently, gave the same figures.
+The figures on this page come from the CI run of commit 235125f (``signoff run`` inside ``.ci/run`` on a clean clone), where every bench simulates the drawn input stage's extracted netlist, unless a paragraph names another run.
 
 Input stage
 -----------
@@ -38,7 +38,7 @@ The gm bench chose crossover codes 3 (tt), 5 (slow_cold) and 2 (fast_hot) at 3.3
 
 At tt and slow_cold the worst point is the handover's bump, where each pair carries part of the tail. At fast_hot the curve falls smoothly by 0.3 uS from 0.3 V down to 0 V and that end is the worst point. The loop's dc servo leaves the inputs balanced within 15 uV at every level. The schematic gives the same Gm figures within 0.001 percentage points.
 
-In the ten mismatch samples at tt with the production table's code, the ratio of the shifted pair's whole tail to the direct pair's ranges from 0.9775 to 1.0248, and the flatness from 0.393% to 1.691%. The worst sample (sample 9) also has the ratio farthest from unity, 1.0248, which steps Gm between the two regions.
+In the ten mismatch samples at tt with the production table's code, the ratio of the shifted pair's whole tail to the direct pair's ranges from 0.9775 to 1.0248, and the flatness from 0.390% to 1.691%. The worst sample (sample 9) also has the ratio farthest from unity, 1.0248, which steps Gm between the two regions.
 
 The pair device's gm/ID was measured against its source voltage and its drain current by the pair_gmid bench (``signoff sim signoff/toddle_rail.toml pair_gmid`` at all three corners, in the run of commit 72e9902; no row reads it, and the pair device has not changed since). With the body tied to the source, gm/ID does not move with VSB in the model: 28.94 /V at tt, 34.51 /V at slow_cold and 23.77 /V at fast_hot at 5 uA, from VSB = 0 to VDD - 0.8 V. With the body at VSS it rises from 28.94 /V to 32.68 /V at tt over the same range, a spread of ±6.07% (half the range over its centre), ±5.08% at slow_cold and ±7.66% at fast_hot. Against drain current, 1 uA to 10 uA with the body on the source, gm/ID moves by ±0.95% at tt, ±1.56% at slow_cold and ±0.44% at fast_hot.
 
@@ -47,12 +47,12 @@ Noise and offset
 
 The worst input noise is at 0.1 V of common mode at every corner, where the shifted pair and the followers carry the signal. The largest contributors at fast_hot, input-referred at 10 kHz, are the two follower sources (17.36 nV/rtHz each), the two followers (15.74 nV/rtHz each) and the shifted pair (15.26 nV/rtHz each). The extracted netlist names these devices x1 and x4, x65 and x21, and x9 and x16. The schematic run (``signoff sim ... noise --schematic``) gives the same densities under the schematic's names.
 
-Over the 20 mismatch samples at tt the untrimmed offset is at most 1.53 mV near VSS and 1.58 mV near VDD, one DAC step moves it by 0.296 mV to 0.338 mV (shifted DAC 0.296 mV to 0.334 mV, direct DAC 0.299 mV to 0.338 mV), and no code reached the end of its range. The trimmed offset over common mode is 0.103 mV to 0.484 mV.
+Over the 20 mismatch samples at tt the untrimmed offset is at most 1.83 mV near VSS and 1.38 mV near VDD, one DAC step moves it by 0.293 mV to 0.339 mV (shifted DAC 0.293 mV to 0.332 mV, direct DAC 0.300 mV to 0.339 mV), and no code reached the end of its range. The trimmed offset over common mode is 0.086 mV to 0.511 mV.
 
 Bench times
 -----------
 
-Wall times in the CI run of commit cf11c6f on 8 cores, read from the times of the files in each run folder. Runs at different corners and samples overlap.
+Wall times in the earlier CI run of commit cf11c6f on 8 cores, read from the times of the files in each run folder. Runs at different corners and samples overlap.
 
 .. list-table::
    :header-rows: 1

@@ -15,12 +15,12 @@ toddle-rail is a rail-to-rail input, class-AB output amplifier for a wearable bi
 
 ## Results
 
-The figures below are the worst over the locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives), or over the fixed-seed mismatch samples at tt where the row names them. The extracted column comes from `signoff run` inside `.ci/run` on a clean clone of commit 8c5927d (its `spec/values.csv`), where every bench simulates the drawn input stage's extracted netlist with the bias, summing and output stages as schematics. signoff labels those rows "schematic" because three of the four blocks are. The schematic column comes from `signoff sim signoff/toddle_rail.toml BENCH --schematic` on the same netlists. A mismatch sample draws differently on the two netlists, because the extracted devices have other names, so the sample rows compare spreads rather than samples.
+The figures below are the worst over the locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives), or over the fixed-seed mismatch samples at tt where the row names them. The extracted column comes from `signoff run` inside `.ci/run` on a clean clone of commit 235125f (its `spec/values.csv`), where every bench simulates the drawn input stage's extracted netlist with the bias, summing and output stages as schematics. signoff labels those rows "schematic" because three of the four blocks are. The schematic column comes from `signoff sim signoff/toddle_rail.toml BENCH --schematic` on the same netlists. A mismatch sample draws differently on the two netlists, because the extracted devices have other names, so the sample rows compare spreads rather than samples.
 
 | Row | Limit | Extracted input stage | Schematic |
 |---|---|---|---|
 | Input-stage Gm flatness over VSS to VDD (gm_flatness) | at most 6 % | 0.804 % (slow_cold), 0.26 to 0.804 | 0.805 % (slow_cold), 0.26 to 0.805 |
-| Trimmed offset over common mode, 20 samples (offset_trimmed) | at most 1.0 mV | 0.484 mV (sample 11), 0.103 to 0.484 | 0.454 mV (sample 20), 0.115 to 0.454 |
+| Trimmed offset over common mode, 20 samples (offset_trimmed) | at most 1.0 mV | 0.511 mV (sample 18), 0.086 to 0.511 | 0.454 mV (sample 20), 0.115 to 0.454 |
 | Follower THD, 10 kHz, 2 Vpp (thd) | at most -60 dB | -76.74 dB (fast_hot), -80.00 to -76.74 | -77.30 dB (fast_hot), -80.54 to -77.30 |
 | Unity-gain bandwidth, lowest of four input levels (ugb) | at least 1 MHz | 1.348 MHz (fast_hot), 1.348 to 1.657 | 1.351 MHz (fast_hot), 1.351 to 1.661 |
 | Phase margin, lowest of four input levels (phase_margin) | at least 55 deg | 72.5 deg (fast_hot), 72.5 to 77.9 | 73.4 deg (fast_hot), 73.4 to 78.8 |
@@ -38,14 +38,14 @@ The project's own rows, in the same run:
 
 | Row | Limit | Extracted input stage | Schematic |
 |---|---|---|---|
-| Gm flatness in 10 mismatch samples, production code (gm_mismatch) | at most 6 % | 1.691 % (sample 9), 0.393 to 1.691 | 1.493 % (sample 8), 0.666 to 1.493 |
+| Gm flatness in 10 mismatch samples, production code (gm_mismatch) | at most 6 % | 1.691 % (sample 9), 0.390 to 1.691 | 1.493 % (sample 8), 0.666 to 1.493 |
 | Gm change with the shifted DAC at 8 steps, 1.0 V to 1.3 V, tt (gm_under_trim) | at most 1 % | 0.113 % | 0.115 % |
 | Searched crossover code against the production table (trim_table) | 0 codes | 0 at every corner | 0 at every corner |
 | Spare crossover codes, fewer side (crossover_range) | at least 1 | 2 (slow_cold and fast_hot), 3 at tt | 2, 3 at tt |
 
 The drawn input stage has its own configuration, `signoff/input_stage.toml`, of kind analog. In the same CI run it passed drc with no error, its gm bench gave 0.495 %, 0.804 % and 0.26 % at tt, slow_cold and fast_hot on the extracted netlist with the production table's code, and its planted layout fault was caught. Its area is 35,027 um² (287.6 um by 121.8 um). Its lvs item stays open with a reason that starts with 'tool:', because signoff 1.6c refuses the kit's isolbox in a schematic ("neither a defined subcircuit nor a device of the kit") although the kit's ngspice models define it. `make layout` stands in for it: it runs `signoff extract` against the schematic without the two well boxes, which matches the other 93 devices and all 21 ports, and `layout/check_wells.py` checks that each drawn isolbox has the schematic's p-well, ring and substrate nets and size.
 
-Both configurations end in SIGNOFF OPEN. The open items are the lvs item above, the row model_agreement, and the parts listed in `signoff/pending` that are not built yet (the model, its bench and fault, the production trim on the model, the drift bench, the Monte Carlo and drift targets and the datasheet). The whole `.ci/run` took 8 min 28 s on 8 cores, and the earlier runs of commits fc9b25a, cf11c6f and 4d2ae08 gave the same figures.
+Both configurations end in SIGNOFF OPEN. The open items are the lvs item above, the row model_agreement, and the parts listed in `signoff/pending` that are not built yet (the model, its bench and fault, the production trim on the model, the drift bench, the Monte Carlo and drift targets and the datasheet). The whole `.ci/run` took 7 min 47 s on 8 cores. The earlier runs of commits fc9b25a to 147ec8b gave the same figures at the corners. Commit 235125f keeps a shorted dummy of another finger width apart in the extracted netlist, which adds one device and so changes every later mismatch draw of the extracted stage, so its sample rows differ from those runs.
 
 The loop bench measures bandwidth and phase margin with the input at 0.5 V, 1.1 V, mid-supply and VDD - 0.5 V, and the rows above hold over that range. Closer to the rails the output saturates into 20 kOhm and 20 pF and the bandwidth falls, so no row is claimed there.
 
