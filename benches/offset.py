@@ -1,10 +1,11 @@
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from toddle_rail.ngspice import Corner, SimulationError, run
-from toddle_rail.offset import trim_codes, worst_offset
+from toddle_rail.ngspice import Corner, SimulationError, header_at, run
+from toddle_rail.offset import Trim, trim_codes, worst_offset
 from toddle_rail.spice_output import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,8 +55,10 @@ def trim_pins():
     return "\n".join(lines)
 
 
-def offsets(corner, name, sweeps):
+def offsets(corner, name, sweeps, temp=None):
     """Run one deck of (table, stop, td_code, ts_code) sweeps and read each table back as (vcm, vos).
+
+    temp replaces the corner's temperature, for the drift bench's runs in the same sample.
 
     Every reading is a dc sweep from vcm = 0 to the point wanted, because a lone point near vdd
     solved from scratch reached ngspice's transient fallback in some mismatch samples.
@@ -66,7 +69,7 @@ def offsets(corner, name, sweeps):
         lines += [f"alterparam td_code={td_code}", f"alterparam ts_code={ts_code}", "reset",
                   f"dc vcm 0 {stop:.4f} {SWEEP_STEP:.4f}", "let vos = v(inn) - v(inp)", f"wrdata {table} vos",
                   "destroy all"]
-    text = (f"offset {name}\n.include {corner.header}\n.include {corner.netlist}\n"
+    text = (f"offset {name}\n{header_at(corner, temp=temp)}\n.include {corner.netlist}\n"
             + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins()} + MEASURE % {"steps": "\n".join(lines)})
     run(corner.folder, name, text)
 
@@ -85,8 +88,16 @@ def at(sweep, level):
     return float(vos[index])
 
 
-def main():
-    corner = Corner.from_environment()
+class Measured(NamedTuple):
+    trim: Trim
+    vos_low: float
+    vos_high: float
+    step_shifted: float
+    step_direct: float
+
+
+def production_trim(corner, temp=None):
+    """The two-point trim of this sample: offsets near each rail at code 0, and the codes that null them."""
     vdd = corner.vdd
     low, high = TRIM_INSET, vdd - TRIM_INSET
 
@@ -95,11 +106,21 @@ def main():
         ("untrimmed.txt", vdd, 0, 0),
         ("shifted_probe.txt", low, 0, PROBE_STEPS),
         ("direct_probe.txt", high, PROBE_STEPS, 0),
-    ])
+    ], temp)
     vos_low, vos_high = at(untrimmed, low), at(untrimmed, high)
     step_shifted = (at(shifted_probe, low) - vos_low) / PROBE_STEPS
     step_direct = (at(direct_probe, high) - vos_high) / PROBE_STEPS
     trim = trim_codes(vos_low, vos_high, step_shifted, step_direct)
+    return Measured(trim, vos_low, vos_high, step_shifted, step_direct)
+
+
+def main():
+    corner = Corner.from_environment()
+    vdd = corner.vdd
+    low = TRIM_INSET
+    measured = production_trim(corner)
+    trim, vos_low, vos_high = measured.trim, measured.vos_low, measured.vos_high
+    step_shifted, step_direct = measured.step_shifted, measured.step_direct
 
     levels = np.round(np.arange(0, vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
     repeat, trimmed = offsets(corner, "trimmed", [
