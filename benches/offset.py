@@ -4,13 +4,14 @@ from typing import NamedTuple
 
 import numpy as np
 
+from benches import gm as gm_bench
+from benches import model as model_bench
 from toddle_rail.ngspice import Corner, SimulationError, header_at, run
-from toddle_rail.offset import Trim, trim_codes, worst_offset
+from toddle_rail.offset import Trim, worst_offset
 from toddle_rail.spice_output import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_INSET = 0.3
-PROBE_STEPS = 8
 SWEEP_STEP = 0.05
 REPEAT_TOLERANCE = 1e-6
 
@@ -56,7 +57,9 @@ def trim_pins():
 
 
 def offsets(corner, name, sweeps, temp=None):
-    """Run one deck of (table, stop, td_code, ts_code) sweeps and read each table back as (vcm, vos).
+    """Run one deck of (table, stop, td_code, ts_code) sweeps and read each table back as (vcm, vos, fold).
+
+    fold is the mean of the two folding nodes, at which the model's blocks are held.
 
     temp replaces the corner's temperature, for the drift bench's runs in the same sample.
 
@@ -67,7 +70,8 @@ def offsets(corner, name, sweeps, temp=None):
     for table, stop, td_code, ts_code in sweeps:
         (corner.folder / table).unlink(missing_ok=True)
         lines += [f"alterparam td_code={td_code}", f"alterparam ts_code={ts_code}", "reset",
-                  f"dc vcm 0 {stop:.4f} {SWEEP_STEP:.4f}", "let vos = v(inn) - v(inp)", f"wrdata {table} vos",
+                  f"dc vcm 0 {stop:.4f} {SWEEP_STEP:.4f}", "let vos = v(inn) - v(inp)",
+                  "let fold = (v(xdut.fp) + v(xdut.fn))/2", f"wrdata {table} vos fold",
                   "destroy all"]
     text = (f"offset {name}\n{header_at(corner, temp=temp)}\n.include {corner.netlist}\n"
             + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins()} + MEASURE % {"steps": "\n".join(lines)})
@@ -75,13 +79,13 @@ def offsets(corner, name, sweeps, temp=None):
 
     found = []
     for table, *_ in sweeps:
-        plot = read_table(corner.folder / table, ["vos"])
-        found.append((plot.scale, plot.vector("vos")))
+        plot = read_table(corner.folder / table, ["vos", "fold"])
+        found.append((plot.scale, plot.vector("vos"), plot.vector("fold")))
     return found
 
 
 def at(sweep, level):
-    scale, vos = sweep
+    scale, vos = sweep[:2]
     index = int(np.argmin(np.abs(scale - level)))
     if abs(scale[index] - level) > 1e-6:
         raise SimulationError(f"the sweep holds no point at {level:.4f}")
@@ -92,35 +96,30 @@ class Measured(NamedTuple):
     trim: Trim
     vos_low: float
     vos_high: float
-    step_shifted: float
-    step_direct: float
+    model: object
+    fold: float
 
 
 def production_trim(corner, temp=None):
-    """The two-point trim of this sample: offsets near each rail at code 0, and the codes that null them."""
+    """The two-point trim of this sample: offsets near each rail at code 0 on the transistors, codes solved on the model."""
     vdd = corner.vdd
     low, high = TRIM_INSET, vdd - TRIM_INSET
-
-    # the probes set 8 steps on one dac
-    untrimmed, shifted_probe, direct_probe = offsets(corner, "measure", [
-        ("untrimmed.txt", vdd, 0, 0),
-        ("shifted_probe.txt", low, 0, PROBE_STEPS),
-        ("direct_probe.txt", high, PROBE_STEPS, 0),
-    ], temp)
+    (untrimmed,) = offsets(corner, "measure", [("untrimmed.txt", vdd, 0, 0)], temp)
     vos_low, vos_high = at(untrimmed, low), at(untrimmed, high)
-    step_shifted = (at(shifted_probe, low) - vos_low) / PROBE_STEPS
-    step_direct = (at(direct_probe, high) - vos_high) / PROBE_STEPS
-    trim = trim_codes(vos_low, vos_high, step_shifted, step_direct)
-    return Measured(trim, vos_low, vos_high, step_shifted, step_direct)
+
+    # the model's blocks hold the folding nodes where the amplifier put them
+    fold = float(np.mean(untrimmed[2]))
+    code = gm_bench.table_code(corner.trim_set)
+    fitted = model_bench.fit(corner, model_bench.find_probes(corner.netlist), code, fold, temp)[0]
+    return Measured(fitted.trim(vos_low, vos_high, low, high), vos_low, vos_high, fitted, fold)
 
 
 def main():
     corner = Corner.from_environment()
     vdd = corner.vdd
-    low = TRIM_INSET
+    low, high = TRIM_INSET, vdd - TRIM_INSET
     measured = production_trim(corner)
-    trim, vos_low, vos_high = measured.trim, measured.vos_low, measured.vos_high
-    step_shifted, step_direct = measured.step_shifted, measured.step_direct
+    trim, fitted = measured.trim, measured.model
 
     levels = np.round(np.arange(0, vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
     repeat, trimmed = offsets(corner, "trimmed", [
@@ -131,19 +130,26 @@ def main():
         raise SimulationError(f"trimmed.txt: {trimmed[0].size} points, expected {levels.size} from 0 V to {vdd:g} V")
 
     # the second run must draw the same sample as the first
-    if abs(at(repeat, low) - vos_low) > REPEAT_TOLERANCE:
-        raise SimulationError(f"untrimmed offset moved from {vos_low:.7f} V to {at(repeat, low):.7f} V between runs")
+    if abs(at(repeat, low) - measured.vos_low) > REPEAT_TOLERANCE:
+        raise SimulationError(f"untrimmed offset moved from {measured.vos_low:.7f} V to {at(repeat, low):.7f} V between runs")
 
-    worst = worst_offset(*trimmed)
+    worst = worst_offset(*trimmed[:2])
+    predicted = fitted.trimmed(levels, measured.vos_low, measured.vos_high, low, high, trim)
+    worst_predicted = worst_offset(levels, predicted)
+    step_shifted, step_direct = fitted.steps(low)[0], fitted.steps(high)[1]
     print(f"codes: shifted {trim.shifted.code} ({trim.shifted.steps} steps), direct {trim.direct.code} "
           f"({trim.direct.steps} steps)", file=sys.stderr)
-    print(f"untrimmed_low_mv = {abs(vos_low) * 1e3:.4f}")
-    print(f"untrimmed_high_mv = {abs(vos_high) * 1e3:.4f}")
+    print(f"untrimmed_low_mv = {abs(measured.vos_low) * 1e3:.4f}")
+    print(f"untrimmed_high_mv = {abs(measured.vos_high) * 1e3:.4f}")
     print(f"step_shifted_mv = {abs(step_shifted) * 1e3:.4f}")
     print(f"step_direct_mv = {abs(step_direct) * 1e3:.4f}")
+    print(f"code_shifted = {trim.shifted.steps}")
+    print(f"code_direct = {trim.direct.steps}")
     print(f"trim_clamped = {int(trim.shifted.clamped or trim.direct.clamped)}")
     print(f"trimmed_max_mv = {abs(worst.value) * 1e3:.4f}")
     print(f"trimmed_worst_cm_v = {worst.label:.3f}")
+    print(f"trimmed_model_mv = {abs(worst_predicted.value) * 1e3:.4f}")
+    print(f"trimmed_model_error_mv = {np.abs(predicted - trimmed[1]).max() * 1e3:.4f}")
 
 
 if __name__ == "__main__":

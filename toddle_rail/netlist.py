@@ -20,6 +20,11 @@ class Device:
     nets: dict
     width: float
     reversed: bool = False
+    parameters: tuple = ()
+
+    def instance(self, name, nets):
+        """An instance line of this device alone, on the nets given as (d, g, s, b), with its own parameters."""
+        return " ".join([name, *nets, self.cell, *self.parameters])
 
     def probe(self, top_instance, quantity="ids"):
         """The ngspice vector of a quantity of this device under an instance of the flattened subcircuit."""
@@ -86,7 +91,8 @@ def _flatten(cells, name, mapping, path, prefix, kit_cells, devices):
         instance = words[0].lower()
 
         if cell in kit_cells:
-            devices.append(Device(path + (instance,), cell, dict(zip(MOS_TERMINALS, nets)), value(parameters.get("w", "0"))))
+            devices.append(Device(path + (instance,), cell, dict(zip(MOS_TERMINALS, nets)), value(parameters.get("w", "0")),
+                                  parameters=tuple(f"{name}={text}" for name, text in parameters.items())))
         elif cell in cells:
             inner_ports = cells[cell][0]
             if len(inner_ports) != len(nets):
@@ -110,7 +116,7 @@ def widest_group(devices, cell, **terminals):
             continue
         exchanged = dict(device.nets, d=device.nets["s"], s=device.nets["d"])
         if all(exchanged[terminal] == net for terminal, net in terminals.items()):
-            matching.append(Device(device.path, device.cell, exchanged, device.width, not device.reversed))
+            matching.append(Device(device.path, device.cell, exchanged, device.width, not device.reversed, device.parameters))
     if not matching:
         named = ", ".join(f"{terminal} on {net}" for terminal, net in terminals.items())
         raise NetlistError(f"no {cell} with {named}")

@@ -39,8 +39,15 @@ def null_code(vos, step, bits=4):
     if not np.isfinite(vos) or not np.isfinite(step) or step == 0:
         raise MeasurementError(f"cannot trim an offset of {vos} V with a step of {step} V")
 
+    return trim_code(-vos / step, bits)
+
+
+def trim_code(exact_steps, bits=4):
+    """The sign-magnitude code nearest a signed step count, clamped to the DAC's range."""
+    if not np.isfinite(exact_steps):
+        raise MeasurementError(f"cannot trim by {exact_steps} steps")
     full_scale = 2**bits - 1
-    steps = round(-vos / step)
+    steps = round(float(exact_steps))
     clamped = abs(steps) > full_scale
     steps = int(np.clip(steps, -full_scale, full_scale))
 

@@ -1,0 +1,232 @@
+import sys
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from benches import gm as gm_bench
+from toddle_rail import gm, model
+from toddle_rail.netlist import current, flatten, widest_group
+from toddle_rail.ngspice import Corner, SimulationError, header_at, run
+from toddle_rail.spice_output import read_table
+
+DC_STEP = 0.01
+DIFFERENTIAL = 1e-3
+DAC_STEPS = 8
+
+# pair device alone: drain 0.5 V above its source, at source 0 and at vdd - 0.8 V, the top of the
+# pairs' common-source range
+DEVICE_DRAIN = 0.5
+DEVICE_SOURCE_DROP = 0.8
+GATE_STEP = 5e-4
+TAIL_FRACTIONS = (0.25, 0.5, 1.0)
+
+BLOCK_COLUMNS = ["shifted", "direct", "keeper_s", "keeper_d", "follower", "fold_current"]
+DEVICE_COLUMNS = ["shifted", "direct"]
+
+# input stage and bias alone: inputs through 1 kohm, inn below inp by vdiff, folding nodes held
+BLOCK_BENCH = """
+vin src 0 dc 0
+rsource_p src inp 1k
+vdiff src drive dc 0
+rsource_n drive inn 1k
+vhold_p fp_stage 0 dc %(fold)s
+vhold_n fn_stage 0 dc %(fold)s
+"""
+
+
+@dataclass(frozen=True)
+class Probes:
+    tails: dict
+    keepers: dict
+    pairs: dict
+
+
+def find_probes(netlist):
+    devices = flatten(Path(netlist).read_text(), "input_stage")
+    keepers = {side: widest_group(devices, "sg13_hv_nmos", d=f"common_{side[0]}", g="nb", s="vss")
+               for side in ("shifted", "direct")}
+    pairs = {"shifted": widest_group(devices, "sg13_hv_nmos", d="fp", g="shift_p", s="common_s")[0],
+             "direct": widest_group(devices, "sg13_hv_nmos", d="fp", g="inp", s="common_d")[0]}
+    return Probes(gm_bench.tail_probes(netlist), keepers, pairs)
+
+
+def pin_levels(vdd, code):
+    levels = {f"xo{bit}": (code >> bit) & 1 for bit in range(3)}
+    levels.update({f"{word}{bit}": 0 for word in ("td", "ts") for bit in range(5)})
+    return "\n".join(f"v{name} {name} 0 dc {vdd * level:g}" for name, level in levels.items())
+
+
+def block_sweeps(corner, probes, code, fold, header):
+    """Dc sweeps of the input stage and bias: plain, with 1 mV across the inputs, and with each dac at 8 steps."""
+    cases = {"plain": ([], 0.0), "differential": ([], DIFFERENTIAL),
+             "dac_shifted": ([f"ts{bit}" for bit in range(4) if DAC_STEPS >> bit & 1], 0.0),
+             "dac_direct": ([f"td{bit}" for bit in range(4) if DAC_STEPS >> bit & 1], 0.0)}
+    every = [device for group in (*probes.tails.values(), *probes.keepers.values()) for device in group]
+    saved = " ".join(device.probe("xinput") for device in every)
+    vdd = corner.vdd
+    lines = []
+    for name, (high_pins, differential) in cases.items():
+        (corner.folder / f"block_{name}.txt").unlink(missing_ok=True)
+        lines += [f"alter v{pin} dc = {vdd:g}" for pin in high_pins]
+        lines += [f"alter vdiff dc = {differential:g}", f"save all {saved}", f"dc vin 0 {vdd:g} {DC_STEP:g}",
+                  f"let shifted = {current(probes.tails['shifted'], 'xinput')}",
+                  f"let direct = {current(probes.tails['direct'], 'xinput')}",
+                  f"let keeper_s = {current(probes.keepers['shifted'], 'xinput')}",
+                  f"let keeper_d = {current(probes.keepers['direct'], 'xinput')}",
+                  "let follower = v(xinput.shift_p)",
+                  "let fold_current = i(vhold_p) - i(vhold_n)",
+                  f"wrdata block_{name}.txt {' '.join(BLOCK_COLUMNS)}", "destroy all"]
+        lines += [f"alter v{pin} dc = 0" for pin in high_pins]
+
+    circuit = BLOCK_BENCH % {"fold": f"{fold:.6f}"} + gm_bench.top_level({"bias", "input_stage"})
+    text = (f"model blocks\n{header}\n{gm_bench.blocks(corner.netlist)}\n"
+            f"vdd vdd 0 {vdd:g}\nvbench bench 0 {vdd:g}\niref bench iref 1u\n{pin_levels(vdd, code)}\n{circuit}\n"
+            ".options method=gear reltol=1e-4\n.control\nset appendwrite\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    run(corner.folder, "blocks", text)
+
+    expected = np.round(np.arange(0, vdd + DC_STEP / 2, DC_STEP), 6)
+    found = {}
+    for name in cases:
+        plot = read_table(corner.folder / f"block_{name}.txt", BLOCK_COLUMNS)
+        if plot.scale.size != expected.size or np.any(np.abs(plot.scale - expected) > 1e-6):
+            raise SimulationError(f"block_{name}.txt: {plot.scale.size} points, expected {expected.size}")
+        found[name] = {column: plot.vector(column) for column in BLOCK_COLUMNS}
+    return expected, found
+
+
+def device_sweeps(corner, probes, header):
+    """Each pair's device alone, body on its source, gate swept at two source levels: drain current against vgs."""
+    source_high = corner.vdd - DEVICE_SOURCE_DROP
+    lines = ["vsource source 0 dc 0", "vgate gate source dc 0", f"vdrain drain source dc {DEVICE_DRAIN:g}"]
+    for side, device in probes.pairs.items():
+        lines.append(f"vsense_{side} drain drain_{side} dc 0")
+        lines.append(device.instance(f"x{side}", (f"drain_{side}", "gate", "source", "source")))
+
+    control = []
+    for level, table in ((0.0, "device_low.txt"), (source_high, "device_high.txt")):
+        (corner.folder / table).unlink(missing_ok=True)
+        control += [f"alter vsource dc = {level:g}", f"dc vgate 0.1 1.2 {GATE_STEP:g}",
+                    "let shifted = i(vsense_shifted)", "let direct = i(vsense_direct)",
+                    f"wrdata {table} shifted direct", "destroy all"]
+    text = (f"model pair devices\n{header}\n" + "\n".join(lines)
+            + "\n.options method=gear reltol=1e-5\n.control\nset appendwrite\n" + "\n".join(control) + "\n.endc\n.end\n")
+    run(corner.folder, "devices", text)
+
+    found = {}
+    for table in ("device_low.txt", "device_high.txt"):
+        plot = read_table(corner.folder / table, DEVICE_COLUMNS)
+        found[table] = (plot.scale, {side: plot.vector(side) for side in DEVICE_COLUMNS})
+    return found["device_low.txt"], found["device_high.txt"], source_high
+
+
+def gm_over_i_at(vgs, drain_current, targets):
+    """gm/I = d ln(I)/d vgs at each target current, interpolated on the sweep."""
+    drain_current = np.abs(drain_current)
+    if np.any(drain_current <= 0) or np.any(np.diff(drain_current) <= 0):
+        raise SimulationError("the pair device's current does not rise with its gate voltage")
+    log_current = np.log(drain_current)
+    slope = np.gradient(log_current, vgs)
+    targets = np.asarray(targets, dtype=float)
+    if targets.min() < drain_current[0] or targets.max() > drain_current[-1]:
+        raise SimulationError(f"currents {targets} are outside the device sweep's {drain_current[0]:.3g} to {drain_current[-1]:.3g} A")
+    return np.interp(np.log(targets), log_current, slope)
+
+
+def fit(corner, probes, code, fold, temp=None):
+    """The model at this corner and sample, with the block data it was fitted to.
+
+    temp replaces the corner's temperature, for a trim taken elsewhere in the same sample.
+    """
+    header = header_at(corner, temp=temp)
+    vcm, blocks = block_sweeps(corner, probes, code, fold, header)
+    plain = blocks["plain"]
+    keeper = float(np.median(np.concatenate([plain["keeper_s"], plain["keeper_d"]])))
+    steer = model.fit_steer(vcm, plain["shifted"], plain["direct"], keeper)
+    share = plain["shifted"] / (plain["shifted"] + plain["direct"])
+    follower = model.fit_follower(vcm, plain["follower"], share)
+
+    # device currents at a quarter, half and the whole tail, each device carrying half its pair's
+    currents = np.array(TAIL_FRACTIONS) * (steer.tail + keeper) / 2
+    low, high, source_high = device_sweeps(corner, probes, header)
+    ut = model.thermal_voltage(corner.temp if temp is None else temp)
+    pairs = {}
+    for side in DEVICE_COLUMNS:
+        ratios = gm_over_i_at(low[0], low[1][side], currents)
+        at_high = gm_over_i_at(high[0], high[1][side], currents[-1:])[0]
+        body = model.body_term(ratios[-1], at_high, 0.0, source_high)
+        pairs[side] = replace(model.fit_pair(currents, ratios, ut), body=body)
+
+    # the signed dc gm gives the polarity in which the dac units are read
+    signed_gm = (blocks["differential"]["fold_current"] - plain["fold_current"]) / DIFFERENTIAL
+    polarity = np.sign(np.median(signed_gm))
+    units = {}
+    for side, case in (("shifted", "dac_shifted"), ("direct", "dac_direct")):
+        added = polarity * (blocks[case]["fold_current"] - plain["fold_current"])
+        units[side] = model.fit_unit(vcm, added, plain[side], DAC_STEPS)
+    found = model.Model(pairs["shifted"], pairs["direct"], steer, follower, units["shifted"], units["direct"])
+    return found, vcm, blocks, np.abs(signed_gm)
+
+
+def dac_cross(vcm, blocks, plain_tails):
+    """Each dac's current where its own pair is off, in percent of where it acts alone; the larger of the two."""
+    plain = blocks["plain"]
+    crosses = []
+    for case, own, other in (("dac_shifted", 0, -1), ("dac_direct", -1, 0)):
+        added = np.abs(blocks[case]["fold_current"] - plain["fold_current"])
+        crosses.append(100 * added[other] / added[own])
+    return max(crosses)
+
+
+def main():
+    corner = Corner.from_environment()
+    started = time.monotonic()
+    probes = find_probes(corner.netlist)
+    code = gm_bench.table_code(corner.trim_set)
+
+    # the circuit's gm sweep, as in the gm bench, on the production table's code
+    vcm, columns = gm_bench.operating_points(corner, probes.tails, code)
+    share = columns["shifted"] / (columns["shifted"] + columns["direct"])
+    start, end = gm.falls_below(vcm, share, 0.99), gm.falls_below(vcm, share, 0.01)
+    levels = gm_bench.ac_grid(0.0, corner.vdd, start - gm_bench.FINE_MARGIN, end + gm_bench.FINE_MARGIN)
+    circuit = gm_bench.transconductance(corner, code, vcm, columns, levels)
+    fold = float(np.mean(np.concatenate([columns["fold_p"], columns["fold_n"]])))
+
+    fitted, block_vcm, blocks, dc_gm = fit(corner, probes, code, fold)
+    predicted = fitted.transconductance(levels)
+    error = 100 * np.abs(predicted - circuit) / circuit
+    worst = int(np.argmax(error))
+
+    low, high = 0.3, corner.vdd - 0.3
+    step_low, _ = fitted.steps(low)
+    _, step_high = fitted.steps(high)
+    print(f"gm_error_pct = {error[worst]:.3f}")
+    print(f"gm_error_cm_v = {levels[worst]:.2f}")
+    print(f"gm_model_mean_us = {np.trapezoid(predicted, levels) / corner.vdd * 1e6:.2f}")
+    print(f"gm_circuit_mean_us = {np.trapezoid(circuit, levels) / corner.vdd * 1e6:.2f}")
+    print(f"slope_factor_shifted = {fitted.shifted.n:.4f}")
+    print(f"slope_factor_direct = {fitted.direct.n:.4f}")
+    print(f"specific_current_shifted_ua = {fitted.shifted.i_spec * 1e6:.2f}")
+    print(f"specific_current_direct_ua = {fitted.direct.i_spec * 1e6:.2f}")
+    print(f"body_shifted_pct_per_v = {fitted.shifted.body * 100 + 0.0:.4f}")
+    print(f"body_direct_pct_per_v = {fitted.direct.body * 100 + 0.0:.4f}")
+    print(f"handover_middle_v = {fitted.steer.middle:.4f}")
+    print(f"handover_width_mv = {fitted.steer.width * 1e3:.2f}")
+    print(f"tail_sum_ua = {fitted.steer.tail * 1e6:.4f}")
+    print(f"tail_slope_pct_per_v = {fitted.steer.tail_slope * 100:.4f}")
+    print(f"keeper_na = {fitted.steer.keeper * 1e9:.2f}")
+    print(f"follower_gain = {fitted.follower.gain:.5f}")
+    print(f"follower_gain_slope_per_v = {fitted.follower.slope:.5f}")
+    print(f"dac_unit_shifted_pct = {fitted.unit_shifted * 100:.4f}")
+    print(f"dac_unit_direct_pct = {fitted.unit_direct * 100:.4f}")
+    print(f"dac_step_shifted_mv = {abs(step_low) * 1e3:.4f}")
+    print(f"dac_step_direct_mv = {abs(step_high) * 1e3:.4f}")
+    print(f"dac_cross_pct = {dac_cross(block_vcm, blocks, None):.4f}")
+    for level, value, model_value in zip(levels, circuit, predicted):
+        print(f"gm at {level:.2f} V: circuit {value * 1e6:.3f} uS, model {model_value * 1e6:.3f} uS", file=sys.stderr)
+    print(f"bench time {time.monotonic() - started:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,251 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from toddle_rail.checks import MeasurementError
+from toddle_rail.offset import Trim, trim_code
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# share below which a pair counts as off when the fits pick their ranges
+SHARE_FLOOR = 0.01
+
+
+class ModelError(MeasurementError):
+    """Block data that the model cannot be fitted to or evaluated on."""
+
+
+def thermal_voltage(temp):
+    """UT = k·T/q at temp in degrees Celsius."""
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+@dataclass(frozen=True)
+class Pair:
+    """gm/I of one pair's device, from the EKV interpolation in weak to moderate inversion.
+
+    gm/I = 2 / (n·UT·(1 + sqrt(1 + 4·I/I_spec))) · (1 + body·Vcm)
+
+    body is the relative change of gm/I per volt that the pair's source moves with the
+    common mode. With the body tied to the source it reads near zero.
+    """
+
+    n: float
+    i_spec: float
+    body: float
+    ut: float
+
+    def gm_over_i(self, current, vcm=0.0):
+        inversion = np.asarray(current, dtype=float) / self.i_spec
+        return 2 / (self.n * self.ut * (1 + np.sqrt(1 + 4 * inversion))) * (1 + self.body * np.asarray(vcm))
+
+    def transconductance(self, pair_current, vcm=0.0):
+        """Differential Gm = (i_p - i_n)/(v_p - v_n) of the pair, each device carrying half its current."""
+        half = np.asarray(pair_current, dtype=float) / 2
+        return self.gm_over_i(half, vcm) * half
+
+
+@dataclass(frozen=True)
+class Steer:
+    """The tail share of the shifted pair and the tail sum against common mode.
+
+    s(Vcm) = 1 / (1 + exp((Vcm - V_h) / V_w))
+    I_T(Vcm) = I_T0 · (1 + k_T · (Vcm - V_h))
+    I_S = s·I_T + I_K and I_D = (1 - s)·I_T + I_K
+
+    I_K is the keeper on each common source, which flows through its pair whatever the steer does.
+    """
+
+    middle: float
+    width: float
+    tail: float
+    tail_slope: float
+    keeper: float
+
+    def share(self, vcm):
+        return 1 / (1 + np.exp((np.asarray(vcm, dtype=float) - self.middle) / self.width))
+
+    def tail_sum(self, vcm):
+        return self.tail * (1 + self.tail_slope * (np.asarray(vcm, dtype=float) - self.middle))
+
+    def currents(self, vcm):
+        """Pair currents (I_S, I_D) at each common mode."""
+        share, tail = self.share(vcm), self.tail_sum(vcm)
+        return share * tail + self.keeper, (1 - share) * tail + self.keeper
+
+
+@dataclass(frozen=True)
+class Follower:
+    """Small-signal gain of the level shifters, A_F(Vcm) = A_0 + A_1·Vcm, over the range where the shifted pair conducts."""
+
+    gain: float
+    slope: float
+
+    def at(self, vcm):
+        return self.gain + self.slope * np.asarray(vcm, dtype=float)
+
+
+@dataclass(frozen=True)
+class Model:
+    """Transconductance, offset and trim of the input stage.
+
+    Gm(Vcm) = A_F(Vcm)·gm_S(I_S) + gm_D(I_D)
+
+    Each DAC adds u·k·I_X to the folding nodes' difference current (k signed steps, I_X the
+    current of its own pair), so one step moves the input offset by u·I_X/Gm. The signs of u
+    are taken as seen in the offset v(inn) - v(inp).
+    """
+
+    shifted: Pair
+    direct: Pair
+    steer: Steer
+    follower: Follower
+    unit_shifted: float
+    unit_direct: float
+
+    def transconductance(self, vcm):
+        shifted, direct = self.steer.currents(vcm)
+        return (self.follower.at(vcm) * self.shifted.transconductance(shifted, vcm)
+                + self.direct.transconductance(direct, vcm))
+
+    def weights(self, vcm):
+        """Each side's part of Gm, (w_S, w_D), which adds to one."""
+        shifted, direct = self.steer.currents(vcm)
+        part_shifted = self.follower.at(vcm) * self.shifted.transconductance(shifted, vcm)
+        part_direct = self.direct.transconductance(direct, vcm)
+        total = part_shifted + part_direct
+        return part_shifted / total, part_direct / total
+
+    def steps(self, vcm):
+        """Input offset in volts for one step of each DAC, (shifted, direct)."""
+        shifted, direct = self.steer.currents(vcm)
+        gm = self.transconductance(vcm)
+        return self.unit_shifted * (shifted - self.steer.keeper) / gm, self.unit_direct * (direct - self.steer.keeper) / gm
+
+    def offset(self, vcm, offset_shifted, offset_direct, steps_shifted=0, steps_direct=0):
+        """Input offset v(inn) - v(inp) from each side's own offset, weighted by its part of Gm, and the DAC steps.
+
+        Vos = w_S·V_S + w_D·V_D + k_S·u_S·I_S/Gm + k_D·u_D·I_D/Gm
+        """
+        weight_shifted, weight_direct = self.weights(vcm)
+        step_shifted, step_direct = self.steps(vcm)
+        return (weight_shifted * offset_shifted + weight_direct * offset_direct
+                + steps_shifted * step_shifted + steps_direct * step_direct)
+
+    def side_offsets(self, vos_low, vos_high, low, high):
+        """(V_S, V_D) from untrimmed offsets measured at common modes low and high."""
+        weights = np.array([self.weights(low), self.weights(high)], dtype=float)
+        return tuple(_solve(weights, [vos_low, vos_high], "the pairs' offsets"))
+
+    def trim(self, vos_low, vos_high, low, high, bits=4):
+        """The two-point production trim: both codes solved together, so that the offset is nulled at low and high."""
+        steps = np.array([self.steps(low), self.steps(high)], dtype=float)
+        exact = _solve(steps, [-vos_low, -vos_high], "the trim codes")
+        return Trim(trim_code(exact[0], bits), trim_code(exact[1], bits))
+
+    def trimmed(self, vcm, vos_low, vos_high, low, high, trim):
+        """Predicted offset over common mode after the trim, from the two untrimmed measurements."""
+        offset_shifted, offset_direct = self.side_offsets(vos_low, vos_high, low, high)
+        return self.offset(vcm, offset_shifted, offset_direct, trim.shifted.steps, trim.direct.steps)
+
+
+def _solve(matrix, values, what):
+    if not np.all(np.isfinite(matrix)) or abs(np.linalg.det(matrix)) < 1e-12 * np.abs(matrix).max() ** 2:
+        raise ModelError(f"cannot solve for {what}: the model's matrix {matrix.tolist()} is singular")
+    return np.linalg.solve(matrix, np.asarray(values, dtype=float))
+
+
+# fits from block data
+
+def fit_pair(currents, gm_over_i, ut, body=0.0):
+    """n and I_spec of a pair device from gm/I measured at several drain currents."""
+    currents, gm_over_i = _finite("pair device", currents=currents, gm_over_i=gm_over_i)
+    if currents.size < 2 or np.any(currents <= 0) or np.any(gm_over_i <= 0):
+        raise ModelError(f"pair device: need two or more positive currents and gm/I values, got {currents} and {gm_over_i}")
+    weak = 1 / (gm_over_i.max() * ut)
+
+    def residual(parameters):
+        n, log_spec = parameters
+        trial = Pair(n, math.exp(log_spec), 0.0, ut)
+        return np.log(trial.gm_over_i(currents) / gm_over_i)
+
+    found = least_squares(residual, [weak, math.log(currents.max() * 30)], bounds=([0.5, math.log(currents.max() * 1e-2)],
+                                                                                  [4.0, math.log(currents.max() * 1e8)]))
+    if not found.success:
+        raise ModelError(f"pair device: the fit did not converge ({found.message})")
+    return Pair(float(found.x[0]), float(math.exp(found.x[1])), float(body), ut)
+
+
+def body_term(gm_over_i_low, gm_over_i_high, source_low, source_high):
+    """Relative change of gm/I per volt of source level, from two source levels at one current."""
+    if source_high == source_low or gm_over_i_low <= 0:
+        raise ModelError("body term: need two source levels and a positive gm/I")
+    return (gm_over_i_high / gm_over_i_low - 1) / (source_high - source_low)
+
+
+def fit_steer(vcm, shifted_tail, direct_tail, keeper):
+    """The share's middle and width and the tail sum's level and slope, from a dc sweep of the two tails."""
+    vcm, shifted_tail, direct_tail = _finite("steer", vcm=vcm, shifted_tail=shifted_tail, direct_tail=direct_tail)
+    total = shifted_tail + direct_tail
+    if np.any(total <= 0):
+        raise ModelError("steer: the tail sum is not positive at every common mode")
+    share = shifted_tail / total
+    inside = (share > SHARE_FLOOR) & (share < 1 - SHARE_FLOOR)
+    if np.count_nonzero(inside) < 3 or share[0] < 0.5 or share[-1] > 0.5:
+        raise ModelError("steer: the sweep does not hand the tail from the shifted pair to the direct pair")
+
+    logit = np.log(share[inside] / (1 - share[inside]))
+    slope, intercept = np.polyfit(vcm[inside], logit, 1)
+    if slope >= 0:
+        raise ModelError("steer: the shifted share rises with common mode")
+    start = [-intercept / slope, -1 / slope]
+
+    def residual(parameters):
+        return 1 / (1 + np.exp((vcm - parameters[0]) / parameters[1])) - share
+
+    found = least_squares(residual, start, bounds=([vcm[0], 1e-4], [vcm[-1], 1.0]))
+    if not found.success:
+        raise ModelError(f"steer: the share fit did not converge ({found.message})")
+    middle, width = (float(value) for value in found.x)
+
+    tail_slope, tail_at_middle = np.polyfit(vcm - middle, total, 1)
+    return Steer(middle, width, float(tail_at_middle), float(tail_slope / tail_at_middle), float(keeper))
+
+
+def fit_follower(vcm, follower, share):
+    """A_0 and A_1 of the follower gain, from its dc output against common mode where the shifted share is above SHARE_FLOOR."""
+    vcm, follower, share = _finite("follower", vcm=vcm, follower=follower, share=share)
+    gain = np.gradient(follower, vcm)
+    used = share > SHARE_FLOOR
+    if np.count_nonzero(used) < 3:
+        raise ModelError("follower: fewer than three points where the shifted pair conducts")
+    slope, level = np.polyfit(vcm[used], gain[used], 1)
+    return Follower(float(level), float(slope))
+
+
+def fit_unit(vcm, added_current, pair_current, steps):
+    """A DAC's signed unit u, as a fraction of its own pair's tail, where that pair carries more than half the largest tail."""
+    vcm, added_current, pair_current = _finite("dac", vcm=vcm, added_current=added_current, pair_current=pair_current)
+    used = pair_current > pair_current.max() / 2
+    if not steps or np.count_nonzero(used) < 3:
+        raise ModelError("dac: need a non-zero step count and three points where its pair conducts")
+    return float(np.mean(added_current[used] / (steps * pair_current[used])))
+
+
+def _finite(what, **arrays):
+    converted = []
+    size = None
+    for name, values in arrays.items():
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size == 0:
+            raise ModelError(f"{what}: {name} is not a list of numbers")
+        if not np.all(np.isfinite(values)):
+            raise ModelError(f"{what}: {name} holds values that are not finite")
+        if size is not None and values.size != size:
+            raise ModelError(f"{what}: {name} has {values.size} points, not {size}")
+        size = values.size
+        converted.append(values)
+    return converted
