@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= gm
 CORNER ?= tt
 
-.PHONY: all venv signoff check test trim-table crossings bench layout picture clean
+.PHONY: all venv signoff check test trim-table crossings bench offset-mc drift layout picture clean
 
 all: venv signoff
 
@@ -37,6 +37,17 @@ crossings: venv
 bench: venv layout
 	signoff sim signoff/toddle_rail.toml $(BENCH) --corner $(CORNER) --samples 0
 
+# the fixed-seed runs behind doc/records/, 200 offset and 50 drift samples at tt; SAMPLES=4 tries a
+# target out and leaves its record in build/records
+JOBS ?= 3
+RECORD := PYTHONPATH=. $(PYTHON) tools/records.py --jobs $(JOBS) $(if $(SAMPLES),--samples $(SAMPLES))
+
+offset-mc: venv layout
+	$(RECORD) offset-mc
+
+drift: venv layout
+	$(RECORD) drift
+
 # drawn input stage, the single-device cell that first checked the kit's isolbox, and the
 # netlist that the configurations simulate
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -58,4 +69,4 @@ picture: build/layout/input_stage.gds
 	$(KLAYOUT_PYTHON) layout/input_stage.py picture
 
 clean:
-	rm -rf build/signoff build/layout build/standin build/extracted
+	rm -rf build/signoff build/layout build/standin build/extracted build/records

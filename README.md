@@ -60,6 +60,8 @@ The project needs the sign-off command `signoff`, ngspice, Magic, netgen, KLayou
 
 For design work, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner. `make layout` draws the input stage into `build/layout/` and writes the extracted netlist that both configurations simulate, and `make picture` redraws `doc/input_stage_layout.png`. `make trim-table` reruns the crossover code search at every locked and crossing corner and writes `cells/trim_codes.spice`, which must be rerun after any change to the input stage or the crossover string. `make crossings` runs the gm, follower, loop and startup benches at the crossing corners of `tools/crossings.toml` and writes `doc/crossings.rst`.
 
+`make offset-mc` runs the offset bench over 200 fixed-seed mismatch samples at tt, and `make drift` runs the drift bench over 50. Each writes its record in `doc/records/` from the run's sample folders, listing every failed or missing sample, and fails when any sample gave no value. `make offset-mc` also leaves each sample's trimmed offset over common mode in `build/records/offset_mc_curves.csv`. `SAMPLES=4` tries a target out with fewer samples, and its record then stays in `build/records/`. `JOBS` sets how many samples run at once (3 by default).
+
 Every configuration sets the ngspice option `rshunt=1e12`, 1 Tohm from every node to ground. Without it gmin stepping fails at some common modes on the pairs' high-impedance nodes, and the command benches refuse any operating point that ngspice reaches through its transient fallback.
 
 The specification asks for the latch-up rule LU.b and the wide-line spacing rules of Metal1 to TopMetal2 to be measured by a script of the project's own as well. The sign-off's drc runs the kit's KLayout deck, which holds both, and the project writes no second copy of a check that the sign-off makes.
@@ -72,11 +74,11 @@ No logic acts during a run: the 13 trim pins are static levels from the host chi
 |---|---|
 | cells/ | one subcircuit a file: bias, input_stage (with follower, steer and trim_dac), summing_stage, output_stage and the top toddle_rail; trim_codes.spice is generated |
 | layout/ | the input stage's layout script, the extraction step that puts back the well boxes, the isolbox check, and the single isolated device that was checked first |
-| benches/ | ngspice decks, and the Python command benches gm and offset |
-| toddle_rail/ | measurement code: raw and table reading, netlist flattening for probes, Gm and code choice, THD, two-point trim, worst-case picks |
+| benches/ | ngspice decks, and the Python command benches gm, offset and drift |
+| toddle_rail/ | measurement code: raw and table reading, netlist flattening for probes, Gm and code choice, THD, two-point trim, worst-case picks, reading mismatch runs for the records |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | the trim table generator and the crossing corners' configuration and table writer |
+| tools/ | the trim table generator, the crossing corners' configuration and table writer, and the record writer behind make offset-mc and make drift |
 | doc/ | the design as built, its characterisation, the crossing corners, the design review, the design failures and the layout picture |
 
 The Python packages are numpy, scipy and pytest. spicelib was tried for raw files, but version 1.6.4 refuses ngspice 45's binary raw files ("This RAW file does not have an axis"), so `toddle_rail/spice_output.py` reads them itself.
