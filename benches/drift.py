@@ -19,7 +19,7 @@ def trimmed_sweep(corner, temp, trim, levels, repeat=False):
     sweeps.append((f"{name}.txt", corner.vdd, trim.direct.code, trim.shifted.code))
     found = offsets(corner, name, sweeps, temp=temp)
 
-    scale, vos = found[-1]
+    scale, vos = found[-1][:2]
     if scale.size != levels.size or np.any(np.abs(scale - levels) > 1e-6):
         raise SimulationError(f"sweep at {temp} C: {scale.size} points, expected {levels.size} "
                               f"from 0 V to {corner.vdd:g} V in {SWEEP_STEP:g} V steps")

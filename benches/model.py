@@ -86,14 +86,19 @@ def block_sweeps(corner, probes, code, fold, header):
             ".options method=gear reltol=1e-4\n.control\nset appendwrite\n" + "\n".join(lines) + "\n.endc\n.end\n")
     run(corner.folder, "blocks", text)
 
+    found = {name: read_block(corner.folder / f"block_{name}.txt", vdd) for name in cases}
+    return found["plain"][0], {name: columns for name, (_, columns) in found.items()}
+
+
+def read_block(path, vdd):
+    """A block sweep's table: common mode from 0 to vdd in DC_STEP, and a dict of BLOCK_COLUMNS."""
+    if not Path(path).is_file():
+        raise SimulationError(f"{path}: the block run wrote no table")
+    plot = read_table(path, BLOCK_COLUMNS)
     expected = np.round(np.arange(0, vdd + DC_STEP / 2, DC_STEP), 6)
-    found = {}
-    for name in cases:
-        plot = read_table(corner.folder / f"block_{name}.txt", BLOCK_COLUMNS)
-        if plot.scale.size != expected.size or np.any(np.abs(plot.scale - expected) > 1e-6):
-            raise SimulationError(f"block_{name}.txt: {plot.scale.size} points, expected {expected.size}")
-        found[name] = {column: plot.vector(column) for column in BLOCK_COLUMNS}
-    return expected, found
+    if plot.scale.size != expected.size or np.any(np.abs(plot.scale - expected) > 1e-6):
+        raise SimulationError(f"{path}: {plot.scale.size} points, expected {expected.size} from 0 V to {vdd:g} V")
+    return expected, {column: plot.vector(column) for column in BLOCK_COLUMNS}
 
 
 def device_sweeps(corner, probes, header):
