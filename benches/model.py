@@ -9,7 +9,7 @@ from benches import gm as gm_bench
 from toddle_rail import gm, model
 from toddle_rail.netlist import current, flatten, widest_group
 from toddle_rail.ngspice import Corner, SimulationError, header_at, run
-from toddle_rail.spice_output import read_table
+from toddle_rail.spice_output import read_raw, read_table
 
 DC_STEP = 0.01
 DIFFERENTIAL = 1e-3
@@ -21,6 +21,19 @@ DEVICE_DRAIN = 0.5
 DEVICE_SOURCE_DROP = 0.8
 GATE_STEP = 5e-4
 TAIL_FRACTIONS = (0.25, 0.5, 1.0)
+DAC_UNIT = 0.0045
+
+# .noise of the whole amplifier as a follower, 0.1 V inside each rail and at the handover's middle
+NOISE_INSET = 0.1
+NOISE_FREQUENCIES = (10e3, 100e3)
+NOISE_BENCH = """
+vmid mid 0 %(mid)s
+rload out mid 20k
+cload out 0 20p
+vin inp 0 dc 0 ac 1
+xdut vdd 0 inp out out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 toddle_rail
+"""
+BLOCK_GROUPS = {"xbias": "bias", "xsumming": "summing_stage", "xoutput": "output_stage"}
 
 BLOCK_COLUMNS = ["shifted", "direct", "keeper_s", "keeper_d", "follower", "fold_current"]
 DEVICE_COLUMNS = ["shifted", "direct"]
@@ -184,6 +197,87 @@ def dac_cross(vcm, blocks, plain_tails):
     return max(crosses)
 
 
+def noise_groups(netlist):
+    """The noise group of each device path under the input stage's instance, found by the device's connections."""
+    groups = {}
+    for device in flatten(Path(netlist).read_text(), "input_stage"):
+        nets = device.nets
+        diffusion = {nets["d"], nets["s"]}
+        if device.cell.endswith("pmos") and (nets["g"] in ("inp", "inn")
+                                             or (nets["g"] == "pb" and diffusion & {"shift_p", "shift_n"})):
+            group = "followers"
+        elif device.cell.endswith("nmos") and diffusion & {"fp", "fn"} and nets["g"] in ("shift_p", "shift_n"):
+            group = "shifted_pair"
+        elif device.cell.endswith("nmos") and diffusion & {"fp", "fn"} and nets["g"] in ("inp", "inn"):
+            group = "direct_pair"
+        else:
+            group = "input_stage_rest"
+        groups[".".join(("xdut", "xinput") + device.path)] = group
+    return groups
+
+
+def group_of(name, groups):
+    """The group of one ngspice noise vector, onoise_<kind>.<instance path>.<element>."""
+    parts = name[len("onoise_"):].split(".")
+    if len(parts) < 3 or parts[1] != "xdut":
+        return "bench"
+    if parts[2] != "xinput":
+        if parts[2] not in BLOCK_GROUPS:
+            raise SimulationError(f"noise vector {name} is in no block of the amplifier")
+        return BLOCK_GROUPS[parts[2]]
+    for length in range(len(parts) - 1, 2, -1):
+        found = groups.get(".".join(parts[1:length]))
+        if found:
+            return found
+    return "input_stage_rest"
+
+
+def group_powers(path, groups):
+    """Input-referred noise power of each group at NOISE_FREQUENCIES, from one .noise raw file."""
+    plot = read_raw(path)
+    indices = [int(np.argmin(np.abs(plot.scale - frequency))) for frequency in NOISE_FREQUENCIES]
+    if any(abs(plot.scale[index] / frequency - 1) > 1e-3 for index, frequency in zip(indices, NOISE_FREQUENCIES)):
+        raise SimulationError(f"{path}: no points at {NOISE_FREQUENCIES} Hz")
+
+    def at(name):
+        return np.abs(plot.vector(name)[indices])
+
+    gain = at("onoise_spectrum") / at("inoise_spectrum")
+    names = [name for name in plot.names if name.startswith("onoise_") and name != "onoise_spectrum"]
+
+    # a device's total is the name that its parts extend
+    totals = [name for name in names if any(other.startswith(name + "_") for other in names)]
+    totals += [name for name in names if name not in totals and not any(name.startswith(total + "_") for total in totals)]
+    powers = {group: np.zeros(len(NOISE_FREQUENCIES)) for group in model.NOISE_GROUPS}
+    for name in totals:
+        powers[group_of(name, groups)] += (at(name) / gain) ** 2
+    total = (at("inoise_spectrum")) ** 2
+    if np.any(np.abs(sum(powers.values()) / total - 1) > 0.02):
+        raise SimulationError(f"{path}: the contributors add to {np.sqrt(sum(powers.values()))} V/rtHz, "
+                              f"not the total {np.sqrt(total)}")
+    return powers, np.sqrt(total)
+
+
+def noise_runs(corner, code, levels):
+    """.noise of the follower at each level: each group's input-referred power and the total density."""
+    control = []
+    for index, level in enumerate(levels):
+        (corner.folder / f"noise_{index}.raw").unlink(missing_ok=True)
+        control += [f"alter vin dc = {level:.4f}", "op",
+                    f"noise v(out) vin dec 1 {NOISE_FREQUENCIES[0]:g} {NOISE_FREQUENCIES[1]:g} 1",
+                    "setplot previous", f"write noise_{index}.raw all", "destroy all"]
+    vdd = corner.vdd
+    text = (f"model noise\n{corner.header.read_text()}\n.include {corner.netlist}\n"
+            f".include {gm_bench.TOP}\n"
+            f"vdd vdd 0 {vdd:g}\nvbench bench 0 {vdd:g}\niref bench iref 1u\n{pin_levels(vdd, code)}\n"
+            + NOISE_BENCH % {"mid": f"{vdd / 2:g}"}
+            + "\n* the sparse solver, because klu gives wrong .noise results\n"
+            ".options sparse method=gear reltol=1e-4\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    run(corner.folder, "noise", text)
+    groups = noise_groups(corner.netlist)
+    return [group_powers(corner.folder / f"noise_{index}.raw", groups) for index in range(len(levels))]
+
+
 def main():
     corner = Corner.from_environment()
     started = time.monotonic()
@@ -203,6 +297,17 @@ def main():
     error = 100 * np.abs(predicted - circuit) / circuit
     worst = int(np.argmax(error))
 
+    # noise, fitted near each rail and checked at the handover's middle
+    points = (NOISE_INSET, corner.vdd - NOISE_INSET, round(fitted.steer.middle, 2))
+    found = noise_runs(corner, code, points)
+    noise = model.fit_noise(fitted, points[0], points[1], {point: powers for point, (powers, _) in zip(points, found)},
+                            NOISE_FREQUENCIES)
+    noise_levels = np.round(np.arange(NOISE_INSET, corner.vdd - NOISE_INSET + 0.005, 0.01), 4)
+    density = noise.density(fitted, noise_levels)
+    noisiest = int(np.argmax(density))
+    middle_model = float(noise.density(fitted, points[2]))
+    middle_circuit = float(found[2][1][0])
+
     low, high = 0.3, corner.vdd - 0.3
     step_low, _ = fitted.steps(low)
     _, step_high = fitted.steps(high)
@@ -212,10 +317,11 @@ def main():
     print(f"gm_circuit_mean_us = {np.trapezoid(circuit, levels) / corner.vdd * 1e6:.2f}")
     print(f"slope_factor_shifted = {fitted.shifted.n:.4f}")
     print(f"slope_factor_direct = {fitted.direct.n:.4f}")
-    print(f"specific_current_shifted_ua = {fitted.shifted.i_spec * 1e6:.2f}")
-    print(f"specific_current_direct_ua = {fitted.direct.i_spec * 1e6:.2f}")
-    print(f"body_shifted_pct_per_v = {fitted.shifted.body * 100 + 0.0:.4f}")
-    print(f"body_direct_pct_per_v = {fitted.direct.body * 100 + 0.0:.4f}")
+    half_tail = (fitted.steer.tail + fitted.steer.keeper) / 2
+    print(f"inversion_shifted = {half_tail / fitted.shifted.i_spec:.5f}")
+    print(f"inversion_direct = {half_tail / fitted.direct.i_spec:.5f}")
+    print(f"body_shifted_pct_per_v = {round(fitted.shifted.body * 100, 4) + 0.0:.4f}")
+    print(f"body_direct_pct_per_v = {round(fitted.direct.body * 100, 4) + 0.0:.4f}")
     print(f"handover_middle_v = {fitted.steer.middle:.4f}")
     print(f"handover_width_mv = {fitted.steer.width * 1e3:.2f}")
     print(f"tail_sum_ua = {fitted.steer.tail * 1e6:.4f}")
@@ -223,11 +329,22 @@ def main():
     print(f"keeper_na = {fitted.steer.keeper * 1e9:.2f}")
     print(f"follower_gain = {fitted.follower.gain:.5f}")
     print(f"follower_gain_slope_per_v = {fitted.follower.slope:.5f}")
+    units = np.abs([fitted.unit_shifted, fitted.unit_direct])
+    print(f"dac_unit_error_pct = {100 * np.abs(units / DAC_UNIT - 1).max():.3f}")
     print(f"dac_unit_shifted_pct = {fitted.unit_shifted * 100:.4f}")
     print(f"dac_unit_direct_pct = {fitted.unit_direct * 100:.4f}")
     print(f"dac_step_shifted_mv = {abs(step_low) * 1e3:.4f}")
     print(f"dac_step_direct_mv = {abs(step_high) * 1e3:.4f}")
     print(f"dac_cross_pct = {dac_cross(block_vcm, blocks, None):.4f}")
+    print(f"noise_model_nv = {density[noisiest] * 1e9:.2f}")
+    print(f"noise_model_worst_cm_v = {noise_levels[noisiest]:.2f}")
+    print(f"noise_low_nv = {found[0][1][0] * 1e9:.2f}")
+    print(f"noise_high_nv = {found[1][1][0] * 1e9:.2f}")
+    print(f"noise_middle_nv = {middle_circuit * 1e9:.2f}")
+    print(f"noise_middle_model_nv = {middle_model * 1e9:.2f}")
+    print(f"noise_middle_error_pct = {100 * abs(middle_model - middle_circuit) / middle_circuit:.2f}")
+    for name, power in noise.parts(fitted, noise_levels[noisiest]).items():
+        print(f"noise at {noise_levels[noisiest]:.2f} V, {name}: {np.sqrt(power) * 1e9:.2f} nV/rtHz", file=sys.stderr)
     for level, value, model_value in zip(levels, circuit, predicted):
         print(f"gm at {level:.2f} V: circuit {value * 1e6:.3f} uS, model {model_value * 1e6:.3f} uS", file=sys.stderr)
     print(f"bench time {time.monotonic() - started:.0f} s", file=sys.stderr)

@@ -172,8 +172,9 @@ def fit_pair(currents, gm_over_i, ut, body=0.0):
         trial = Pair(n, math.exp(log_spec), 0.0, ut)
         return np.log(trial.gm_over_i(currents) / gm_over_i)
 
+    # I_spec is held below a million times the largest current, where gm/I no longer falls with current
     found = least_squares(residual, [weak, math.log(currents.max() * 30)], bounds=([0.5, math.log(currents.max() * 1e-2)],
-                                                                                  [4.0, math.log(currents.max() * 1e8)]))
+                                                                                  [4.0, math.log(currents.max() * 1e6)]))
     if not found.success:
         raise ModelError(f"pair device: the fit did not converge ({found.message})")
     return Pair(float(found.x[0]), float(math.exp(found.x[1])), float(body), ut)
@@ -249,3 +250,83 @@ def _finite(what, **arrays):
         size = values.size
         converted.append(values)
     return converted
+
+
+NOISE_GROUPS = ("followers", "shifted_pair", "direct_pair", "input_stage_rest", "summing_stage", "output_stage", "bias",
+                "bench")
+
+
+@dataclass(frozen=True)
+class Noise:
+    """Input noise density at one frequency, from each block's noise current at the folding nodes.
+
+    i_n² = (A_F·gm_S)²·v_F² + T_S·(I_S/I_S0) + F_S·(I_S/I_S0)² + T_D·(I_D/I_D0) + F_D·(I_D/I_D0)² + i_R²
+    v_n = i_n / Gm
+
+    v_F² is the two followers' noise at the shifted pair's gates. T and F are each pair's thermal
+    and flicker noise currents at its reference current I_0, where it acts alone: thermal noise
+    follows the current in weak inversion and flicker noise its square. i_R², the rest of the
+    circuit, is blended between its values at the two points by the tail share.
+    """
+
+    follower: float
+    shifted_thermal: float
+    shifted_flicker: float
+    shifted_current: float
+    direct_thermal: float
+    direct_flicker: float
+    direct_current: float
+    rest_low: float
+    rest_high: float
+
+    def parts(self, model, vcm):
+        """Each group's input-referred noise power (V²/Hz) at each common mode."""
+        shifted, direct = model.steer.currents(vcm)
+        gm_shifted = model.follower.at(vcm) * model.shifted.transconductance(shifted, vcm)
+        gm = model.transconductance(vcm)
+        share = model.steer.share(vcm)
+        ratio_shifted, ratio_direct = shifted / self.shifted_current, direct / self.direct_current
+        currents = {
+            "followers": gm_shifted**2 * self.follower,
+            "shifted_pair": self.shifted_thermal * ratio_shifted + self.shifted_flicker * ratio_shifted**2,
+            "direct_pair": self.direct_thermal * ratio_direct + self.direct_flicker * ratio_direct**2,
+            "rest": share * self.rest_low + (1 - share) * self.rest_high,
+        }
+        return {name: value / gm**2 for name, value in currents.items()}
+
+    def density(self, model, vcm):
+        return np.sqrt(sum(self.parts(model, vcm).values()))
+
+
+def fit_noise(model, low, high, powers, frequencies):
+    """The noise terms from input-referred group powers at common modes low and high.
+
+    powers[point][group] holds a group's input-referred power (V²/Hz) at each of two frequencies,
+    the first the one modelled and the second ten times higher, where flicker noise has fallen tenfold.
+    """
+    if len(frequencies) != 2 or abs(frequencies[1] / frequencies[0] - 10) > 1e-6:
+        raise ModelError(f"noise: need two frequencies a decade apart, got {frequencies}")
+    for point in (low, high):
+        missing = [group for group in NOISE_GROUPS if group not in powers.get(point, {})]
+        if missing:
+            raise ModelError(f"noise: no power for {', '.join(missing)} at {point:g} V")
+
+    def current(point, group):
+        values = np.asarray(powers[point][group], dtype=float)
+        if values.shape != (2,) or not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise ModelError(f"noise: {group} at {point:g} V is not two non-negative powers")
+        return values * model.transconductance(point) ** 2
+
+    def split(point, group):
+        at_frequency, decade_up = current(point, group)
+        flicker = (at_frequency - decade_up) * 10 / 9
+        return at_frequency - flicker, flicker
+
+    shifted_low, _ = model.steer.currents(low)
+    _, direct_high = model.steer.currents(high)
+    gm_shifted_low = model.follower.at(low) * model.shifted.transconductance(shifted_low, low)
+    rest = [sum(current(point, group)[0] for group in NOISE_GROUPS[3:]) for point in (low, high)]
+    return Noise(float(current(low, "followers")[0] / gm_shifted_low**2),
+                 *split(low, "shifted_pair"), float(shifted_low),
+                 *split(high, "direct_pair"), float(direct_high),
+                 float(rest[0]), float(rest[1]))
