@@ -34,7 +34,8 @@ class Record(NamedTuple):
 
 OFFSET = Record("offset_mc", "offset-mc", "offset", "offset_trimmed", "trimmed_max_mv",
                 ("untrimmed_low_mv", "untrimmed_high_mv", "step_shifted_mv", "step_direct_mv", "trim_clamped",
-                 "trimmed_max_mv", "trimmed_worst_cm_v"), 200, "trimmed.txt")
+                 "trimmed_max_mv", "trimmed_worst_cm_v", "trimmed_model_mv", "trimmed_model_error_mv"), 200,
+                "trimmed.txt")
 DRIFT = Record("drift", "drift", "drift", "offset_drift", "drift_uv_per_c",
                ("drift_uv_per_c", "drift_worst_cm_v", "trimmed_cold_max_mv", "trimmed_room_max_mv",
                 "trimmed_hot_max_mv", "shifted_code", "direct_code", "trim_clamped"), 50)
@@ -108,8 +109,10 @@ def write_record(record, samples, run, problems, limit, unit):
         title = "Trimmed offset Monte Carlo"
         lines = paragraph(
             "The offset bench trims each mismatch sample with the two-point production trim at tt (3.3 V, 27 C)"
-            " and sweeps the trimmed input offset over common mode from 0 V to VDD. Its figure is the largest"
-            " magnitude of that offset over common mode.")
+            " and sweeps the trimmed input offset over common mode from 0 V to VDD. The trim measures the untrimmed"
+            " offset on the transistors at 0.3 V and VDD - 0.3 V and solves both codes on the model of errors and"
+            " noise, fitted to block runs in the same sample. Its figure is the largest magnitude of the trimmed"
+            " offset over common mode.")
     else:
         title = "Trimmed offset drift"
         lines = paragraph(
@@ -148,6 +151,15 @@ def write_record(record, samples, run, problems, limit, unit):
     if over and record is OFFSET:
         lines += paragraph(f"Samples over {limit:.1f} {unit}: " + ", ".join(
             f"{sample.number} ({number(sample.figures[record.figure])} {unit})" for sample in over) + ".")
+
+    if record is OFFSET and measured:
+        lines += section("The model's prediction")
+        lines += paragraph("The model predicts each sample's trimmed offset over common mode from the two untrimmed"
+                           " readings and the codes. Its worst magnitude over common mode (mV):")
+        lines += distribution_table(samples, "trimmed_model_mv", unit)[0]
+        lines += paragraph("The largest difference over common mode between the predicted and the measured trimmed"
+                           " offset (mV):")
+        lines += distribution_table(samples, "trimmed_model_error_mv", unit)[0]
 
     if record is DRIFT and measured:
         rows = [["Temperature (C)", "Mean of the worst trimmed offset (mV)", "Worst (mV)"]]
