@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= gm
 CORNER ?= tt
 
-.PHONY: all venv signoff check test trim-table crossings bench layout picture clean
+.PHONY: all venv signoff check test trim-table crossings bench layout picture plots clean
 
 all: venv signoff
 
@@ -32,6 +32,15 @@ trim-table: venv layout
 # the crossing corners, once outside CI; writes doc/crossings.rst
 crossings: venv
 	PYTHONPATH=. $(PYTHON) tools/crossings.py
+
+# the datasheet's plots in doc/plots/, outside CI; offset_mc.png reads the curves that make offset-mc
+# leaves in build/records/
+plots: build/venv/.plots layout
+	PYTHONPATH=. $(PYTHON) tools/plots.py
+
+build/venv/.plots: build/venv/.done
+	$(PYTHON) -m pip install --quiet -e '.[plots]'
+	touch $@
 
 # one bench at one corner, for design work: make bench BENCH=loop CORNER=slow_cold
 bench: venv layout

@@ -42,6 +42,7 @@ foreach position 0 1 2 3
   let gain = -v(out)/v(fb)
   let gain_db = db(gain)
   let phase_deg = cph(gain)*180/pi
+  wrdata loop_{$position}.txt gain_db phase_deg
   meas ac aol find gain_db at=1
   meas ac ugb when gain_db=0 fall=1
   meas ac phase_at_ugb find phase_deg when gain_db=0 fall=1

@@ -41,12 +41,12 @@ end
 echo "vn_10k_nv = $&worst"
 echo "vn_worst_cm_v = $&worst_level"
 
-* contributors at the worst point, for the post script
+* contributors at the worst point for the post script, and the curve for the datasheet
 let pick = worst_point
 let target = 0.1 + pick*(supply - 0.2)/11
 alterparam level=$&target
 reset
-noise v(out) vin dec 20 1k 100k 1
+noise v(out) vin dec 20 1 1meg 1
 setplot previous
 write noise_worst.raw all
 .endc
