@@ -58,7 +58,7 @@ Two commands do everything on a fresh machine, from the project's root. The firs
 
 The project needs the sign-off command `signoff`, ngspice, Magic, netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`, with `PYTHON_EXE` naming a Python that has the klayout module. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which `make check` prints.
 
-For design work, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner. `make layout` draws the input stage into `build/layout/` and writes the extracted netlist that both configurations simulate, and `make picture` redraws `doc/input_stage_layout.png`. `make trim-table` reruns the crossover code search at every locked and crossing corner and writes `cells/trim_codes.spice`, which must be rerun after any change to the input stage or the crossover string. `make crossings` runs the gm, follower, loop and startup benches at the crossing corners of `tools/crossings.toml` and writes `doc/crossings.rst`.
+For design work, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner. `make layout` draws the input stage into `build/layout/` and writes the extracted netlist that both configurations simulate, and `make picture` redraws `doc/input_stage_layout.png`. `make trim-table` reruns the crossover code search at every locked and crossing corner and writes `cells/trim_codes.spice`, which must be rerun after any change to the input stage or the crossover string. `make crossings` runs the gm, follower, loop and startup benches at the crossing corners of `tools/crossings.toml` and writes `doc/crossings.rst`. `make plots` installs matplotlib into the environment, runs the gm_table, loop, noise and thd benches at single corners into `build/plots/` and redraws the datasheet's plots in `doc/plots/`. Its offset plot reads the curves that `make offset-mc` leaves in `build/records/`, and it fails without them. Neither target is part of `make check`.
 
 Every configuration sets the ngspice option `rshunt=1e12`, 1 Tohm from every node to ground. Without it gmin stepping fails at some common modes on the pairs' high-impedance nodes, and the command benches refuse any operating point that ngspice reaches through its transient fallback.
 
@@ -76,7 +76,7 @@ No logic acts during a run: the 13 trim pins are static levels from the host chi
 | toddle_rail/ | measurement code: raw and table reading, netlist flattening for probes, Gm and code choice, THD, two-point trim, worst-case picks |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | the trim table generator and the crossing corners' configuration and table writer |
-| doc/ | the design as built, its characterisation, the crossing corners, the design review, the design failures and the layout picture |
+| tools/ | the trim table generator, the crossing corners' configuration and table writer, and the datasheet's plots |
+| doc/ | the datasheet and its generated plots, the design as built, its characterisation, the crossing corners, the design review, the design failures and the layout picture |
 
-The Python packages are numpy, scipy and pytest. spicelib was tried for raw files, but version 1.6.4 refuses ngspice 45's binary raw files ("This RAW file does not have an axis"), so `toddle_rail/spice_output.py` reads them itself.
+The Python packages are numpy, scipy and pytest, and matplotlib for the plots. spicelib was tried for raw files, but version 1.6.4 refuses ngspice 45's binary raw files ("This RAW file does not have an axis"), so `toddle_rail/spice_output.py` reads them itself.
