@@ -58,7 +58,7 @@ Two commands do everything on a fresh machine, from the project's root. The firs
 
 The project needs the sign-off command `signoff`, ngspice, Magic, netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`, with `PYTHON_EXE` naming a Python that has the klayout module. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which `make check` prints.
 
-For design work, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner. `make layout` draws the input stage into `build/layout/` and writes the extracted netlist that both configurations simulate, and `make picture` redraws `doc/input_stage_layout.png`. `make trim-table` reruns the crossover code search at every locked and crossing corner and writes `cells/trim_codes.spice`, which must be rerun after any change to the input stage or the crossover string. `make crossings` runs the gm, follower, loop and startup benches at the crossing corners of `tools/crossings.toml` and writes `doc/crossings.rst`.
+For design work, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner. `make layout` draws the input stage into `build/layout/` and writes the extracted netlist that both configurations simulate, and `make picture` redraws `doc/input_stage_layout.png`. `make trim-table` reruns the crossover code search at every locked and crossing corner and writes `cells/trim_codes.spice`, which must be rerun after any change to the input stage or the crossover string. `make crossings` runs the gm, follower, loop and startup benches at the crossing corners of `tools/crossings.toml` and writes `doc/crossings.rst`. `make plots` installs matplotlib into the environment, runs the gm_table, loop, noise and thd benches at single corners into `build/plots/` and redraws the datasheet's plots in `doc/plots/`. Its offset plot reads the curves that `make offset-mc` leaves in `build/records/`, and it fails without them. Neither target is part of `make check`.
 
 `make offset-mc` runs the offset bench over 200 fixed-seed mismatch samples at tt, and `make drift` runs the drift bench over 50. Each writes its record in `doc/records/` from the run's sample folders, listing every failed or missing sample, and fails when any sample gave no value. `make offset-mc` also leaves each sample's trimmed offset over common mode in `build/records/offset_mc_curves.csv`. `SAMPLES=4` tries a target out with fewer samples, and its record then stays in `build/records/`. `JOBS` sets how many samples run at once (3 by default).
 
@@ -78,7 +78,7 @@ No logic acts during a run: the 13 trim pins are static levels from the host chi
 | toddle_rail/ | measurement code: raw and table reading, netlist flattening for probes, Gm and code choice, THD, two-point trim, worst-case picks, reading mismatch runs for the records |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | the trim table generator, the crossing corners' configuration and table writer, and the record writer behind make offset-mc and make drift |
-| doc/ | the design as built, its characterisation, the crossing corners, the design review, the design failures and the layout picture |
+| tools/ | the trim table generator, the crossing corners' configuration and table writer, the record writer behind make offset-mc and make drift, and the datasheet's plots |
+| doc/ | the datasheet and its generated plots, the model, the design as built, its characterisation, the crossing corners, the design review, the design failures, the records of the long runs and the layout picture |
 
-The Python packages are numpy, scipy and pytest. spicelib was tried for raw files, but version 1.6.4 refuses ngspice 45's binary raw files ("This RAW file does not have an axis"), so `toddle_rail/spice_output.py` reads them itself.
+The Python packages are numpy, scipy and pytest, and matplotlib for the plots. spicelib was tried for raw files, but version 1.6.4 refuses ngspice 45's binary raw files ("This RAW file does not have an axis"), so `toddle_rail/spice_output.py` reads them itself.
