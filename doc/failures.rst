@@ -71,3 +71,13 @@ Offset bench through the transient fallback
 -------------------------------------------
 
 Once a transient operating point counted as a failure, the offset bench failed in one of 20 mismatch samples at tt (sample 7), where the unity-gain follower's operating point at one trim point was found only by the fallback. Holding the amplifier in the gm bench's dc servo, with the output at mid-supply and the offset read as inn - inp, passed all 20 samples on the extracted input stage but failed 13 of 20 on the schematic, always at a lone point near vdd solved from scratch (``signoff sim signoff/toddle_rail.toml offset --schematic --corner tt``). Every measurement is now a dc sweep from vcm = 0, where the first operating point is easy, to the point wanted, and the same command then passed all 20 schematic samples.
+
+Trim codes of the wrong sign from the model
+-------------------------------------------
+
+The first trim solved on the model read each DAC unit with the opposite polarity to the offset v(inn) - v(inp), so every code added to the offset instead of removing it. The offset bench gave 1.90 mV to 2.71 mV trimmed offset over three samples at tt (``signoff sim signoff/toddle_rail.toml offset --corner tt --samples 3``), and the model's own prediction was 2 mV away from the transistors. The polarity is now taken from the sign of the dc transconductance with 1 mV across the inputs, in the same block sweep as the DAC units, and the same command gave 0.086 mV to 0.265 mV.
+
+No specific current at fast_hot
+-------------------------------
+
+At fast_hot the pair device's gm/I, read from d ln(I)/dVGS, rises with current all through weak inversion (22.2 /V at 7 nA, 23.8 /V at 2.2 uA) and falls only above about 3 uA, so it is higher at 2.6 uA than at 1.3 uA. The slope factor of the kit's model falls as the gate voltage rises, which the EKV form with one n cannot follow, and the fit drove I_spec to its bound of 1e8 times the largest current. The bound is now a million times the largest current, the bench prints the inversion coefficient at the full tail instead of I_spec, and the model's Gm at fast_hot still agreed within 0.22% (``signoff sim signoff/toddle_rail.toml model --corner fast_hot``).
