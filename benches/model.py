@@ -183,11 +183,15 @@ def fit(corner, probes, code, fold, temp=None):
     for side, case in (("shifted", "dac_shifted"), ("direct", "dac_direct")):
         added = polarity * (blocks[case]["fold_current"] - plain["fold_current"])
         units[side] = model.fit_unit(vcm, added, plain[side], DAC_STEPS)
-    found = model.Model(pairs["shifted"], pairs["direct"], steer, follower, units["shifted"], units["direct"])
-    return found, vcm, blocks, np.abs(signed_gm)
+
+    # the input stage's own offset, v(inn) - v(inp), gives each side's slope over common mode
+    stage_offset = plain["fold_current"] / signed_gm
+    slopes = model.fit_slopes(vcm, stage_offset, share)
+    found = model.Model(pairs["shifted"], pairs["direct"], steer, follower, units["shifted"], units["direct"], *slopes)
+    return found, blocks
 
 
-def dac_cross(vcm, blocks, plain_tails):
+def dac_cross(blocks):
     """Each dac's current where its own pair is off, in percent of where it acts alone; the larger of the two."""
     plain = blocks["plain"]
     crosses = []
@@ -292,7 +296,7 @@ def main():
     circuit = gm_bench.transconductance(corner, code, vcm, columns, levels)
     fold = float(np.mean(np.concatenate([columns["fold_p"], columns["fold_n"]])))
 
-    fitted, block_vcm, blocks, dc_gm = fit(corner, probes, code, fold)
+    fitted, blocks = fit(corner, probes, code, fold)
     predicted = fitted.transconductance(levels)
     error = 100 * np.abs(predicted - circuit) / circuit
     worst = int(np.argmax(error))
@@ -335,7 +339,9 @@ def main():
     print(f"dac_unit_direct_pct = {fitted.unit_direct * 100:.4f}")
     print(f"dac_step_shifted_mv = {abs(step_low) * 1e3:.4f}")
     print(f"dac_step_direct_mv = {abs(step_high) * 1e3:.4f}")
-    print(f"dac_cross_pct = {dac_cross(block_vcm, blocks, None):.4f}")
+    print(f"dac_cross_pct = {dac_cross(blocks):.4f}")
+    print(f"offset_slope_shifted_uv_per_v = {fitted.slope_shifted * 1e6:.2f}")
+    print(f"offset_slope_direct_uv_per_v = {fitted.slope_direct * 1e6:.2f}")
     print(f"noise_model_nv = {density[noisiest] * 1e9:.2f}")
     print(f"noise_model_worst_cm_v = {noise_levels[noisiest]:.2f}")
     print(f"noise_low_nv = {found[0][1][0] * 1e9:.2f}")

@@ -101,7 +101,10 @@ class Measured(NamedTuple):
 
 
 def production_trim(corner, temp=None):
-    """The two-point trim of this sample: offsets near each rail at code 0 on the transistors, codes solved on the model."""
+    """The two-point trim of this sample: offsets near each rail at code 0 on the transistors, codes solved on the model.
+
+    The codes are those with the smallest predicted worst offset over the offset sweep's common modes.
+    """
     vdd = corner.vdd
     low, high = TRIM_INSET, vdd - TRIM_INSET
     (untrimmed,) = offsets(corner, "measure", [("untrimmed.txt", vdd, 0, 0)], temp)
@@ -111,7 +114,8 @@ def production_trim(corner, temp=None):
     fold = float(np.mean(untrimmed[2]))
     code = gm_bench.table_code(corner.trim_set)
     fitted = model_bench.fit(corner, model_bench.find_probes(corner.netlist), code, fold, temp)[0]
-    return Measured(fitted.trim(vos_low, vos_high, low, high), vos_low, vos_high, fitted, fold)
+    levels = np.round(np.arange(0, vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
+    return Measured(fitted.trim(vos_low, vos_high, low, high, levels), vos_low, vos_high, fitted, fold)
 
 
 def main():

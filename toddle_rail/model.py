@@ -94,9 +94,10 @@ class Model:
 
     Gm(Vcm) = A_F(Vcm)·gm_S(I_S) + gm_D(I_D)
 
-    Each DAC adds u·k·I_X to the folding nodes' difference current (k signed steps, I_X the
-    current of its own pair), so one step moves the input offset by u·I_X/Gm. The signs of u
-    are taken as seen in the offset v(inn) - v(inp).
+    Each side's offset moves with common mode by its slope c (the pair's own mismatch of output
+    resistance, as its source follows the common mode). Each DAC adds u·k·I_X to the folding
+    nodes' difference current (k signed steps, I_X the tail of its own pair), so one step moves
+    the input offset by u·I_X/Gm. Offsets and the signs of u are taken as v(inn) - v(inp).
     """
 
     shifted: Pair
@@ -105,6 +106,8 @@ class Model:
     follower: Follower
     unit_shifted: float
     unit_direct: float
+    slope_shifted: float = 0.0
+    slope_direct: float = 0.0
 
     def transconductance(self, vcm):
         shifted, direct = self.steer.currents(vcm)
@@ -128,23 +131,49 @@ class Model:
     def offset(self, vcm, offset_shifted, offset_direct, steps_shifted=0, steps_direct=0):
         """Input offset v(inn) - v(inp) from each side's own offset, weighted by its part of Gm, and the DAC steps.
 
-        Vos = w_S·V_S + w_D·V_D + k_S·u_S·I_S/Gm + k_D·u_D·I_D/Gm
+        Vos = w_S·(V_S + c_S·Vcm) + w_D·(V_D + c_D·Vcm) + k_S·u_S·I_S/Gm + k_D·u_D·I_D/Gm
         """
         weight_shifted, weight_direct = self.weights(vcm)
         step_shifted, step_direct = self.steps(vcm)
-        return (weight_shifted * offset_shifted + weight_direct * offset_direct
+        vcm = np.asarray(vcm, dtype=float)
+        return (weight_shifted * (offset_shifted + self.slope_shifted * vcm)
+                + weight_direct * (offset_direct + self.slope_direct * vcm)
                 + steps_shifted * step_shifted + steps_direct * step_direct)
 
     def side_offsets(self, vos_low, vos_high, low, high):
         """(V_S, V_D) from untrimmed offsets measured at common modes low and high."""
         weights = np.array([self.weights(low), self.weights(high)], dtype=float)
-        return tuple(_solve(weights, [vos_low, vos_high], "the pairs' offsets"))
+        sloped = self.offset(np.array([low, high]), 0.0, 0.0)
+        return tuple(_solve(weights, np.array([vos_low, vos_high]) - sloped, "the pairs' offsets"))
 
-    def trim(self, vos_low, vos_high, low, high, bits=4):
-        """The two-point production trim: both codes solved together, so that the offset is nulled at low and high."""
+    def trim(self, vos_low, vos_high, low, high, levels=None, reach=3, bits=4):
+        """The two-point production trim, both codes solved together on the model.
+
+        Without levels the codes null the offset at low and high. With levels, every pair of codes
+        within reach steps of those is tried, and the pair with the smallest predicted worst offset
+        over the levels wins, so an offset that moves with common mode is centred on zero.
+        """
         steps = np.array([self.steps(low), self.steps(high)], dtype=float)
         exact = _solve(steps, [-vos_low, -vos_high], "the trim codes")
-        return Trim(trim_code(exact[0], bits), trim_code(exact[1], bits))
+        nulling = Trim(trim_code(exact[0], bits), trim_code(exact[1], bits))
+        if levels is None:
+            return nulling
+
+        full_scale = 2**bits - 1
+        best, best_worst = nulling, None
+        for shifted in range(nulling.shifted.steps - reach, nulling.shifted.steps + reach + 1):
+            for direct in range(nulling.direct.steps - reach, nulling.direct.steps + reach + 1):
+                if abs(shifted) > full_scale or abs(direct) > full_scale:
+                    continue
+                candidate = Trim(trim_code(shifted, bits), trim_code(direct, bits))
+                worst = np.abs(self.trimmed(levels, vos_low, vos_high, low, high, candidate)).max()
+                if best_worst is None or worst < best_worst - 1e-12:
+                    best, best_worst = candidate, worst
+        clamped = nulling.shifted.clamped or nulling.direct.clamped
+        if clamped:
+            best = Trim(best.shifted._replace(clamped=nulling.shifted.clamped),
+                        best.direct._replace(clamped=nulling.direct.clamped))
+        return best
 
     def trimmed(self, vcm, vos_low, vos_high, low, high, trim):
         """Predicted offset over common mode after the trim, from the two untrimmed measurements."""
@@ -234,6 +263,17 @@ def fit_unit(vcm, added_current, pair_current, steps):
     if not steps or np.count_nonzero(used) < 3:
         raise ModelError("dac: need a non-zero step count and three points where its pair conducts")
     return float(np.mean(added_current[used] / (steps * pair_current[used])))
+
+
+def fit_slopes(vcm, offset, share):
+    """Each side's offset slope c over common mode, from the input stage's own offset where that pair acts alone."""
+    vcm, offset, share = _finite("offset slope", vcm=vcm, offset=offset, share=share)
+    slopes = []
+    for alone in (share > 1 - SHARE_FLOOR, share < SHARE_FLOOR):
+        if np.count_nonzero(alone) < 3:
+            raise ModelError("offset slope: fewer than three points where one pair acts alone")
+        slopes.append(float(np.polyfit(vcm[alone], offset[alone], 1)[0]))
+    return tuple(slopes)
 
 
 def _finite(what, **arrays):

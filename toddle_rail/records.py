@@ -51,8 +51,8 @@ def header_value(folder, pattern, what):
 
 
 def read_curve(path, vdd):
-    """An offset sweep over common mode (vcm, vos in volts), from 0 V to vdd."""
-    plot = read_table(path, ["vos"])
+    """An offset sweep over common mode (vcm, vos in volts), from 0 V to vdd, as the offset bench writes it with the folding voltage."""
+    plot = read_table(path, ["vos", "fold"])
     vcm, vos = sweep_arrays(f"{path} common mode", plot.scale, vos=plot.vector("vos"))
     if abs(vcm[0]) > 1e-6 or abs(vcm[-1] - vdd) > 1e-6:
         raise MeasurementError(f"{path}: common mode runs from {vcm[0]:g} V to {vcm[-1]:g} V, not 0 V to {vdd:g} V")
