@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -5,7 +6,7 @@ import pytest
 
 from benches.model import read_block
 from toddle_rail.checks import MeasurementError
-from toddle_rail.model import (Follower, Model, ModelError, Pair, Steer, fit_follower, fit_pair, fit_steer,
+from toddle_rail.model import (Follower, Model, ModelError, Pair, Steer, fit_follower, fit_pair, fit_slopes, fit_steer,
                                fit_unit, thermal_voltage)
 
 CASES = Path(__file__).parent / "cases"
@@ -141,3 +142,30 @@ def test_block_table_is_read():
 def test_bad_block_table_fails(name):
     with pytest.raises(MeasurementError):
         read_block(CASES / name, 0.03)
+
+
+def test_offset_slope_is_centred_by_the_trim():
+    # the direct side's offset falls 0.4 mV a volt; nulled at 3.0 V it is still 0.6 mV at 1.5 V,
+    # and one step fewer brings the worst over 1.5 V to 3.3 V down to about 0.43 mV
+    model = replace(known_model(), slope_direct=-0.4e-3)
+    low, high = 0.3, 3.0
+    levels = np.round(np.arange(1.5, 3.3 + 0.005, 0.05), 4)
+    vos_high = -2 * model.steps(high)[1]
+    nulling = model.trim(0.0, vos_high, low, high)
+    centred = model.trim(0.0, vos_high, low, high, levels)
+
+    worst_nulling = np.abs(model.trimmed(levels, 0.0, vos_high, low, high, nulling)).max()
+    worst_centred = np.abs(model.trimmed(levels, 0.0, vos_high, low, high, centred)).max()
+    assert nulling.direct.steps == 2
+    assert worst_nulling == pytest.approx(0.6 * MV, abs=0.01 * MV)
+    assert centred.direct.steps == 1
+    assert centred.shifted == nulling.shifted
+    assert worst_centred == pytest.approx(0.43 * MV, abs=0.01 * MV)
+
+
+def test_fit_recovers_the_offset_slopes():
+    vcm = np.round(np.arange(0, 3.3 + 0.005, 0.01), 6)
+    share = Steer(1.1, 0.05, 10 * UA, 0.0, 0.0).share(vcm)
+    offset = share * (0.2 * MV - 0.3e-3 * vcm) + (1 - share) * (-0.1 * MV + 0.5e-3 * vcm)
+
+    assert fit_slopes(vcm, offset, share) == pytest.approx((-0.3e-3, 0.5e-3), rel=1e-2)

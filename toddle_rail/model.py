@@ -159,16 +159,19 @@ class Model:
         if levels is None:
             return nulling
 
+        # nearest codes first, so that a tie keeps the codes closest to nulling
         full_scale = 2**bits - 1
+        moves = sorted(((shifted, direct) for shifted in range(-reach, reach + 1) for direct in range(-reach, reach + 1)),
+                       key=lambda move: (abs(move[0]) + abs(move[1]), move))
         best, best_worst = nulling, None
-        for shifted in range(nulling.shifted.steps - reach, nulling.shifted.steps + reach + 1):
-            for direct in range(nulling.direct.steps - reach, nulling.direct.steps + reach + 1):
-                if abs(shifted) > full_scale or abs(direct) > full_scale:
-                    continue
-                candidate = Trim(trim_code(shifted, bits), trim_code(direct, bits))
-                worst = np.abs(self.trimmed(levels, vos_low, vos_high, low, high, candidate)).max()
-                if best_worst is None or worst < best_worst - 1e-12:
-                    best, best_worst = candidate, worst
+        for move_shifted, move_direct in moves:
+            shifted, direct = nulling.shifted.steps + move_shifted, nulling.direct.steps + move_direct
+            if abs(shifted) > full_scale or abs(direct) > full_scale:
+                continue
+            candidate = Trim(trim_code(shifted, bits), trim_code(direct, bits))
+            worst = np.abs(self.trimmed(levels, vos_low, vos_high, low, high, candidate)).max()
+            if best_worst is None or worst < best_worst - 1e-12:
+                best, best_worst = candidate, worst
         clamped = nulling.shifted.clamped or nulling.direct.clamped
         if clamped:
             best = Trim(best.shifted._replace(clamped=nulling.shifted.clamped),
