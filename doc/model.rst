@@ -34,13 +34,14 @@ The shifted pair sees the input through the followers, whose small-signal gain i
 Offset and trim
 ---------------
 
-Each side has its own input-referred offset, V_S for the followers and the shifted pair and V_D for the direct pair. They add in proportion to each side's part of Gm, w_S = A_F g_mS / Gm and w_D = g_mD / Gm. Each DAC adds u · k · I_X to the folding nodes' difference current, where k is its signed step count and I_X the tail current of its own pair, so one step moves the input offset by u · I_X / Gm:
+Each side has its own input-referred offset, V_S for the followers and the shifted pair and V_D for the direct pair, which moves with common mode by a slope c_S or c_D. The slopes are a property of each mismatch sample. In sample 167 of the offset Monte Carlo the input stage's own offset falls by 0.28 mV a volt across the shifted pair's region and by 0.40 mV a volt across the direct pair's, and the whole amplifier's untrimmed offset follows it within 13 uV, so the slopes belong to the input stage. The sides add in proportion to their parts of Gm, w_S = A_F g_mS / Gm and w_D = g_mD / Gm. Each DAC adds u · k · I_X to the folding nodes' difference current, where k is its signed step count and I_X the tail current of its own pair, so one step moves the input offset by u · I_X / Gm:
 
 .. math::
 
-   V_{os}(V_{cm}) = w_S V_S + w_D V_D + \frac{u_S k_S (I_S - I_K) + u_D k_D (I_D - I_K)}{G_m}
+   V_{os}(V_{cm}) = w_S (V_S + c_S V_{cm}) + w_D (V_D + c_D V_{cm})
+                  + \frac{u_S k_S (I_S - I_K) + u_D k_D (I_D - I_K)}{G_m}
 
-In weak inversion one step is about 2 u n U_T, 0.3 mV at tt for u = 0.45%, whatever the tail share. The production trim measures the untrimmed offset on the transistor bench at VSS + 0.3 V and VDD - 0.3 V, where one pair acts alone. The model turns the two readings into V_S and V_D, solves both step counts together so that the offset is nulled at both points, rounds them and clamps them to ±15 steps. It then predicts the trimmed offset over common mode. The offset bench applies these codes to the transistors and prints both the measured and the predicted worst trimmed offset.
+In weak inversion one step is about 2 u n U_T, 0.3 mV at tt for u = 0.45%, whatever the tail share. The production trim measures the untrimmed offset on the transistor bench at VSS + 0.3 V and VDD - 0.3 V, where one pair acts alone. The model turns the two readings into V_S and V_D, with the slopes of the same sample, and solves the step counts that null the offset at both points. Every pair of codes within three steps of those is then tried on the model, and the pair with the smallest predicted worst offset over common mode is kept, so an offset that moves across a pair's region is centred on zero instead of nulled at one end. Codes are clamped to ±15 steps. The offset bench applies the codes to the transistors and prints both the measured and the predicted worst trimmed offset, and the largest difference between the two curves.
 
 Noise
 -----
@@ -68,7 +69,7 @@ The model bench runs these simulations at the corner, in the corner's mismatch s
    * - input stage and bias, dc sweep of common mode from 0 V to VDD in 10 mV, folding nodes held at the amplifier's mean folding voltage
      - V_h, V_w, I_T0, k_T, I_K, A_0, A_1
    * - the same sweep with 1 mV across the inputs, and with each DAC at 8 steps
-     - the polarity of Gm, u_S, u_D
+     - the polarity of Gm, u_S, u_D, and c_S and c_D from the input stage's own offset (the folding nodes' difference current over the signed dc Gm) where each pair acts alone
    * - each pair's device alone, body on source, drain 0.5 V above the source, gate swept at source 0 V and VDD - 0.8 V
      - n and I_spec from gm/I at a quarter, half and the whole tail, b from the two source levels
    * - .noise of the amplifier as a follower at 10 kHz and 100 kHz, at 0.1 V, VDD - 0.1 V and the handover's middle, contributors grouped by block

@@ -94,8 +94,8 @@ class Model:
 
     Gm(Vcm) = A_F(Vcm)·gm_S(I_S) + gm_D(I_D)
 
-    Each side's offset moves with common mode by its slope c (the pair's own mismatch of output
-    resistance, as its source follows the common mode). Each DAC adds u·k·I_X to the folding
+    Each side's offset moves with common mode by its slope c, which the input stage's own offset
+    gives in each mismatch sample. Each DAC adds u·k·I_X to the folding
     nodes' difference current (k signed steps, I_X the tail of its own pair), so one step moves
     the input offset by u·I_X/Gm. Offsets and the signs of u are taken as v(inn) - v(inp).
     """
