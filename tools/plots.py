@@ -389,8 +389,10 @@ def plot_offset(known):
     curves = read_offset_curves()
     bound = limit("offset_trimmed", "max")
     figure, (axes,) = new_figure()
-    for points in curves.values():
-        axes.plot(points[:, 0], points[:, 1], linewidth=0.7, alpha=0.8)
+    # one colour for every sample keeps the picture readable at 200 curves, and small
+    for index, points in enumerate(curves.values()):
+        axes.plot(points[:, 0], points[:, 1], color="tab:blue", linewidth=0.5, alpha=0.35,
+                  label="one sample each" if index == 0 else None)
     worst = max(np.abs(points[:, 1]).max() for points in curves.values())
     for sign in (1, -1):
         axes.axhline(sign * bound, color="black", linestyle="--", linewidth=0.8,
