@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The figures on this page come from the CI run of commit 235125f (``signoff run`` inside ``.ci/run`` on a clean clone), where every bench simulates the drawn input stage's extracted netlist, unless a paragraph names another run.
+The figures on this page come from the CI run of commit 291c1a4 (``signoff run`` inside ``.ci/run`` on a clean clone), where every bench simulates the drawn input stage's extracted netlist, unless a paragraph names another run. The circuit has not changed since the CI run of commit 235125f, and the two runs give the same figures for every bench that both ran, except the offset bench, whose trim now centres the offset on the model.
 
 Input stage
 -----------
@@ -47,7 +47,78 @@ Noise and offset
 
 The worst input noise is at 0.1 V of common mode at every corner, where the shifted pair and the followers carry the signal. The largest contributors at fast_hot, input-referred at 10 kHz, are the two follower sources (17.36 nV/rtHz each), the two followers (15.74 nV/rtHz each) and the shifted pair (15.26 nV/rtHz each). The extracted netlist names these devices x1 and x4, x65 and x21, and x9 and x16. The schematic run (``signoff sim ... noise --schematic``) gives the same densities under the schematic's names.
 
-Over the 20 mismatch samples at tt the untrimmed offset is at most 1.83 mV near VSS and 1.38 mV near VDD, one DAC step moves it by 0.293 mV to 0.339 mV (shifted DAC 0.293 mV to 0.332 mV, direct DAC 0.300 mV to 0.339 mV), and no code reached the end of its range. The trimmed offset over common mode is 0.086 mV to 0.511 mV.
+Over the 20 mismatch samples at tt the untrimmed offset is at most 1.83 mV near VSS and 1.38 mV near VDD, one DAC step moves it by 0.294 mV to 0.333 mV (shifted DAC) and 0.297 mV to 0.338 mV (direct DAC), and no code reached the end of its range. The trimmed offset over common mode is 0.086 mV to 0.441 mV, and the model predicts 0.086 mV to 0.421 mV for the same codes, its curve lying within 0.009 mV to 0.061 mV of the transistors'. The records of ``make offset-mc`` and ``make drift`` hold the 200-sample and 50-sample runs.
+
+Model of errors and noise
+-------------------------
+
+The model bench fits the model to block runs of the extracted input stage at each corner and prints its parameters. The figures below are from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Worst Gm difference, model against circuit (row model_agreement)
+     - 0.303% at 0.45 V
+     - 0.448% at 1.35 V
+     - 0.221% at 0.40 V
+   * - Mean Gm, model and circuit
+     - 150.45 uS, 150.63 uS
+     - 178.01 uS, 178.40 uS
+     - 124.27 uS, 124.40 uS
+   * - Slope factor n, both pairs
+     - 1.3241
+     - 1.3068
+     - 1.3634
+   * - Inversion at the whole tail, I/I_spec
+     - 0.0092
+     - 0.0173
+     - 0.0000
+   * - Body term b
+     - 0 %/V
+     - 0 %/V
+     - 0 %/V
+   * - Handover middle V_h and width V_w
+     - 1.1357 V, 54.2 mV
+     - 1.0761 V, 47.0 mV
+     - 1.0850 V, 64.1 mV
+   * - Tail sum I_T0 and its slope k_T
+     - 10.344 uA, 0.032 %/V
+     - 10.271 uA, 0.030 %/V
+     - 10.399 uA, 0.040 %/V
+   * - Keeper current I_K
+     - 26.1 nA
+     - 23.2 nA
+     - 29.5 nA
+   * - Follower gain A_0 and slope A_1
+     - 0.99928, -0.00001 /V
+     - 0.99936, -0.00019 /V
+     - 0.99914, 0.00017 /V
+   * - DAC unit u (shifted, direct), as a share of its own tail
+     - 0.4584%, 0.4582%
+     - 0.4569%, 0.4568%
+     - 0.4623%, 0.4620%
+   * - DAC step (shifted, direct)
+     - 0.3155 mV, 0.3151 mV
+     - 0.2639 mV, 0.2637 mV
+     - 0.3871 mV, 0.3866 mV
+   * - Direct DAC's leak into the shifted region (dac_cross)
+     - 0.0019%
+     - 0.0016%
+     - 0.0124%
+   * - Model noise at its worst common mode, 10 kHz
+     - 42.04 nV/rtHz at 0.10 V
+     - 37.05 nV/rtHz at 0.36 V
+     - 48.70 nV/rtHz at 0.10 V
+   * - Noise at the handover's middle, circuit and model (not used in the fit)
+     - 31.32, 31.39 nV/rtHz
+     - 26.89, 26.91 nV/rtHz
+     - 37.99, 38.20 nV/rtHz
+
+The slope factor is the same for both pairs because their devices are the same; the fit reads each from its own device. The unit sits 1.5% to 2.7% above 0.45% of its own tail, within the 10% of the project's dac_unit row. The step grows from 0.264 mV at -20 C to 0.387 mV at 85 C, as 2 u n U_T, which is the cause of the drift row's miss (see the drift attempts record in doc/records/).
 
 Bench times
 -----------
@@ -110,4 +181,4 @@ Wall times in the earlier CI run of commit cf11c6f on 8 cores, read from the tim
      - 106 s
      - 106 s
 
-signoff reported 277 s for the amplifier's rows and 109 s for the drawn stage's, and the whole ``.ci/run`` took 7 min 19 s.
+signoff reported 277 s for the amplifier's rows and 109 s for the drawn stage's, and the whole ``.ci/run`` took 7 min 19 s. That run had no model or drift bench. In the CI run of commit 291c1a4, read the same way, the model bench's three runs took 88 s of wall time (87 s at fast_hot), the drift bench's 20 samples 70 s (15 s the longest) and the offset bench's 20 samples 39 s; signoff reported 285 s for the amplifier's rows and 75 s for the drawn stage's, and the whole ``.ci/run`` took 465 s.

@@ -3,7 +3,7 @@ toddle-rail rail-to-rail amplifier
 
 toddle-rail is a rail-to-rail input, class-AB output amplifier for IHP SG13G2, built from the kit's sg13_hv devices for a supply of 3.0 V to 3.6 V and a temperature of -20 C to 85 C. It is meant to buffer a biosignal sensor and drive the chip's ADC, modelled as 20 kOhm and 20 pF. Two NMOS input pairs in weak inversion share one constant tail, so the input-stage transconductance stays flat from VSS to VDD, without the doubling at mid-supply and the offset step of a complementary input. The output stage drives the load from 0.3 V to VDD - 0.3 V.
 
-This is a draft. Every figure below comes from simulation in ngspice with the kit's models, and each one names the run that made it. The input stage is drawn and its extracted netlist is simulated inside schematics of the bias, summing and output stages, which are not drawn yet. No silicon has been measured.
+Every figure below comes from simulation in ngspice with the kit's models, and each one names the run that made it and says whether it comes from the drawn input stage's extracted netlist, from the schematic or from the model of errors and noise. The input stage is drawn and extracted, and the bias, summing and output stages are schematics, as the specification sets. No silicon has been measured.
 
 Block diagram
 -------------
@@ -106,10 +106,21 @@ The vxo figures come from a dc run of the bias block alone with tt devices at 3.
      - Range
    * - bit 4 sign, bits 3 to 0 magnitude, binary
      - bit 4 high draws the correction from fp; codes 0 and 16 add nothing
-     - 1/220 (0.45%) of its own pair's tail, 0.293 mV to 0.339 mV of input offset
+     - 1/220 (0.45%) of its own pair's tail, 0.26 mV to 0.39 mV of input offset over the corners
      - ±15 steps
 
-The step in input offset is the spread over the 20 mismatch samples at tt in the CI run of commit 235125f: 0.300 mV to 0.339 mV for the direct DAC and 0.293 mV to 0.332 mV for the shifted DAC. No sample needed a code at the end of its range. The codes are found by the two-point trim, which measures the offset near each rail, where one pair acts alone, and solves for both codes.
+At tt the step in input offset spreads over the 20 mismatch samples of CI 291c1a4 from 0.297 mV to 0.338 mV for the direct DAC and from 0.294 mV to 0.333 mV for the shifted DAC. It grows with absolute temperature: 0.264 mV at slow_cold (-20 C) and 0.387 mV at fast_hot (85 C) in the model bench of the same run. No sample of that run or of the 200-sample Monte Carlo needed a code at the end of its range. The codes are found by the production trim below.
+
+Production trim
+---------------
+
+The crossover code comes from the production trim table for the part's process. The offset DACs are set by a two-point trim at 3.3 V and 27 C:
+
+1. With both DACs at code 0, measure the offset at VSS + 0.3 V, where the shifted pair acts alone, and at VDD - 0.3 V, where the direct pair acts alone.
+2. On the model, turn the two readings into each side's offset and solve the two step counts that null both points.
+3. Try every pair of codes within three steps of those on the model, keep the pair with the smallest predicted worst offset over common mode, and clamp to ±15 steps.
+
+One step moves the offset by 0.3155 mV (shifted DAC) and 0.3151 mV (direct DAC) at tt, 0.264 mV at slow_cold (-20 C) and 0.387 mV at fast_hot (85 C), as the model bench fits it in CI 291c1a4. In the benches the model is fitted to block runs of the same mismatch sample, which also give each side's offset slope over common mode. A trim that has only the tester's two readings and the corner's typical model has not been run.
 
 Operating conditions
 --------------------
@@ -171,7 +182,7 @@ The corners are the locked corners of the sign-off. Mismatch samples run at tt w
 Results
 -------
 
-Worst figures come from ``signoff run`` inside ``.ci/run`` on a clean clone of commit 235125f, the CI run of commit 235125f ("CI 235125f" in the table). Typical figures come from the same run for the three rows whose tt figure it records (gm_flatness, supply_current and function_tt), and otherwise from ``signoff sim signoff/toddle_rail.toml gm thd loop noise idd follower step startup --corner tt --samples 0`` on commit 951b4b8 ("sim 951b4b8"), whose benches and netlists give the same figures as that CI run wherever both report one. Every run simulates the drawn input stage's extracted netlist inside the schematic amplifier. signoff labels these figures "schematic" because three of the four blocks are.
+Every figure in this section comes from ``signoff run signoff/toddle_rail.toml`` inside ``.ci/run`` on a clean clone of commit 291c1a4 ("CI 291c1a4"), unless it names a record of ``make offset-mc`` or ``make drift``. Each bench simulates the drawn input stage's extracted netlist inside the schematics of the bias, summing and output stages; signoff labels such figures "schematic" because three of the four blocks are. The Source column says where each figure comes from: "extracted" is the amplifier with the extracted input stage, and "model" is the model of errors and noise, fitted at the corner to block runs of the same netlist.
 
 .. list-table::
    :header-rows: 1
@@ -181,85 +192,135 @@ Worst figures come from ``signoff run`` inside ``.ci/run`` on a clean clone of c
      - Limit
      - Typical (tt)
      - Worst over corners
-     - Run
+     - Source and run
    * - Input-stage Gm flatness (gm_flatness)
      - largest deviation from the mean over VSS to VDD, production code
      - at most 6 %
      - 0.495 %
      - 0.804 % (slow_cold)
-     - CI 235125f
+     - extracted, CI 291c1a4
    * - Trimmed offset (offset_trimmed)
-     - largest magnitude over VSS to VDD after two-point trim, 20 mismatch samples at tt
+     - largest magnitude over VSS to VDD after the two-point trim, 20 mismatch samples at tt
      - at most 1.0 mV
-     - 0.086 mV to 0.511 mV over the samples
-     - 0.511 mV (sample 18)
-     - CI 235125f
+     - 0.086 mV to 0.441 mV over the samples
+     - 0.441 mV (sample 11)
+     - extracted, CI 291c1a4
+   * - Trimmed offset, Monte Carlo
+     - as above, 200 mismatch samples at tt
+     - at most 1.0 mV
+     - mean 0.201 mV, 99% quantile 0.413 mV
+     - 0.452 mV (sample 146); yield 200 of 200
+     - extracted, offset Monte Carlo record
+   * - Trimmed offset predicted by the model
+     - the model's worst over common mode for the same codes, 200 samples
+     - none
+     - mean 0.196 mV
+     - 0.434 mV (sample 167); at most 0.102 mV from the transistors' curve
+     - model, offset Monte Carlo record
    * - Follower THD (thd)
      - 10 kHz, 2.0 Vpp about VDD/2, harmonics 2 to 9
      - at most -60 dB
      - -78.15 dB
      - -76.74 dB (fast_hot)
-     - typical sim 951b4b8, worst CI 235125f
+     - extracted, CI 291c1a4
    * - Unity-gain bandwidth (ugb)
      - lowest of four input levels
      - at least 1 MHz
      - 1.520 MHz
      - 1.348 MHz (fast_hot)
-     - typical sim 951b4b8, worst CI 235125f
+     - extracted, CI 291c1a4
    * - Phase margin (phase_margin)
      - lowest of four input levels
      - at least 55 deg
      - 74.7 deg
      - 72.5 deg (fast_hot)
-     - typical sim 951b4b8, worst CI 235125f
+     - extracted, CI 291c1a4
    * - Input noise (noise)
      - 10 kHz, worst of twelve common modes (from .noise)
      - at most 60 nV/rtHz
      - 42.04 nV/rtHz
      - 48.70 nV/rtHz (fast_hot)
-     - typical sim 951b4b8, worst CI 235125f
+     - extracted, CI 291c1a4
    * - Supply current (supply_current)
      - 3.3 V, 27 C, tt only, bench reference excluded
      - at most 130 uA
      - 117.42 uA
      - tt only
-     - CI 235125f
+     - extracted, CI 291c1a4
    * - Tracking error (function_tt, function)
      - 1 kHz sine from 0.3 V to VDD - 0.3 V
      - at most 10 mV
      - 0.868 mV
      - 1.087 mV (fast_hot)
-     - CI 235125f
+     - extracted, CI 291c1a4
    * - Small-step overshoot (stability)
      - 100 mV steps, worst of three input levels
      - at most 20 %
      - 0.32 %
      - 0.61 % (fast_hot)
-     - typical sim 951b4b8, worst CI 235125f
+     - extracted, CI 291c1a4
    * - Start-up (startup)
      - time from the end of the supply ramp until out stays within 10 mV of its input, worst of four cases
      - at most 50 us
      - 7.20 us
      - 7.83 us (slow_cold)
-     - typical sim 951b4b8, worst CI 235125f
+     - extracted, CI 291c1a4
+   * - Model Gm against the input stage (model_agreement)
+     - worst |Gm_model - Gm_circuit| / Gm_circuit over VSS to VDD
+     - at most 2 %
+     - 0.303 % (at 0.45 V)
+     - 0.448 % (slow_cold, at 1.35 V); 0.221 % at fast_hot
+     - model against extracted, CI 291c1a4
    * - Open-loop gain (open_loop_gain, stretch)
      - lowest of four input levels
      - at least 80 dB
      - 107.65 dB
-     - 98.5 dB (fast_hot)
-     - typical sim 951b4b8, worst CI 235125f
-   * - Trimmed offset drift (offset_drift, stretch)
-     - -20 C to 85 C, trim at 27 C, worst over common mode
+     - 98.51 dB (fast_hot)
+     - extracted, CI 291c1a4
+   * - Trimmed offset drift (offset_drift, stretch), **not met**
+     - -20 C to 85 C, trim at 27 C, worst over common mode, tt
      - at most 3 uV/C
-     - see the drift record
-     - see the drift record
-     - ``make drift``
-   * - Model Gm against the input stage (model_agreement)
-     - worst common-mode point
-     - at most 2 %
-     - not measured, the model is not built
-     - not measured
-     -
+     - mean 3.26 uV/C over 50 samples
+     - 9.70 uV/C (sample 21); 24 of 50 samples over the limit. CI's 20 samples: 0.98 uV/C to 5.91 uV/C, 12 over
+     - extracted, drift record and CI 291c1a4
+
+The drift row is a stretch row and is not met. One DAC step is u · 2 n U_T, which grows by 45.7% from -20 C to 85 C, while much of the offset it corrects does not. A step flat enough would take the DAC unit more than 10% away from 0.45% of its pair's tail over the corners. The drift attempts record holds the analysis and five attempts; the fifth met the row on the schematic but moved the unit by 24% to 32% at the cold and hot corners.
+
+The project adds rows of its own, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical (tt)
+     - Worst
+     - Source
+   * - DAC unit fitted by the model against 0.45% of its own pair's tail (dac_unit)
+     - at most 10 %
+     - 1.87 % (unit 0.4584 %)
+     - 2.72 % (fast_hot)
+     - model
+   * - Gm flatness in 10 mismatch samples, production code (gm_mismatch)
+     - at most 6 %
+     - 0.390 % to 1.691 %
+     - 1.691 % (sample 9)
+     - extracted
+   * - Gm change with the shifted DAC at 8 steps, 1.0 V to 1.3 V (gm_under_trim)
+     - at most 1 %
+     - 0.113 %
+     - tt only
+     - extracted
+   * - Searched crossover code against the production table (trim_table)
+     - 0 codes
+     - 0
+     - 0 at every corner
+     - extracted
+   * - Spare crossover codes, fewer side (crossover_range)
+     - at least 1
+     - 3
+     - 2 (slow_cold and fast_hot)
+     - extracted
 
 The rows hold over the ranges below. Closer to the rails than the loop's input levels, the output saturates into 20 kOhm and 20 pF and the bandwidth falls, so no row is claimed there.
 
@@ -314,17 +375,21 @@ Output spectrum of the follower in the THD bench at tt, from the FFT of four per
 
 .. image:: plots/offset_mc.png
 
-Trimmed offset against common mode over the full Monte Carlo of ``make offset-mc``.
+Trimmed offset against common mode in the 200 samples of ``make offset-mc`` at tt, on the extracted input stage. The spread widens over the handover near 1.1 V to 1.4 V, where both pairs' residual offsets mix in proportion to their shares of Gm.
 
 Offset Monte Carlo and drift
 ----------------------------
 
-The trimmed offset over the full set of mismatch samples is a result of ``make offset-mc``, and the trimmed offset drift from -20 C to 85 C with the trim made at 27 C is a result of ``make drift``. Both runs are too long for CI, and their results are recorded in doc/records/. The offset_trimmed row above covers only the 20 samples that CI runs.
+``make offset-mc`` trims 200 mismatch samples (ngspice seeds 1 to 200) at tt with the two-point trim and sweeps the trimmed offset over common mode, on the extracted input stage. In its record (run of 2026-12-24 on commit 5354c03) all 200 samples are within 1.0 mV: the mean of the worst trimmed offset is 0.201 mV, its standard deviation 0.074 mV and the worst 0.452 mV (sample 146). No DAC code was clamped; the largest untrimmed offset, 3.97 mV near VSS in sample 80, took 12 steps of the shifted DAC. The model's predicted curve is within 0.102 mV of the transistors' in every sample.
+
+``make drift`` trims 50 samples (seeds 1 to 50) at 27 C and sweeps the trimmed offset at -20 C, 27 C and 85 C with the same codes. In its record the drift is 3.26 uV/C on average and 9.70 uV/C at worst (sample 21), and 24 of the 50 samples exceed the stretch row's 3 uV/C. CI runs 20 samples of each bench; the records hold the longer runs, which ``make offset-mc`` and ``make drift`` repeat.
 
 Layout
 ------
 
-The input stage (both pairs, the followers, the steer and the two offset DACs) is drawn from the kit's parameterised cells. It measures 287.6 um by 121.8 um (35,027 um²) in the CI run of commit 235125f, where it passed DRC with no error. The bias, summing and output stages are not drawn yet, so the amplifier's own area is not known.
+The input stage (both pairs, the followers, the steer and the two offset DACs) is drawn from the kit's parameterised cells. It measures 287.6 um by 121.8 um (35,027 um²) in CI 291c1a4, where it passed the kit's DRC deck with no error. The bias, summing and output stages are schematics, as the specification sets, so the amplifier's own area is not known.
+
+The picture below is drawn by ``make picture`` from the layout that ``make layout`` generates.
 
 .. image:: input_stage_layout.png
 

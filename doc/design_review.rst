@@ -29,17 +29,17 @@ Serious findings
      - Pairs at W/L near 100 sit in moderate inversion, so Gm rises 5.5% to 10% at mid-handover.
      - serious
      - Pair devices at W/L = 1000, L = 0.6 um, W·L = 360 um².
-     - gm bench with 10 mV steps through the handover (built); gm/ID against drain current in the pair_gmid bench (built, run by ``signoff sim`` since no row reads it); row model_agreement with three tail currents (pending)
+     - gm bench with 10 mV steps through the handover (built); gm/ID against drain current in the pair_gmid bench (built, run by ``signoff sim`` since no row reads it); row model_agreement, whose model fits n and I_spec from gm/I of the extracted pair device at a quarter, half and the whole tail (built; 0.303%, 0.448% and 0.221% at tt, slow_cold and fast_hot in the CI run of commit 291c1a4)
    * - R4
      - With bodies at VSS the body effect alone moves relative Gm by ±4.4% over common mode.
      - serious
      - Both pairs sit in isolated p-wells with body tied to their common source, and the isolbox diode is in the schematic.
-     - pair_gmid bench, gm/ID against VSB isolated and with body at VSS (built, run by ``signoff sim``); row gm_flatness (built); extraction of the isolated device once the core is drawn (pending)
+     - pair_gmid bench, gm/ID against VSB isolated and with body at VSS (built, run by ``signoff sim``); row gm_flatness (built); the model bench's body term b, fitted on the extracted pair devices of the drawn core at source 0 V and VDD - 0.8 V (built; 0.0000 %/V at every corner in the CI run of commit 291c1a4)
    * - R5
      - Single tail devices move by about 6% as their drains swing 0.5 V to 2.2 V, so the tails stop summing to a constant.
      - serious
      - Tails and DAC units are cascoded from the steer diodes.
-     - tail_sum_spread_pct printed by the gm bench against common mode (built); model bench tail-share run (pending)
+     - tail_sum_spread_pct printed by the gm bench against common mode (built); model bench tail-share run, which prints the tail sum and its slope (built; 0.032 %/V, 0.030 %/V and 0.040 %/V at tt, slow_cold and fast_hot in the CI run of commit 291c1a4)
    * - R6
      - A crossover code chosen at 3.3 V and 27 C may end the handover too late at slow_cold, stranding tail current in a pair with no gain.
      - serious
@@ -75,7 +75,7 @@ Minor findings
      - Circuit faults are aimed at short rows.
    * - m5
      - The DAC step scales with n·UT while a threshold-type offset does not, about 11 uV/C for a 3.4 mV correction.
-     - Left open with the stretch row offset_drift (pending, drift bench not built).
+     - Left open: the stretch row offset_drift is printed as unmet (drift bench built; worst 9.70 uV/C over the 50 samples of ``make drift``). The drift attempts record holds the analysis and five attempts at a temperature-flat step; the one that met the row on the schematic moved the DAC unit 24% to 32% off 0.45% of its tail at the cold and hot corners.
    * - m6
      - 50 mV steps can miss the handover's bump by 25 mV.
      - 10 mV steps over the common-mode range that holds every corner's handover, and the gm bench fails when the handover is not 0.2 V inside them.

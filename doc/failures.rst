@@ -81,3 +81,8 @@ No specific current at fast_hot
 -------------------------------
 
 At fast_hot the pair device's gm/I, read from d ln(I)/dVGS, rises with current all through weak inversion (22.2 /V at 7 nA, 23.8 /V at 2.2 uA) and falls only above about 3 uA, so it is higher at 2.6 uA than at 1.3 uA. The slope factor of the kit's model falls as the gate voltage rises, which the EKV form with one n cannot follow, and the fit drove I_spec to its bound of 1e8 times the largest current. The bound is now a million times the largest current, the bench prints the inversion coefficient at the full tail instead of I_spec, and the model's Gm at fast_hot still agreed within 0.22% (``signoff sim signoff/toddle_rail.toml model --corner fast_hot``).
+
+Temperature-flat DAC step that moved the unit over the corners
+--------------------------------------------------------------
+
+To meet the stretch row offset_drift, the DAC units' gates were lifted above the unit reference by a fixed current through an rppd resistor, so that the units carry more current the colder the part and the step 2 u n U_T stays flat. The fifth attempt held the step within 1.3% from -20 C to 85 C and met the drift row on the schematic, but the model bench on the same schematic fitted the unit at 0.595% of its tail at slow_cold and 0.342% at fast_hot (``signoff sim signoff/toddle_rail.toml model --schematic --corner slow_cold``, and fast_hot, on branch driftexp), 32% and 24% off the 0.45% that the dac_unit row holds to 10%. The cause is the design's aim itself: a flat step needs a unit that falls as 1/(n T), and the resistor's process spread adds to it. The circuit keeps the drawn DAC, and the drift row stays printed as unmet with the analysis in the drift attempts record.

@@ -15,39 +15,42 @@ toddle-rail is a rail-to-rail input, class-AB output amplifier for a wearable bi
 
 ## Results
 
-The figures below are the worst over the locked corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives), or over the fixed-seed mismatch samples at tt where the row names them. The extracted column comes from `signoff run` inside `.ci/run` on a clean clone of commit 235125f (its `spec/values.csv`), where every bench simulates the drawn input stage's extracted netlist with the bias, summing and output stages as schematics. signoff labels those rows "schematic" because three of the four blocks are. The schematic column comes from `signoff sim signoff/toddle_rail.toml BENCH --schematic` on the same netlists. A mismatch sample draws differently on the two netlists, because the extracted devices have other names, so the sample rows compare spreads rather than samples.
+The figures below come from `signoff run` inside `.ci/run` on a clean clone of commit 291c1a4 (its `spec/values.csv`), where every bench simulates the drawn input stage's extracted netlist with the bias, summing and output stages as schematics, unless they name a record. signoff labels those rows "schematic" because three of the four blocks are. The locked corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives); mismatch samples run at tt with fixed seeds. "Model" marks a figure of the model of errors and noise, fitted at each corner to block runs of the same extracted netlist.
 
-| Row | Limit | Extracted input stage | Schematic |
-|---|---|---|---|
-| Input-stage Gm flatness over VSS to VDD (gm_flatness) | at most 6 % | 0.804 % (slow_cold), 0.26 to 0.804 | 0.805 % (slow_cold), 0.26 to 0.805 |
-| Trimmed offset over common mode, 20 samples (offset_trimmed) | at most 1.0 mV | 0.511 mV (sample 18), 0.086 to 0.511 | 0.454 mV (sample 20), 0.115 to 0.454 |
-| Follower THD, 10 kHz, 2 Vpp (thd) | at most -60 dB | -76.74 dB (fast_hot), -80.00 to -76.74 | -77.30 dB (fast_hot), -80.54 to -77.30 |
-| Unity-gain bandwidth, lowest of four input levels (ugb) | at least 1 MHz | 1.348 MHz (fast_hot), 1.348 to 1.657 | 1.351 MHz (fast_hot), 1.351 to 1.661 |
-| Phase margin, lowest of four input levels (phase_margin) | at least 55 deg | 72.5 deg (fast_hot), 72.5 to 77.9 | 73.4 deg (fast_hot), 73.4 to 78.8 |
-| Input noise at 10 kHz, worst common mode (noise) | at most 60 nV/rtHz | 48.70 nV/rtHz (fast_hot), 37.05 to 48.70 | 48.70 nV/rtHz (fast_hot), 37.05 to 48.70 |
-| Supply current, tt (supply_current) | at most 130 uA | 117.42 uA | 117.42 uA |
-| Tracking error, 1 kHz sine, tt (function_tt) | at most 10 mV | 0.868 mV | 0.868 mV |
-| Tracking error, 1 kHz sine (function) | at most 10 mV | 1.087 mV (fast_hot), 0.714 to 1.087 | 1.087 mV (fast_hot), 0.714 to 1.087 |
-| Small-step overshoot, worst of three levels (stability) | at most 20 % | 0.61 % (fast_hot), 0.14 to 0.61 | 0.46 % (fast_hot), 0.10 to 0.46 |
-| Start-up, settling after the supply ramp, worst of four cases (startup) | at most 50 us | 7.83 us (slow_cold), 6.37 to 7.83 | 7.79 us (slow_cold), 6.53 to 7.79 |
-| Open-loop gain (open_loop_gain, stretch) | at least 80 dB | 98.5 dB (fast_hot), 98.5 to 110.4 | 98.5 dB (fast_hot), 98.5 to 110.4 |
-| Model Gm against the input stage (model_agreement) | at most 2 % | not measured, the model is not built | |
-| Trimmed offset drift (offset_drift, stretch) | at most 3 uV/C | not measured, the drift bench is not built | |
+| Row | Limit | tt | Worst | Source |
+|---|---|---|---|---|
+| Input-stage Gm flatness over VSS to VDD (gm_flatness) | at most 6 % | 0.495 % | 0.804 % (slow_cold) | extracted |
+| Trimmed offset over common mode, 20 samples (offset_trimmed) | at most 1.0 mV | 0.086 to 0.441 | 0.441 mV (sample 11) | extracted |
+| Trimmed offset, 200 samples of `make offset-mc` | at most 1.0 mV | mean 0.201 | 0.452 mV (sample 146), yield 200 of 200 | extracted, offset Monte Carlo record |
+| Follower THD, 10 kHz, 2 Vpp (thd) | at most -60 dB | -78.15 dB | -76.74 dB (fast_hot) | extracted |
+| Unity-gain bandwidth, lowest of four input levels (ugb) | at least 1 MHz | 1.520 MHz | 1.348 MHz (fast_hot) | extracted |
+| Phase margin, lowest of four input levels (phase_margin) | at least 55 deg | 74.7 deg | 72.5 deg (fast_hot) | extracted |
+| Input noise at 10 kHz, worst common mode (noise) | at most 60 nV/rtHz | 42.04 nV/rtHz | 48.70 nV/rtHz (fast_hot) | extracted |
+| Supply current, tt (supply_current) | at most 130 uA | 117.42 uA | tt only | extracted |
+| Tracking error, 1 kHz sine (function_tt, function) | at most 10 mV | 0.868 mV | 1.087 mV (fast_hot) | extracted |
+| Small-step overshoot, worst of three levels (stability) | at most 20 % | 0.32 % | 0.61 % (fast_hot) | extracted |
+| Start-up, settling after the supply ramp, worst of four cases (startup) | at most 50 us | 7.20 us | 7.83 us (slow_cold) | extracted |
+| Model Gm against the input stage, worst common mode (model_agreement) | at most 2 % | 0.303 % | 0.448 % (slow_cold), 0.221 % at fast_hot | model against extracted |
+| Open-loop gain (open_loop_gain, stretch) | at least 80 dB | 107.65 dB | 98.51 dB (fast_hot) | extracted |
+| Trimmed offset drift, -20 C to 85 C (offset_drift, stretch), **not met** | at most 3 uV/C | 20 samples: 0.98 to 5.91 | 9.70 uV/C (sample 21 of the 50 of `make drift`), 24 of 50 over | extracted, drift record |
 
 The project's own rows, in the same run:
 
-| Row | Limit | Extracted input stage | Schematic |
-|---|---|---|---|
-| Gm flatness in 10 mismatch samples, production code (gm_mismatch) | at most 6 % | 1.691 % (sample 9), 0.390 to 1.691 | 1.493 % (sample 8), 0.666 to 1.493 |
-| Gm change with the shifted DAC at 8 steps, 1.0 V to 1.3 V, tt (gm_under_trim) | at most 1 % | 0.113 % | 0.115 % |
-| Searched crossover code against the production table (trim_table) | 0 codes | 0 at every corner | 0 at every corner |
-| Spare crossover codes, fewer side (crossover_range) | at least 1 | 2 (slow_cold and fast_hot), 3 at tt | 2, 3 at tt |
+| Row | Limit | tt | Worst | Source |
+|---|---|---|---|---|
+| DAC unit fitted by the model against 0.45 % of its own pair's tail (dac_unit) | at most 10 % | 1.866 % | 2.723 % (fast_hot) | model |
+| Gm flatness in 10 mismatch samples, production code (gm_mismatch) | at most 6 % | 0.390 to 1.691 | 1.691 % (sample 9) | extracted |
+| Gm change with the shifted DAC at 8 steps, 1.0 V to 1.3 V, tt (gm_under_trim) | at most 1 % | 0.113 % | tt only | extracted |
+| Searched crossover code against the production table (trim_table) | 0 codes | 0 | 0 at every corner | extracted |
+| Spare crossover codes, fewer side (crossover_range) | at least 1 | 3 | 2 (slow_cold and fast_hot) | extracted |
 
-The drawn input stage has its own configuration, `signoff/input_stage.toml`, of kind analog. In the same CI run it passed drc with no error, its gm bench gave 0.495 %, 0.804 % and 0.26 % at tt, slow_cold and fast_hot on the extracted netlist with the production table's code, and its planted layout fault was caught. Its area is 35,027 um² (287.6 um by 121.8 um). Its lvs item stays open with a reason that starts with 'tool:', because signoff 1.6c refuses the kit's isolbox in a schematic ("neither a defined subcircuit nor a device of the kit") although the kit's ngspice models define it. `make layout` stands in for it: it runs `signoff extract` against the schematic without the two well boxes, which matches the other 93 devices and all 21 ports, and `layout/check_wells.py` checks that each drawn isolbox has the schematic's p-well, ring and substrate nets and size.
+The records in `doc/records/` hold the long runs: `make offset-mc` trimmed 200 samples (seeds 1 to 200) with no failed sample, no clamped code and the model's curve within 0.102 mV of the transistors' in every sample; `make drift` ran 50 samples (seeds 1 to 50), mean 3.26 uV/C. The stretch row offset_drift is printed as unmet in `signoff/pending`: one DAC step is u·2n·UT and grows 45.7 % from -20 C to 85 C, and a step flat enough would take the DAC unit more than 10 % off 0.45 % of its tail over the corners. `doc/records/drift_attempts.rst` holds that analysis and five attempts; the fifth met the row on the schematic but moved the unit 24 % to 32 % at the cold and hot corners.
 
-Both configurations end in SIGNOFF OPEN. The open items are the lvs item above, the row model_agreement, and the parts listed in `signoff/pending` that are not built yet (the model, its bench and fault, the production trim on the model, the drift bench, the Monte Carlo and drift targets and the datasheet). The whole `.ci/run` took 7 min 47 s on 8 cores. The earlier runs of commits fc9b25a to 147ec8b gave the same figures at the corners. Commit 235125f keeps a shorted dummy of another finger width apart in the extracted netlist, which adds one device and so changes every later mismatch draw of the extracted stage, so its sample rows differ from those runs.
+The drawn input stage has its own configuration, `signoff/input_stage.toml`, of kind analog. In the same CI run it passed drc with no error, its gm bench gave 0.495 %, 0.804 % and 0.26 % at tt, slow_cold and fast_hot on the extracted netlist with the production table's code, and its planted layout fault was caught. Its area is 35,027 um² (287.6 um by 121.8 um). Its lvs item stays open with a reason that starts with 'tool:', because signoff 1.6c refuses the kit's isolbox in a schematic ("neither a defined subcircuit nor a device of the kit") although the kit's ngspice models define it. `make layout` stands in for it: it runs `signoff extract` against the schematic without the two well boxes, which matches every other device and port, and `layout/check_wells.py` checks that each drawn isolbox has the schematic's p-well, ring and substrate nets and size.
 
-The loop bench measures bandwidth and phase margin with the input at 0.5 V, 1.1 V, mid-supply and VDD - 0.5 V, and the rows above hold over that range. Closer to the rails the output saturates into 20 kOhm and 20 pF and the bandwidth falls, so no row is claimed there.
+The amplifier's configuration ended in SIGNOFF PASS, with both of its planted faults caught, and the drawn stage's in SIGNOFF OPEN for the lvs item alone. The whole `.ci/run` took 465 s on 8 cores.
+
+The loop bench measures bandwidth and phase margin with the input at 0.5 V, 1.1 V, mid-supply and VDD - 0.5 V, and the rows above hold over that range. Closer to the rails the output saturates into 20 kOhm and 20 pF and the bandwidth falls, so no row is claimed there. `doc/datasheet.rst` is the datasheet, with pins, trim registers, conditions, these results and the plots.
 
 ## Use
 
@@ -60,7 +63,7 @@ The project needs the sign-off command `signoff`, ngspice, Magic, netgen, KLayou
 
 For design work, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner. `make layout` draws the input stage into `build/layout/` and writes the extracted netlist that both configurations simulate, and `make picture` redraws `doc/input_stage_layout.png`. `make trim-table` reruns the crossover code search at every locked and crossing corner and writes `cells/trim_codes.spice`, which must be rerun after any change to the input stage or the crossover string. `make crossings` runs the gm, follower, loop and startup benches at the crossing corners of `tools/crossings.toml` and writes `doc/crossings.rst`. `make plots` installs matplotlib into the environment, runs the gm_table, loop, noise and thd benches at single corners into `build/plots/` and redraws the datasheet's plots in `doc/plots/`. Its offset plot reads the curves that `make offset-mc` leaves in `build/records/`, and it fails without them. Neither target is part of `make check`.
 
-`make offset-mc` runs the offset bench over 200 fixed-seed mismatch samples at tt, and `make drift` runs the drift bench over 50. Each writes its record in `doc/records/` from the run's sample folders, listing every failed or missing sample, and fails when any sample gave no value. `make offset-mc` also leaves each sample's trimmed offset over common mode in `build/records/offset_mc_curves.csv`. `SAMPLES=4` tries a target out with fewer samples, and its record then stays in `build/records/`. `JOBS` sets how many samples run at once (3 by default).
+The model bench (`make bench BENCH=model CORNER=tt`) fits the model of errors and noise to block runs of the input stage at one corner, prints model.gm_error_pct and every fitted parameter, and holds the row model_agreement; the offset and drift benches trim each sample on it. `make offset-mc` runs the offset bench over 200 fixed-seed mismatch samples at tt, and `make drift` runs the drift bench over 50. Each writes its record in `doc/records/` from the run's sample folders, listing every failed or missing sample, and fails when any sample gave no value. `make offset-mc` also leaves each sample's trimmed offset over common mode in `build/records/offset_mc_curves.csv`. `SAMPLES=4` tries a target out with fewer samples, and its record then stays in `build/records/`. `JOBS` sets how many samples run at once (3 by default).
 
 Every configuration sets the ngspice option `rshunt=1e12`, 1 Tohm from every node to ground. Without it gmin stepping fails at some common modes on the pairs' high-impedance nodes, and the command benches refuse any operating point that ngspice reaches through its transient fallback.
 
@@ -74,8 +77,8 @@ No logic acts during a run: the 13 trim pins are static levels from the host chi
 |---|---|
 | cells/ | one subcircuit a file: bias, input_stage (with follower, steer and trim_dac), summing_stage, output_stage and the top toddle_rail; trim_codes.spice is generated |
 | layout/ | the input stage's layout script, the extraction step that puts back the well boxes, the isolbox check, and the single isolated device that was checked first |
-| benches/ | ngspice decks, and the Python command benches gm, offset and drift |
-| toddle_rail/ | measurement code: raw and table reading, netlist flattening for probes, Gm and code choice, THD, two-point trim, worst-case picks, reading mismatch runs for the records |
+| benches/ | ngspice decks, and the Python command benches gm, offset, model, drift and dac_step (the DAC step at -20 C, 27 C and 85 C in one sample, which no row reads) |
+| toddle_rail/ | the model of errors and noise (`model.py`, its equations in `doc/model.rst`) and the measurement code: raw and table reading, netlist flattening for probes, Gm and code choice, THD, two-point trim, worst-case picks, reading mismatch runs for the records |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | tools/ | the trim table generator, the crossing corners' configuration and table writer, the record writer behind make offset-mc and make drift, and the datasheet's plots |
