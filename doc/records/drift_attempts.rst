@@ -77,6 +77,19 @@ Each attempt keeps the DAC's structure and lifts the units' gates by a constant 
      - 311.6, 306.8 and 307.6 uV
      - +1.3%
 
+Attempt 5 changes only the DAC cell (trim_dac), which gains the ports nb and pb. Its unit reference grows to 84 units and the four binary units take their gates from the lifted node:
+
+.. code-block:: spice
+
+   xunit_ref_casc unit_ref nbc unit_ref_mid vss sg13_hv_nmos w=336u l=1u ng=84
+   xunit_ref unit_ref_mid unit_ref vss vss sg13_hv_nmos w=336u l=4u ng=84
+   xlift_source unit_gate pb vdd vdd sg13_hv_pmos w=3.8u l=4u
+   xrlift unit_gate unit_ref vss rppd w=0.5u l=100u
+   xlift_sink unit_ref nb vss vss sg13_hv_nmos w=4u l=4u
+   xunit0 unit0_mid unit_gate vss vss sg13_hv_nmos w=4u l=4u
+
+and likewise xunit1 to xunit3 on unit_gate.
+
 With attempt 5 the drift bench on the schematic (``signoff sim signoff/toddle_rail.toml drift --schematic --corner tt --samples 4``) gave 0.80, 1.51 and 0.72 uV/C in samples 2 to 4, where the circuit as drawn gives 2.71 to 7.34 uV/C over the same four samples on the schematic. The added devices change every later mismatch draw, so the samples of the two runs are not the same parts. Sample 1 of attempt 5 failed, because the trimmed sweep at 27 C reached its first operating point only through ngspice's transient fallback, which the benches refuse.
 
 The lift makes the unit a fraction of the tail that moves with temperature, and with the resistor's process spread as well, since the lift is a fixed current through an rppd resistor. The model bench on the same schematic of attempt 5 (``signoff sim signoff/toddle_rail.toml model --schematic --corner slow_cold --samples 0``, and the same at fast_hot, on commit d337860) fits the units and steps below, beside the circuit as drawn (the same command on commit 5354c03):
