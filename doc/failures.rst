@@ -86,3 +86,8 @@ Temperature-flat DAC step that moved the unit over the corners
 --------------------------------------------------------------
 
 To meet the stretch row offset_drift, the DAC units' gates were lifted above the unit reference by a fixed current through an rppd resistor, so that the units carry more current the colder the part and the step 2 u n U_T stays flat. The fifth attempt held the step within 1.3% from -20 C to 85 C and met the drift row on the schematic, but the model bench on the same schematic fitted the unit at 0.595% of its tail at slow_cold and 0.342% at fast_hot (``signoff sim signoff/toddle_rail.toml model --schematic --corner slow_cold``, and fast_hot, on branch driftexp), 32% and 24% off the 0.45% that the dac_unit row holds to 10%. The cause is the design's aim itself: a flat step needs a unit that falls as 1/(n T), and the resistor's process spread adds to it. The circuit keeps the drawn DAC, and the drift row stays printed as unmet with the analysis in the drift attempts record.
+
+Fault builds racing on the kit's temporary file
+-----------------------------------------------
+
+In the CI run of commit 2b30ced the fault steer_gates_swapped failed to build, so signoff could not judge it: while both faults' copies drew their layouts at once, the kit's KLayout cell library of one deleted ``via_stack_code_pre.py`` in the shared temporary folder before the other had loaded it (``FileNotFoundError`` in the fault's build log). The CI run of commit 291c1a4 had passed with the same faults. ``layout/input_stage.py`` now points Python's temporary folder at a folder of its own before it loads the library, and three layouts drawn at once all finished.

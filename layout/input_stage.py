@@ -1,11 +1,21 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from collections import defaultdict
 
 kit = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/klayout')
 sys.path += [kit + '/python', kit + '/python/pycell4klayout-api/source/python']
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+
+# The kit's cell library writes each preprocessed module to a fixed name in the temporary folder
+# and deletes it after loading, so two layouts drawn at once (the faults' copies) race on it.
+# A folder of this process's own keeps them apart.
+private_tmp = tempfile.mkdtemp(prefix='input_stage_')
+atexit.register(shutil.rmtree, private_tmp, True)
+tempfile.tempdir = private_tmp
+import sg13g2_pycell_lib  # noqa: E402, F401, registers SG13_dev
 
 layout = db.Layout()
 layout.dbu = 0.001
