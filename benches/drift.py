@@ -1,10 +1,8 @@
 import sys
 
-import numpy as np
-
-from benches.offset import REPEAT_TOLERANCE, SWEEP_STEP, TRIM_INSET, at, offsets, production_trim
+from benches.offset import check_levels, check_repeat, offsets, production_trim, sweep_levels
 from toddle_rail.checks import sweep_arrays
-from toddle_rail.ngspice import Corner, SimulationError
+from toddle_rail.ngspice import Corner
 from toddle_rail.offset import worst_offset
 from toddle_rail.worst import largest_magnitude
 
@@ -20,16 +18,14 @@ def trimmed_sweep(corner, temp, trim, levels, repeat=False):
     found = offsets(corner, name, sweeps, temp=temp)
 
     scale, vos = found[-1][:2]
-    if scale.size != levels.size or np.any(np.abs(scale - levels) > 1e-6):
-        raise SimulationError(f"sweep at {temp} C: {scale.size} points, expected {levels.size} "
-                              f"from 0 V to {corner.vdd:g} V in {SWEEP_STEP:g} V steps")
+    check_levels(scale, levels, f"{name}.txt")
     vcm, vos = sweep_arrays("vcm", levels, vos=vos)
     return vcm, vos, found[0] if repeat else None
 
 
 def main():
     corner = Corner.from_environment()
-    levels = np.round(np.arange(0, corner.vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
+    levels = sweep_levels(corner.vdd)
     measured = production_trim(corner, temp=TRIM_TEMP)
     trim = measured.trim
 
@@ -38,9 +34,7 @@ def main():
     _, hot, _ = trimmed_sweep(corner, HOT, trim, levels)
 
     # the later runs must draw the same sample as the trim's
-    if abs(at(repeat, TRIM_INSET) - measured.vos_low) > REPEAT_TOLERANCE:
-        raise SimulationError(f"untrimmed offset moved from {measured.vos_low:.7f} V to "
-                              f"{at(repeat, TRIM_INSET):.7f} V between runs")
+    check_repeat(repeat, measured)
 
     drift = largest_magnitude((hot - cold) / (HOT - COLD), labels=vcm)
     print(f"codes: shifted {trim.shifted.code} ({trim.shifted.steps} steps), direct {trim.direct.code} "

@@ -84,6 +84,24 @@ def offsets(corner, name, sweeps, temp=None):
     return found
 
 
+def sweep_levels(vdd):
+    """The common modes of every offset sweep, 0 V to vdd in SWEEP_STEP."""
+    return np.round(np.arange(0, vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
+
+
+def check_levels(scale, levels, table):
+    if scale.size != levels.size or np.any(np.abs(scale - levels) > 1e-6):
+        raise SimulationError(f"{table}: {scale.size} points, expected {levels.size} from 0 V to {levels[-1]:g} V "
+                              f"in {SWEEP_STEP:g} V steps")
+
+
+def check_repeat(repeat, measured):
+    """A later run of the same sample must give the trim's untrimmed offset again."""
+    if abs(at(repeat, TRIM_INSET) - measured.vos_low) > REPEAT_TOLERANCE:
+        raise SimulationError(f"untrimmed offset moved from {measured.vos_low:.7f} V to "
+                              f"{at(repeat, TRIM_INSET):.7f} V between runs")
+
+
 def at(sweep, level):
     scale, vos = sweep[:2]
     index = int(np.argmin(np.abs(scale - level)))
@@ -114,7 +132,7 @@ def production_trim(corner, temp=None):
     fold = float(np.mean(untrimmed[2]))
     code = gm_bench.table_code(corner.trim_set)
     fitted = model_bench.fit(corner, model_bench.find_probes(corner.netlist), code, fold, temp)[0]
-    levels = np.round(np.arange(0, vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
+    levels = sweep_levels(vdd)
     return Measured(fitted.trim(vos_low, vos_high, low, high, levels), vos_low, vos_high, fitted, fold)
 
 
@@ -125,17 +143,13 @@ def main():
     measured = production_trim(corner)
     trim, fitted = measured.trim, measured.model
 
-    levels = np.round(np.arange(0, vdd + SWEEP_STEP / 2, SWEEP_STEP), 4)
+    levels = sweep_levels(vdd)
     repeat, trimmed = offsets(corner, "trimmed", [
         ("repeat.txt", vdd, 0, 0),
         ("trimmed.txt", vdd, trim.direct.code, trim.shifted.code),
     ])
-    if trimmed[0].size != levels.size or np.any(np.abs(trimmed[0] - levels) > 1e-6):
-        raise SimulationError(f"trimmed.txt: {trimmed[0].size} points, expected {levels.size} from 0 V to {vdd:g} V")
-
-    # the second run must draw the same sample as the first
-    if abs(at(repeat, low) - measured.vos_low) > REPEAT_TOLERANCE:
-        raise SimulationError(f"untrimmed offset moved from {measured.vos_low:.7f} V to {at(repeat, low):.7f} V between runs")
+    check_levels(trimmed[0], levels, "trimmed.txt")
+    check_repeat(repeat, measured)
 
     worst = worst_offset(*trimmed[:2])
     predicted = fitted.trimmed(levels, measured.vos_low, measured.vos_high, low, high, trim)

@@ -161,6 +161,7 @@ class Model:
 
         # nearest codes first, so that a tie keeps the codes closest to nulling
         full_scale = 2**bits - 1
+        offset_shifted, offset_direct = self.side_offsets(vos_low, vos_high, low, high)
         moves = sorted(((shifted, direct) for shifted in range(-reach, reach + 1) for direct in range(-reach, reach + 1)),
                        key=lambda move: (abs(move[0]) + abs(move[1]), move))
         best, best_worst = nulling, None
@@ -169,7 +170,7 @@ class Model:
             if abs(shifted) > full_scale or abs(direct) > full_scale:
                 continue
             candidate = Trim(trim_code(shifted, bits), trim_code(direct, bits))
-            worst = np.abs(self.trimmed(levels, vos_low, vos_high, low, high, candidate)).max()
+            worst = np.abs(self.offset(levels, offset_shifted, offset_direct, shifted, direct)).max()
             if best_worst is None or worst < best_worst - 1e-12:
                 best, best_worst = candidate, worst
         clamped = nulling.shifted.clamped or nulling.direct.clamped

@@ -23,25 +23,6 @@ class Trim(NamedTuple):
     direct: TrimCode
 
 
-def trim_codes(vos_low, vos_high, step_shifted, step_direct, bits=4):
-    """Two-point trim: the codes that null the offset near each rail.
-
-    vos_low is measured near VSS, where the shifted pair acts alone, and
-    vos_high near VDD, where the direct pair acts alone. Each step is the
-    measured change of input offset per code with the sign bit clear, in
-    volts and signed; the sign bit reverses it. The codes solve
-    vos + steps * step = 0 to the nearest step, clamped to the DAC's range.
-    """
-    return Trim(null_code(vos_low, step_shifted, bits), null_code(vos_high, step_direct, bits))
-
-
-def null_code(vos, step, bits=4):
-    if not np.isfinite(vos) or not np.isfinite(step) or step == 0:
-        raise MeasurementError(f"cannot trim an offset of {vos} V with a step of {step} V")
-
-    return trim_code(-vos / step, bits)
-
-
 def trim_code(exact_steps, bits=4):
     """The sign-magnitude code nearest a signed step count, clamped to the DAC's range."""
     if not np.isfinite(exact_steps):
