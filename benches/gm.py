@@ -14,6 +14,7 @@ from toddle_rail.spice_output import read_table
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "toddle_rail.spice"
 TABLE = ROOT / "cells" / "trim_codes.spice"
+BLOCKS = ("bias", "chop_clock", "chopper", "input_stage", "summing_stage", "output_stage")
 
 SEARCH_VDD, SEARCH_TEMP = 3.3, 27
 CODES = range(8)
@@ -90,7 +91,13 @@ def top_level(blocks=None):
     if not any(words[0].lower() == "xinput" for words in instances):
         raise SimulationError(f"{TOP}: no instance xinput of the input stage")
     if blocks is not None:
-        instances = [words for words in instances if words[-1] in blocks]
+        # a chopper left out stands in its straight position, as with chop low
+        straight = {}
+        for words in instances:
+            if words[-1] == "chopper" and "chopper" not in blocks:
+                a, b, ya, yb = words[3:7]
+                straight.update({ya: a, yb: b})
+        instances = [[straight.get(word, word) for word in words] for words in instances if words[-1] in blocks]
         used = {word for words in instances for word in words[1:-1]}
         loads = [words for words in loads if words[1] in used and words[2] in used]
     return "\n".join(" ".join(words) for words in instances + loads)
@@ -101,6 +108,7 @@ def pins(vdd, code, shifted_steps=0):
     levels = {f"xo{bit}": (code >> bit) & 1 for bit in range(3)}
     levels.update({f"td{bit}": 0 for bit in range(5)})
     levels.update({f"ts{bit}": (shifted_steps >> bit) & 1 for bit in range(5)})
+    levels.update({"pd": 0, "chop": 0, "clk": 0})
     return "\n".join(f"v{name} {name} 0 dc {vdd * level:g}" for name, level in levels.items())
 
 
@@ -115,7 +123,7 @@ def blocks(netlist):
     """The netlist that signoff gives, and the schematic of every other block of the amplifier."""
     text = Path(netlist).read_text()
     lines = [f".include {netlist}"]
-    for block in ("bias", "input_stage", "summing_stage", "output_stage"):
+    for block in BLOCKS:
         if not re.search(rf"(?mi)^\.subckt {block}\s", text):
             lines.append(f".include {ROOT / 'cells' / block}.spice")
     return "\n".join(lines)

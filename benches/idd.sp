@@ -3,7 +3,7 @@ toddle-rail supply current
 
 vin src 0 {vdd/2}
 rsrc src inp 1k
-xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
+xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 
 .options method=gear reltol=1e-4
 .control

@@ -5,7 +5,7 @@ toddle-rail follower loop gain at four input levels
 .param level=0.5
 vin src 0 {level}
 rsrc src inp 1k
-xdut vdd 0 inp fb out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
+xdut vdd 0 inp fb out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 
 * series voltage injection at the output, where the gate on fb is the far higher impedance;
 * an inductor break was dropped because it leaves the transient op fallback unsettled

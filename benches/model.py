@@ -31,7 +31,7 @@ vmid mid 0 %(mid)s
 rload out mid 20k
 cload out 0 20p
 vin inp 0 dc 0 ac 1
-xdut vdd 0 inp out out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 toddle_rail
+xdut vdd 0 inp out out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 pd chop clk toddle_rail
 """
 BLOCK_GROUPS = {"xbias": "bias", "xsumming": "summing_stage", "xoutput": "output_stage"}
 
@@ -68,6 +68,7 @@ def find_probes(netlist):
 def pin_levels(vdd, code):
     levels = {f"xo{bit}": (code >> bit) & 1 for bit in range(3)}
     levels.update({f"{word}{bit}": 0 for word in ("td", "ts") for bit in range(5)})
+    levels.update({"pd": 0, "chop": 0, "clk": 0})
     return "\n".join(f"v{name} {name} 0 dc {vdd * level:g}" for name, level in levels.items())
 
 

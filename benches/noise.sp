@@ -4,7 +4,7 @@ toddle-rail input noise over common mode
 * twelve common-mode points, 0.1 v inside each rail
 .param level=0.1
 vin inp 0 dc {level} ac 1
-xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
+xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 
 * the sparse solver, because klu gives wrong .noise results
 .options sparse method=gear reltol=1e-4

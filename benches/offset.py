@@ -26,6 +26,9 @@ vxo2 xo2 0 {vdd*xo2_bit}
 vxo1 xo1 0 {vdd*xo1_bit}
 vxo0 xo0 0 {vdd*xo0_bit}
 %(trim_pins)s
+vpd pd 0 0
+vchop chop 0 0
+vclk clk 0 0
 
 * dc servo: inn follows out shifted by the common mode's distance from mid-supply, so the output
 * idles at mid-supply at every common mode and the amplifier's gain adds no error that moves with it
@@ -34,7 +37,7 @@ vmid mid 0 {vdd/2}
 rsource_p src inp 1k
 eservo drive out src mid 1
 rsource_n drive inn 1k
-xdut vdd 0 inp inn out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 toddle_rail
+xdut vdd 0 inp inn out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 pd chop clk toddle_rail
 cload out 0 20p
 """
 

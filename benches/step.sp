@@ -5,7 +5,7 @@ toddle-rail small-step overshoot at three input levels
 .param level=0.5
 vin src 0 pwl(0 {level} 20u {level} 20.05u {level+0.1} 60u {level+0.1} 60.05u {level})
 rsrc src inp 1k
-xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 toddle_rail
+xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 
 .options method=gear reltol=1e-4
 .control

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref xo2 xo1 xo0 nb nbc pb pbc vxo
+.subckt bias vdd vss iref xo2 xo1 xo0 pd nb nbc pb pbc vxo
 
 * references
 * Plain diodes fed from iref, without cascodes, so no loop through a cascode gate can hold

@@ -1,4 +1,4 @@
-.subckt output_stage vdd vss gp gn out nb pb stackp stackn
+.subckt output_stage vdd vss gp gn out nb pb stackp stackn pd
 
 * output devices
 xout_p out gp vdd vdd sg13_hv_pmos w=130u l=1u ng=26    ; 30 uA quiescent, 26/3 of the stack diode

@@ -1,4 +1,4 @@
-.subckt summing_stage vdd vss fp fn gp gn nb nbc pb pbc stackp stackn
+.subckt summing_stage vdd vss fp fn gp gn nb nbc pb pbc stackp stackn s sb x xb
 
 * folding sources
 * They run at a quarter of the unit's density from a local gate, so they stay saturated 0.18 V
