@@ -33,7 +33,10 @@ cload out 0 20p
 vin inp 0 dc 0 ac 1
 xdut vdd 0 inp out out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 pd chop clk toddle_rail
 """
-BLOCK_GROUPS = {"xbias": "bias", "xsumming": "summing_stage", "xoutput": "output_stage"}
+# the clock stands still in the continuous mode, and the input chopper's switches sit in series with
+# the input stage's gates
+BLOCK_GROUPS = {"xbias": "bias", "xclock": "bias", "xchop_in": "input_stage_rest", "xsumming": "summing_stage",
+                "xoutput": "output_stage"}
 
 BLOCK_COLUMNS = ["shifted", "direct", "keeper_s", "keeper_d", "follower", "fold_current"]
 DEVICE_COLUMNS = ["shifted", "direct"]
