@@ -8,6 +8,7 @@ import numpy as np
 from benches import gm as gm_bench
 from toddle_rail import gm, model
 from toddle_rail.netlist import current, flatten, widest_group
+from toddle_rail.noise import device_totals
 from toddle_rail.ngspice import Corner, SimulationError, header_at, run
 from toddle_rail.spice_output import read_raw, read_table
 
@@ -251,13 +252,8 @@ def group_powers(path, groups):
         return np.abs(plot.vector(name)[indices])
 
     gain = at("onoise_spectrum") / at("inoise_spectrum")
-    names = [name for name in plot.names if name.startswith("onoise_") and name != "onoise_spectrum"]
-
-    # a device's total is the name that its parts extend
-    totals = [name for name in names if any(other.startswith(name + "_") for other in names)]
-    totals += [name for name in names if name not in totals and not any(name.startswith(total + "_") for total in totals)]
     powers = {group: np.zeros(len(NOISE_FREQUENCIES)) for group in model.NOISE_GROUPS}
-    for name in totals:
+    for name in device_totals(plot.names):
         powers[group_of(name, groups)] += (at(name) / gain) ** 2
     total = (at("inoise_spectrum")) ** 2
     if np.any(np.abs(sum(powers.values()) / total - 1) > 0.02):

@@ -37,6 +37,12 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11
     let worst_point = $index
   end
   destroy all
+
+  * the whole spectrum with each device's part, for the chopped estimate
+  noise v(out) vin dec 10 0.1 1meg 1
+  setplot previous
+  write noise_point_{$index}.raw all
+  destroy all
 end
 echo "vn_10k_nv = $&worst"
 echo "vn_worst_cm_v = $&worst_level"
@@ -46,7 +52,7 @@ let pick = worst_point
 let target = 0.1 + pick*(supply - 0.2)/11
 alterparam level=$&target
 reset
-noise v(out) vin dec 20 1 1meg 1
+noise v(out) vin dec 20 0.1 1meg 1
 setplot previous
 write noise_worst.raw all
 .endc

@@ -1,13 +1,25 @@
-"""Largest input-referred noise contributors at 10 kHz, at the noise bench's worst common mode."""
+"""Largest input-referred noise contributors at 10 kHz, and the chopped mode's estimated density at 1 Hz."""
 import os
 from pathlib import Path
 
 import numpy as np
 
+from toddle_rail.noise import chopped_density, device_totals, instance_path
 from toddle_rail.spice_output import read_raw
 
 FREQUENCY = 10e3
 SHOWN = 6
+POINTS = 12
+
+# chopping at 20 kHz (clk at 40 kHz); harmonics above 200 kHz are taken at the ninth's density
+CHOP_HZ = 20e3
+HIGHEST_HZ = 200e3
+SPOT = 1.0
+
+# inside the choppers: the input chopper, the whole input stage, and the folding sources, mirror
+# devices and choppers of the summing stage
+INSIDE_BLOCKS = {"xchop_in", "xinput"}
+INSIDE_SUMMING = {"xsource_p", "xsource_n", "xmirror_in", "xmirror_out", "xchop_fold", "xchop_mirror"}
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 plot = read_raw(folder / "noise_worst.raw")
@@ -21,15 +33,41 @@ def at_frequency(name):
 
 
 gain = at_frequency("onoise_spectrum") / at_frequency("inoise_spectrum")
-names = [name for name in plot.names if name.startswith("onoise_") and name != "onoise_spectrum"]
-
-# a device's total is the name that its parts extend
-totals = [name for name in names if any(other.startswith(name + "_") or other.startswith(name + " ") for other in names)]
-totals += [name for name in names if name not in totals and not any(name.startswith(total) for total in totals)]
-ranked = sorted(totals, key=at_frequency, reverse=True)
+ranked = sorted(device_totals(plot.names), key=at_frequency, reverse=True)
 
 density = at_frequency("inoise_spectrum") * 1e9
 print(f"vn_check_nv = {density:.2f}")
 for name in ranked[:SHOWN]:
     share = (at_frequency(name) / gain * 1e9) ** 2 / density**2 * 100
     print(f"contributor {name[len('onoise_'):]}: {at_frequency(name) / gain * 1e9:.2f} nV/rtHz, {share:.1f} % of the power")
+
+
+def inside(path):
+    if len(path) < 2 or path[0] != "xdut":
+        return False
+    return path[1] in INSIDE_BLOCKS or (path[1] == "xsumming" and len(path) > 2 and path[2] in INSIDE_SUMMING)
+
+
+# every instance named inside must be found, so that a renamed device fails here
+found = {instance_path(name)[1:3] for name in device_totals(plot.names) if len(instance_path(name)) > 2}
+missing = [name for name in INSIDE_SUMMING if ("xsumming", name) not in found]
+missing += [name for name in INSIDE_BLOCKS if not any(path[0] == name for path in found)]
+if missing:
+    raise SystemExit(f"{folder / 'noise_worst.raw'}: no noise from {', '.join(sorted(missing))}")
+
+estimates = []
+for point in range(POINTS):
+    spectrum = read_raw(folder / f"noise_point_{point}.raw")
+    chopped, floor, outer = chopped_density(spectrum, inside, CHOP_HZ, HIGHEST_HZ, SPOT)
+    spot = int(np.argmin(np.abs(spectrum.scale - SPOT)))
+    continuous = float(abs(spectrum.vector("inoise_spectrum")[spot]))
+    print(f"chopped estimate at point {point}: {chopped * 1e9:.2f} nV/rtHz at {SPOT:g} Hz "
+          f"(inside floor {floor * 1e9:.2f}, outside {outer * 1e9:.2f}), continuous {continuous * 1e9:.1f}")
+    estimates.append((chopped, floor, outer, continuous, point))
+
+chopped, floor, outer, continuous, point = max(estimates)
+print(f"chop_1hz_nv = {chopped * 1e9:.3f}")
+print(f"chop_floor_nv = {floor * 1e9:.3f}")
+print(f"chop_outside_1hz_nv = {outer * 1e9:.3f}")
+print(f"continuous_1hz_nv = {continuous * 1e9:.2f}")
+print(f"chop_worst_point = {point}")

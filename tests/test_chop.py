@@ -1,0 +1,156 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from toddle_rail.checks import MeasurementError
+from toddle_rail.chop import folded_floor, peak_to_peak, period_means, settle_time, window_mean
+from toddle_rail.noise import chopped_density, device_totals, instance_path
+from toddle_rail.spice_output import Plot
+
+PERIOD = 50e-6
+
+
+def square(time, high, low, duty):
+    return np.where((time % PERIOD) < duty * PERIOD, high, low)
+
+
+def edges_record(high, low, duty, periods=4):
+    """A square wave sampled at its edges and on an uneven grid between them, as a transient writes it."""
+    rough = np.cumsum(np.tile([0.7e-6, 1.9e-6, 0.4e-6], 400))
+    edges = np.concatenate([[k * PERIOD, k * PERIOD + duty * PERIOD] for k in range(periods + 1)])
+    near = np.concatenate([edges - 1e-9, edges + 1e-9])
+    time = np.unique(np.concatenate([rough, edges, near, [0.0]]))
+    time = time[(time >= 0) & (time <= periods * PERIOD)]
+    return time, square(time + 1e-12, high, low, duty)
+
+
+def test_square_wave_mean():
+    # +1 mV for 45 % and -1 mV for 55 %: the mean is -0.1 mV
+    time, values = edges_record(1e-3, -1e-3, 0.45)
+    assert window_mean(time, values, PERIOD, 3 * PERIOD) == pytest.approx(-0.1e-3, abs=1e-7)
+
+
+def test_ramp_mean_between_points():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    assert window_mean(time, 2 * time, 0.5, 3.5) == pytest.approx(4.0)
+
+
+def test_period_means():
+    time, values = edges_record(2e-3, 0.0, 0.5)
+    means = period_means(time, values, [0.0, PERIOD / 2, PERIOD], PERIOD)
+    assert means == pytest.approx([1e-3, 1e-3, 1e-3], abs=1e-8)
+
+
+@pytest.mark.parametrize("time, values", [
+    (np.array([0.0, 2.0, 1.0, 3.0]), np.zeros(4)),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0])),
+    (np.array([0.0, 1.0, 2.0]), np.zeros(2)),
+])
+def test_garbled_records_fail(time, values):
+    with pytest.raises(MeasurementError):
+        window_mean(time, values, 0.0, 1.0)
+
+
+def test_window_outside_the_record_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasurementError):
+        window_mean(time, time, 0.5, 1.5)
+    with pytest.raises(MeasurementError):
+        peak_to_peak(time, time, -0.5, 0.5)
+
+
+def test_settle_time():
+    ends = np.arange(1, 9) * 10.0
+    final = 3.0
+
+    # out by 20 before the third end and by 12 at the fourth, then within 10
+    means = final + np.array([40.0, 20.0, -5.0, -12.0, 4.0, 1.0, 0.0, 0.0])
+    assert settle_time(ends, means, final, 10.0, since=2.0) == pytest.approx(48.0)
+
+    # the same misses in the other order
+    means = final + np.array([-12.0, 40.0, 20.0, -5.0, 4.0, 1.0, 0.0, 0.0])
+    assert settle_time(ends, means, final, 10.0, since=2.0) == pytest.approx(38.0)
+
+
+def test_settle_time_within_from_the_first_period():
+    assert settle_time([10.0, 20.0], [1.0, 1.0], 1.0, 0.1, since=0.0) == pytest.approx(10.0)
+
+
+def test_settle_time_unsettled_fails():
+    with pytest.raises(MeasurementError):
+        settle_time([10.0, 20.0, 30.0], [0.0, 0.0, 5.0], 0.0, 1.0, since=0.0)
+
+
+def test_peak_to_peak():
+    time, values = edges_record(1.5e-3, -0.5e-3, 0.45)
+    assert peak_to_peak(time, values, PERIOD, 2 * PERIOD) == pytest.approx(2e-3)
+
+
+def test_white_floor_is_kept():
+    frequency = np.logspace(-1, 6, 141)
+    density = np.full(frequency.size, 40e-9)
+    assert folded_floor(frequency, density, 20e3, 200e3) == pytest.approx(40e-9, rel=1e-9)
+
+
+def test_flicker_folds_by_the_harmonic_weights():
+    # power 1e-12/f V^2/Hz: harmonics 1, 3, 5, 7, 9 of 20 kHz, the rest at the ninth's density
+    frequency = np.logspace(-1, 6, 141)
+    density = np.sqrt(1e-12 / frequency)
+    harmonics = np.array([1, 3, 5, 7, 9])
+    weights = 8 / (np.pi * harmonics) ** 2
+    power = 1e-12 / (harmonics * 20e3)
+    expected = np.sqrt(np.sum(weights * power) + (1 - weights.sum()) * power[-1])
+    assert folded_floor(frequency, density, 20e3, 200e3) == pytest.approx(expected, rel=1e-6)
+
+
+def test_spectrum_short_of_the_harmonics_fails():
+    frequency = np.logspace(-1, 4, 51)
+    with pytest.raises(MeasurementError):
+        folded_floor(frequency, np.ones(51), 20e3, 200e3)
+
+
+NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum",
+         "onoise_n.xdut.xinput.x1.nsg13_hv_nmos", "onoise_n.xdut.xinput.x1.nsg13_hv_nmos_flicker",
+         "onoise_n.xdut.xinput.x1.nsg13_hv_nmos_idid",
+         "onoise_n.xdut.xsumming.xcascode_p.nsg13_hv_pmos", "onoise_n.xdut.xsumming.xcascode_p.nsg13_hv_pmos_flicker",
+         "onoise_r.xdut.xoutput.xrz_p.r1"]
+
+
+def test_device_totals():
+    assert device_totals(NAMES) == ["onoise_n.xdut.xinput.x1.nsg13_hv_nmos",
+                                    "onoise_n.xdut.xsumming.xcascode_p.nsg13_hv_pmos",
+                                    "onoise_r.xdut.xoutput.xrz_p.r1"]
+    assert instance_path(NAMES[6]) == ("xdut", "xsumming", "xcascode_p")
+
+
+def spectrum(gain=2.0):
+    """An input device with 30 nV white and flicker, a cascode with flicker only, a resistor at 10 nV."""
+    frequency = np.logspace(-1, 6, 71)
+    pair = np.sqrt(30e-9**2 + 900e-9**2 / frequency)
+    cascode = np.sqrt((100e-9) ** 2 / frequency)
+    resistor = np.full(frequency.size, 10e-9)
+    total = np.sqrt(pair**2 + cascode**2 + resistor**2)
+    columns = [frequency, total, gain * total, gain * pair, gain * pair * 0.9, gain * pair * 0.1,
+               gain * cascode, gain * cascode, gain * resistor]
+    return Plot(Path("synthetic.raw"), "noise1", tuple(NAMES), np.column_stack(columns))
+
+
+def test_chopped_density():
+    plot = spectrum()
+    chopped, floor, outside = chopped_density(plot, lambda path: path[1] == "xinput", 20e3, 200e3, 1.0)
+
+    # the pair folds to about its white floor, the cascode and resistor keep their 1 Hz density
+    inner = folded_floor(plot.scale, np.sqrt(30e-9**2 + 900e-9**2 / plot.scale), 20e3, 200e3)
+    assert floor == pytest.approx(inner, rel=1e-6)
+    assert 30e-9 < floor < 31e-9
+    assert outside == pytest.approx(np.hypot(100e-9, 10e-9), rel=1e-6)
+    assert chopped == pytest.approx(np.hypot(inner, outside), rel=1e-6)
+
+
+def test_noise_that_does_not_add_up_fails():
+    plot = spectrum()
+    values = plot.values.copy()
+    values[:, 6] *= 3
+    with pytest.raises(MeasurementError):
+        chopped_density(Plot(plot.path, plot.title, plot.names, values), lambda path: False, 20e3, 200e3, 1.0)

@@ -1,0 +1,51 @@
+import numpy as np
+
+from toddle_rail.checks import MeasurementError
+from toddle_rail.chop import folded_floor
+
+SPECTRUM = "onoise_spectrum"
+
+
+def device_totals(names):
+    """The per-device noise vectors of an ngspice .noise plot, without their parts.
+
+    ngspice names a device's part (flicker, thermal of one resistance) by extending its total's name.
+    """
+    names = [name for name in names if name.startswith("onoise_") and name != SPECTRUM]
+    totals = [name for name in names if any(other.startswith(name + "_") for other in names)]
+    totals += [name for name in names if name not in totals and not any(name.startswith(total + "_") for total in totals)]
+    return totals
+
+
+def instance_path(name):
+    """The instance path of a noise vector, onoise_<kind>.<path>.<element>, without the element."""
+    return tuple(name[len("onoise_"):].split(".")[1:-1])
+
+
+def input_powers(plot, inside):
+    """Input-referred noise power over frequency of the devices for which inside(path) holds, and of the rest."""
+    gain = np.abs(plot.vector(SPECTRUM)) / np.abs(plot.vector("inoise_spectrum"))
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise MeasurementError(f"{plot.path}: the noise gain is not finite and positive at every frequency")
+    powers = {True: np.zeros(plot.points), False: np.zeros(plot.points)}
+    for name in device_totals(plot.names):
+        powers[bool(inside(instance_path(name)))] += (np.abs(plot.vector(name)) / gain) ** 2
+    total = np.abs(plot.vector("inoise_spectrum")) ** 2
+    if np.any(np.abs((powers[True] + powers[False]) / total - 1) > 0.02):
+        raise MeasurementError(f"{plot.path}: the devices' noise does not add to the total")
+    return powers[True], powers[False]
+
+
+def chopped_density(plot, inside, chop_hz, highest_hz, frequency):
+    """Estimated input noise density at frequency with chopping at chop_hz, and its two parts.
+
+    The devices inside the choppers are moved to the odd harmonics of chop_hz and fold back as a
+    floor; every other device keeps its own density at frequency.
+    """
+    scale = plot.scale
+    index = int(np.argmin(np.abs(scale - frequency)))
+    if abs(scale[index] / frequency - 1) > 1e-3:
+        raise MeasurementError(f"{plot.path}: no point at {frequency:g} Hz")
+    inner, outer = input_powers(plot, inside)
+    floor = folded_floor(scale, np.sqrt(inner), chop_hz, highest_hz)
+    return float(np.hypot(floor, np.sqrt(outer[index]))), floor, float(np.sqrt(outer[index]))
