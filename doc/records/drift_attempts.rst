@@ -123,6 +123,32 @@ Analysis
 
 In weak inversion one step is u · 2 n U_T, so a step that holds still over temperature needs a unit u that falls as 1/(n T). A correction of V_c drifts by V_c · (1/step) · d(step)/dT. The largest untrimmed offset in the 200 samples of ``make offset-mc`` is 3.97 mV, near VSS, which takes 12 steps. To hold that correction's drift to 3 uV/C, the step may change by at most 7.9% from -20 C to 85 C, against 45.7% as drawn, so the unit must fall by at least 26% over the range. Split evenly about 27 C, that puts the unit at least 14.9% from 0.45% at one end of the range, and the dac_unit row allows 10%. Even for the 1.8 mV that a typical worst sample of 20 needs, the unit must move 10.7% at one end. Part of the untrimmed offset, the pairs' current-factor mismatch, itself grows with absolute temperature and is followed by the step as drawn, which is why many samples drift less than this estimate; the worst samples of the drift record are the ones with large corrections. A temperature-flat step and a unit held at 0.45% of the tail therefore exclude each other over the locked corners, whatever circuit makes the lift, and attempt 5 shows it in simulation.
 
+The area route
+--------------
+
+The drift can also be bounded by keeping every correction small, so that the growth of the step matters less. From the dac_step figures above, a correction drifts by 3.64 uV/C for each millivolt at 27 C ((384.3 - 263.8) uV over 105 C, divided by 315.5 uV), so 3 uV/C allows at most 0.82 mV of correction in every sample.
+
+The untrimmed offsets of the 20 CI samples were read from ``signoff sim signoff/toddle_rail.toml offset --corner tt --samples 20 -j 2`` on commit cc24ee9, with the drawn input stage extracted. The shifted side (at 0.3 V) has a standard deviation of 0.716 mV and reaches 2.22 mV, and the direct side (at VDD - 0.3 V) has 0.344 mV and reaches 1.13 mV. Twenty samples give each sigma to about ±16%.
+
+For all 50 samples of ``make drift`` to stay within 0.82 mV on both sides with even odds, each side's largest of 100 draws must stay inside, which puts the limit at 2.70 sigma. Each side's sigma must then be at most 0.30 mV. For the 200 samples of ``make offset-mc`` the limit is 3.13 sigma and 0.26 mV.
+
+Offset sigma falls as the square root of gate area, so the parts that set each side's offset must grow by the square of the ratio. Taking the direct side's 0.344 mV as the pair with the summing stage, and the rest of the shifted side's spread, sqrt(0.716² - 0.344²) = 0.63 mV, as the followers and their current sources, the shifted side needs (0.716 / 0.30)² = 5.7 times its area in both parts. The direct side needs 1.3 times, and the pairs are kept equal so that the handover's two offsets stay alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Gate area as drawn
+     - Gate area for 0.30 mV
+   * - both pairs (four devices of 600 um by 0.6 um)
+     - 1,440 um²
+     - 8,200 um²
+   * - both followers (80 um by 5 um) and their sources (80 um by 4 um)
+     - 1,440 um²
+     - 8,200 um²
+
+That adds about 13,500 um² of gate to an input stage drawn in 35,027 um², and with its wells, guard rings and routing it would roughly double the stage. The pairs' and followers' capacitance grows by the same factor, which lowers the followers' pole and loads the input source. The figures above are a hand estimate from the measured spread and the area law, and no such stage was drawn or simulated. The chopped mode reaches the sub-hertz band's drift instead (row chop_drift), because the chopper removes the trimmed offset together with its drift.
+
 Status
 ------
 
