@@ -1,8 +1,109 @@
 .subckt chop_clock vdd vss clk chop pd s sb x xb
 
-* held straight until the divider and phase generator are in
-xhold_x x vdd vss vss sg13_hv_nmos w=1u l=0.45u
-xhold_xb xb vss vdd vdd sg13_hv_pmos w=1u l=0.4u
-xhold_s s vss vdd vdd sg13_hv_pmos w=1u l=0.4u
-xhold_sb sb vdd vss vss sg13_hv_nmos w=1u l=0.45u
+* run enable
+xpd_n pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpd_p pdb pd vdd vdd sg13_hv_pmos w=1u l=0.4u
+xstop_n1 stop chop stop_mid vss sg13_hv_nmos w=0.5u l=0.45u
+xstop_n2 stop_mid pdb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xstop_p1 stop chop vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xstop_p2 stop pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xrun_n run stop vss vss sg13_hv_nmos w=0.5u l=0.45u
+xrun_p run stop vdd vdd sg13_hv_pmos w=1u l=0.4u
+
+* clk gate
+* clk reaches nothing past this nand while stopped, which keeps power-down at leakage.
+xgate_n1 clk_gated_n run gate_mid vss sg13_hv_nmos w=0.5u l=0.45u
+xgate_n2 gate_mid clk vss vss sg13_hv_nmos w=0.5u l=0.45u
+xgate_p1 clk_gated_n run vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xgate_p2 clk_gated_n clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xck_n ck clk_gated_n vss vss sg13_hv_nmos w=0.5u l=0.45u
+xck_p ck clk_gated_n vdd vdd sg13_hv_pmos w=1u l=0.4u
+xckb_n ckb ck vss vss sg13_hv_nmos w=0.5u l=0.45u
+xckb_p ckb ck vdd vdd sg13_hv_pmos w=1u l=0.4u
+
+* divider reset
+* The long gates make the reset come after the clk gate closes and leave after it opens, so an
+* edge cut short by chop or pd never meets a reset change. The divider always restarts in s.
+xrelease_a_n release_a run vss vss sg13_hv_nmos w=0.3u l=2u
+xrelease_a_p release_a run vdd vdd sg13_hv_pmos w=0.6u l=2u
+xrelease_n release release_a vss vss sg13_hv_nmos w=0.3u l=2u
+xrelease_p release release_a vdd vdd sg13_hv_pmos w=0.6u l=2u
+xreset_n reset release vss vss sg13_hv_nmos w=0.5u l=0.45u
+xreset_p reset release vdd vdd sg13_hv_pmos w=1u l=0.4u
+
+* master latch, open while ck is low
+xmaster_in_n qn ckb master vss sg13_hv_nmos w=0.5u l=0.45u
+xmaster_in_p qn ck master vdd sg13_hv_pmos w=0.5u l=0.4u
+xmaster_nor_n1 master_b master vss vss sg13_hv_nmos w=0.5u l=0.45u
+xmaster_nor_n2 master_b reset vss vss sg13_hv_nmos w=0.5u l=0.45u
+xmaster_nor_p1 master_nor_mid reset vdd vdd sg13_hv_pmos w=1u l=0.4u
+xmaster_nor_p2 master_b master master_nor_mid vdd sg13_hv_pmos w=1u l=0.4u
+xmaster_fb_n master_fb master_b vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmaster_fb_p master_fb master_b vdd vdd sg13_hv_pmos w=0.6u l=0.4u
+xmaster_hold_n master_fb ck master vss sg13_hv_nmos w=0.5u l=0.45u
+xmaster_hold_p master_fb ckb master vdd sg13_hv_pmos w=0.5u l=0.4u
+
+* slave latch, open while ck is high
+xslave_in_n master_b ck slave vss sg13_hv_nmos w=0.5u l=0.45u
+xslave_in_p master_b ckb slave vdd sg13_hv_pmos w=0.5u l=0.4u
+xslave_nand_n1 q slave slave_nand_mid vss sg13_hv_nmos w=0.5u l=0.45u
+xslave_nand_n2 slave_nand_mid release vss vss sg13_hv_nmos w=0.5u l=0.45u
+xslave_nand_p1 q slave vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xslave_nand_p2 q release vdd vdd sg13_hv_pmos w=0.5u l=0.4u
+xslave_fb_n slave_fb q vss vss sg13_hv_nmos w=0.3u l=0.45u
+xslave_fb_p slave_fb q vdd vdd sg13_hv_pmos w=0.6u l=0.4u
+xslave_hold_n slave_fb ckb slave vss sg13_hv_nmos w=0.5u l=0.45u
+xslave_hold_p slave_fb ck slave vdd sg13_hv_pmos w=0.5u l=0.4u
+xqn_n qn q vss vss sg13_hv_nmos w=0.5u l=0.45u
+xqn_p qn q vdd vdd sg13_hv_pmos w=1u l=0.4u
+
+* straight phase, on while q is high
+* Each phase starts only once the other's lines have crossed (x low, xb high), and the two
+* long-gate stages with their gate loads give about 40 ns of gap at every corner.
+xs_nor_n1 s_on qn vss vss sg13_hv_nmos w=0.5u l=0.45u
+xs_nor_n2 s_on x vss vss sg13_hv_nmos w=0.5u l=0.45u
+xs_nor_n3 s_on xb_low vss vss sg13_hv_nmos w=0.5u l=0.45u
+xs_nor_p1 s_nor_a qn vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xs_nor_p2 s_nor_b x s_nor_a vdd sg13_hv_pmos w=1.5u l=0.4u
+xs_nor_p3 s_on xb_low s_nor_b vdd sg13_hv_pmos w=1.5u l=0.4u
+xs_delay1_n s_delay1 s_on vss vss sg13_hv_nmos w=0.3u l=7u    ; long and narrow, the gap's delay
+xs_delay1_p s_delay1 s_on vdd vdd sg13_hv_pmos w=0.6u l=7u
+xs_load1 vss s_delay1 vss vss sg13_hv_nmos w=4.5u l=4.5u    ; gate as the delay's load
+xs_delay2_n s_delay2 s_delay1 vss vss sg13_hv_nmos w=0.3u l=7u
+xs_delay2_p s_delay2 s_delay1 vdd vdd sg13_hv_pmos w=0.6u l=7u
+xs_load2 vss s_delay2 vss vss sg13_hv_nmos w=4.5u l=4.5u
+xs_off_n s_off s_delay2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xs_off_p s_off s_delay2 vdd vdd sg13_hv_pmos w=1u l=0.4u
+xs_drive_n s s_off vss vss sg13_hv_nmos w=0.6u l=0.45u    ; about 2 ns edges into 150 ff
+xs_drive_p s s_off vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xs_late_n s_late s_off vss vss sg13_hv_nmos w=0.5u l=0.45u
+xs_late_p s_late s_off vdd vdd sg13_hv_pmos w=1u l=0.4u
+xsb_drive_n sb s_late vss vss sg13_hv_nmos w=0.6u l=0.45u
+xsb_drive_p sb s_late vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xsb_low_n sb_low sb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xsb_low_p sb_low sb vdd vdd sg13_hv_pmos w=0.6u l=0.4u
+
+* crossed phase, on while q is low
+xx_nor_n1 x_on q vss vss sg13_hv_nmos w=0.5u l=0.45u
+xx_nor_n2 x_on s vss vss sg13_hv_nmos w=0.5u l=0.45u
+xx_nor_n3 x_on sb_low vss vss sg13_hv_nmos w=0.5u l=0.45u
+xx_nor_p1 x_nor_a q vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xx_nor_p2 x_nor_b s x_nor_a vdd sg13_hv_pmos w=1.5u l=0.4u
+xx_nor_p3 x_on sb_low x_nor_b vdd sg13_hv_pmos w=1.5u l=0.4u
+xx_delay1_n x_delay1 x_on vss vss sg13_hv_nmos w=0.3u l=7u    ; long and narrow, the gap's delay
+xx_delay1_p x_delay1 x_on vdd vdd sg13_hv_pmos w=0.6u l=7u
+xx_load1 vss x_delay1 vss vss sg13_hv_nmos w=4.5u l=4.5u    ; gate as the delay's load
+xx_delay2_n x_delay2 x_delay1 vss vss sg13_hv_nmos w=0.3u l=7u
+xx_delay2_p x_delay2 x_delay1 vdd vdd sg13_hv_pmos w=0.6u l=7u
+xx_load2 vss x_delay2 vss vss sg13_hv_nmos w=4.5u l=4.5u
+xx_off_n x_off x_delay2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xx_off_p x_off x_delay2 vdd vdd sg13_hv_pmos w=1u l=0.4u
+xx_drive_n x x_off vss vss sg13_hv_nmos w=0.6u l=0.45u    ; about 2 ns edges into 150 ff
+xx_drive_p x x_off vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xx_late_n x_late x_off vss vss sg13_hv_nmos w=0.5u l=0.45u
+xx_late_p x_late x_off vdd vdd sg13_hv_pmos w=1u l=0.4u
+xxb_drive_n xb x_late vss vss sg13_hv_nmos w=0.6u l=0.45u
+xxb_drive_p xb x_late vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xxb_low_n xb_low xb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xxb_low_p xb_low xb vdd vdd sg13_hv_pmos w=0.6u l=0.4u
 .ends
