@@ -1,10 +1,15 @@
 .subckt bias vdd vss iref xo2 xo1 xo0 pd nb nbc pb pbc vxo
 
+* power-down inverter
+xpd_p pd_b pd vdd vdd sg13_hv_pmos w=1u l=1u
+xpd_n pd_b pd vss vss sg13_hv_nmos w=1u l=1u
+
 * references
 * Plain diodes fed from iref, without cascodes, so no loop through a cascode gate can hold
 * the bias at zero current while the supply ramps.
-xn_ref iref iref vss vss sg13_hv_nmos w=4u l=4u
-xrnb iref nb vss rppd w=0.5u l=2u    ; joins the pin to the gate line, no dc current
+xiref_switch iref pd_b ref vss sg13_hv_nmos w=2u l=0.45u    ; opens the pin in power-down, a few mv at 1 ua
+xn_ref ref ref vss vss sg13_hv_nmos w=4u l=4u
+xrnb ref nb vss rppd w=0.5u l=2u    ; joins the diode to the gate line, no dc current
 xn_pref pb nb vss vss sg13_hv_nmos w=4u l=4u
 xp_ref pb pb vdd vdd sg13_hv_pmos w=4u l=4u
 
@@ -30,4 +35,10 @@ xrxo_1 xo_c vss vss rppd w=0.5u l=34u    ; about 70 mV a code, a spare code past
 xn_xo2 xo_a xo2 xo_b vss sg13_hv_nmos w=10u l=0.5u    ; at the string's foot, full gate drive
 xn_xo1 xo_b xo1 xo_c vss sg13_hv_nmos w=10u l=0.5u
 xn_xo0 xo_c xo0 vss vss sg13_hv_nmos w=10u l=0.5u
+
+* power-down clamps
+xclamp_nb nb pd vss vss sg13_hv_nmos w=1u l=0.45u
+xclamp_nbc nbc pd vss vss sg13_hv_nmos w=1u l=0.45u
+xclamp_pb pb pd_b vdd vdd sg13_hv_pmos w=1u l=0.4u
+xclamp_pbc pbc pd_b vdd vdd sg13_hv_pmos w=1u l=0.4u
 .ends

@@ -1,5 +1,9 @@
 .subckt output_stage vdd vss gp gn out nb pb stackp stackn pd
 
+* power-down inverter
+xpd_p pd_b pd vdd vdd sg13_hv_pmos w=1u l=1u
+xpd_n pd_b pd vss vss sg13_hv_nmos w=1u l=1u
+
 * output devices
 xout_p out gp vdd vdd sg13_hv_pmos w=130u l=1u ng=26    ; 30 uA quiescent, 26/3 of the stack diode
 xout_n out gn vss vss sg13_hv_nmos w=130u l=1u ng=26
@@ -26,4 +30,12 @@ xcc_p out comp_p cap_cmim w=68.3u l=68.3u    ; 7.0 pF, gates and wiring add abou
 xrz_p comp_p gp vss rppd w=1u l=15u          ; 3.9 kohm
 xcc_n out comp_n cap_cmim w=68.3u l=68.3u
 xrz_n comp_n gn vss rppd w=1u l=15u
+
+* power-down pulls, out left high-impedance
+* The stacks are pulled as well. Left to decay in subthreshold, they keep the control pair on
+* between the gate pulls for hundreds of microseconds.
+xoff_p gp pd_b vdd vdd sg13_hv_pmos w=1u l=0.4u
+xoff_n gn pd vss vss sg13_hv_nmos w=1u l=0.45u
+xoff_stackp stackp pd_b vdd vdd sg13_hv_pmos w=1u l=0.4u
+xoff_stackn stackn pd vss vss sg13_hv_nmos w=1u l=0.45u
 .ends output_stage

@@ -1,0 +1,75 @@
+toddle-rail power-down supply current and output leakage
+.include ../cells/toddle_rail.spice
+.include ../cells/trim_codes.spice
+
+vdd vdd 0 {vdd}
+vxo2 xo2 0 {vdd*xo2_bit}
+vxo1 xo1 0 {vdd*xo1_bit}
+vxo0 xo0 0 {vdd*xo0_bit}
+
+* host reference: a mirror from the bench supply, so its output rises to that supply once iref opens
+vbench bench 0 {vdd}
+ihost host_gate 0 1u
+xhost_diode host_gate host_gate bench bench sg13_hv_pmos w=4u l=4u
+xhost_out iref host_gate bench bench sg13_hv_pmos w=4u l=4u
+
+* pd rises at 5 us, chop high, clk at 100 khz
+vpd pd_drive 0 pulse(0 {vdd} 5u 5n 5n 1 2)
+rpd pd_drive pd 1k
+vchop chop_drive 0 {vdd}
+rchop chop_drive chop 1k
+vclk clk_drive 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
+rclk clk_drive clk 1k
+
+* follower with its load; the meter takes the current into the output pin alone
+vin src 0 {vdd/2}
+rsrc src inp 1k
+vmid mid 0 {vdd/2}
+rload out mid 20k
+cload out 0 20p
+vmeter out pin 0
+xdut vdd 0 inp out pin iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 pd chop clk toddle_rail
+
+* out forced in the leakage cases
+vforce force 0 0
+rforce force out 1e15
+
+.options method=gear reltol=1e-4
+.control
+save v(vdd) i(vdd) i(vmeter) v(pd) v(out)
+let supply = 0
+op
+let supply = v(vdd)
+setplot const
+
+* supply current over 10 clk periods, 100 us after entry
+tran 20n 205u 0 200n
+meas tran pd_mean avg i(vdd) from=105u to=205u
+meas tran pd_early avg i(vdd) from=55u to=105u
+let pd_current_na = abs(pd_mean)*1e9
+let pd_early_na = abs(pd_early)*1e9
+echo "pd_current_na = $&pd_current_na"
+echo "pd_current_early_na = $&pd_early_na"
+destroy all
+
+* output leakage with out forced near each rail
+let worst = 0
+foreach position 0 1
+  let target = 0.3
+  if $position = 1
+    let target = supply - 0.3
+  end
+  alter vforce dc = $&target
+  alter rforce = 1m
+  tran 20n 205u 0 200n
+  meas tran leak_mean avg i(vmeter) from=105u to=205u
+  let leak_na = abs(leak_mean)*1e9
+  echo "pd_leakage_{$position}_na = $&leak_na"
+  if leak_na > worst
+    let worst = leak_na
+  end
+  destroy all
+end
+echo "pd_leakage_na = $&worst"
+.endc
+.end
