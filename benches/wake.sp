@@ -31,11 +31,8 @@ xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 pd 0 0 toddle_rail
 save v(out) v(inp) v(vdd)
 
 * levels are set as numbers, since alterparam fails on expressions beside signoff's parameters
-let supply = 0
 let target = 0
-op
-let supply = v(vdd)
-setplot const
+let supply = @vdd[dc]
 let worst = 0
 foreach case 0 1 2
   if $case = 1
@@ -47,6 +44,10 @@ foreach case 0 1 2
     alterparam level=$&target
   end
   reset
+
+  * The transient's own operating point in power-down fails at fast_hot, where the off amplifier's
+  * nodes sit on leakage. A plain op first leaves its solution as the transient's starting guess.
+  op
   tran 20n 120u 0 20n
 
   * the last time outside 10 mv of the final value, and 0 if the output never left that band

@@ -6,10 +6,10 @@ xpd_n pd_b pd vss vss sg13_hv_nmos w=1u l=1u
 
 * references
 * Plain diodes fed from iref, without cascodes, so no loop through a cascode gate can hold
-* the bias at zero current while the supply ramps.
-xiref_switch iref pd_b ref vss sg13_hv_nmos w=2u l=0.45u    ; opens the pin in power-down, a few mv at 1 ua
-xn_ref ref ref vss vss sg13_hv_nmos w=4u l=4u
-xrnb ref nb vss rppd w=0.5u l=2u    ; joins the diode to the gate line, no dc current
+* the bias at zero current while the supply ramps. The nmos diode drives nb itself. Reached only
+* through an rppd, nb lost its dc path when gmin stepping drove the resistor past the model's vmax.
+xiref_switch iref pd_b nb vss sg13_hv_nmos w=2u l=0.45u    ; opens the pin in power-down, under 1 mv at 1 ua
+xn_ref nb nb vss vss sg13_hv_nmos w=4u l=4u
 xn_pref pb nb vss vss sg13_hv_nmos w=4u l=4u
 xp_ref pb pb vdd vdd sg13_hv_pmos w=4u l=4u
 

@@ -1,0 +1,74 @@
+import re
+import sys
+from pathlib import Path
+
+from toddle_rail.ngspice import Corner, SimulationError, run
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FOLLOWER = """
+.include %(root)s/cells/toddle_rail.spice
+.include %(root)s/cells/trim_codes.spice
+vdd vdd 0 dc {vdd} ac 1
+vbench bench 0 {vdd}
+iref bench iref 1u
+vxo2 xo2 0 {vdd*xo2_bit}
+vxo1 xo1 0 {vdd*xo1_bit}
+vxo0 xo0 0 {vdd*xo0_bit}
+vtrim trim 0 {vdd*%(level)d}
+vmid mid 0 {vdd/2}
+rload out mid 20k
+cload out 0 20p
+vin src 0 {vdd/2}
+rsrc src inp 1k
+xdut vdd 0 inp out out iref xo2 xo1 xo0 trim trim trim trim trim trim trim trim trim trim 0 0 0 toddle_rail
+
+.options method=gear reltol=1e-4
+.control
+op
+print v(out)
+ac dec 10 1 10meg
+let supply_gain = vecmax(abs(v(out)))
+print supply_gain
+.endc
+.end
+"""
+
+CASES = {"dacs_zero": 0, "dacs_full": 1}
+
+
+def header_without_rshunt(corner):
+    """The corner's header with the configuration's rshunt option taken out and every other option kept."""
+    text = corner.header.read_text()
+    text, count = re.subn(r"(?im)^(\s*\.options?\b.*?)\s+rshunt=\S+", r"\1", text)
+    if count != 1:
+        raise RuntimeError(f"{corner.header} holds {count} rshunt options, not one")
+    if re.search(r"(?i)rshunt", text):
+        raise RuntimeError(f"{corner.header} still names rshunt")
+    return text
+
+
+def main():
+    corner = Corner.from_environment()
+
+    # 1 Tohm from every node hides a node without a dc path, so the decks here run without it,
+    # as a user's testbench would
+    header = header_without_rshunt(corner)
+
+    failures = 0
+    for name, level in CASES.items():
+        text = f"dc path {name}\n{header}\n.include {corner.netlist}\n" + FOLLOWER % {"root": ROOT, "level": level}
+        try:
+            log = run(corner.folder, name, text)
+        except SimulationError as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            failures += 1
+            continue
+        if not re.search(r"(?m)^v\(out\) = \S+", log) or not re.search(r"(?m)^supply_gain = \S+", log):
+            raise RuntimeError(f"{name}: the log holds no operating point or ac result")
+        print(f"{name}: op and ac found without rshunt", file=sys.stderr)
+    print(f"op_failures = {failures}")
+
+
+if __name__ == "__main__":
+    main()
