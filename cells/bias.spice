@@ -37,8 +37,8 @@ xn_xo1 xo_b xo1 xo_c vss sg13_hv_nmos w=10u l=0.5u
 xn_xo0 xo_c xo0 vss vss sg13_hv_nmos w=10u l=0.5u
 
 * bypass
-* Input steps and the clock kick vxo and the cascode gates through the steer pair and cascode gates.
-* Larger caps slow the bias's start after power-down, where the lines charge from 1 uA and 4 uA.
+* An input step dips pb, which moves the crossover string's current and so vxo, and couples into the
+* cascode gates. Larger caps slow the start after power-down, since the lines charge from 1 uA and 4 uA.
 xbypass_vxo vxo vss cap_cmim w=36.5u l=36.5u    ; 2.0 pF
 xbypass_nbc nbc vss cap_cmim w=25.8u l=25.8u    ; 1.0 pF
 xbypass_pbc pbc vdd cap_cmim w=25.8u l=25.8u
