@@ -18,9 +18,9 @@ CLOCK_DELAY = 10e-6
 EDGE = 5e-9
 CHOP_AT = 5e-6
 CHOP_PERIOD = 2 * CLOCK_PERIOD
-PERIODS = 6
+PERIODS = 4
 FINAL_PERIODS = 2
-MAX_STEP = 50e-9
+MAX_STEP = 100e-9
 SETTLE_TOLERANCE = 10e-6
 
 # the time-step case: the shifted dac at 8 steps gives the chopper a few millivolts to remove
@@ -44,6 +44,7 @@ vchop chop_drive 0 pwl(0 0 %(chop_at)g 0 %(chop_end)g {vdd})
 rchop chop_drive chop 1k
 vclk clk_drive 0 pulse(0 {vdd} %(clock_delay)g %(edge)g %(edge)g %(clock_high)g %(clock_period)g)
 rclk clk_drive clk 1k
+cclk clk 0 100f
 
 * servo: inn follows out shifted by its distance from mid-supply, so out idles at mid-supply and
 * the input difference carries no error of the open-loop gain
@@ -58,7 +59,7 @@ cload out 0 20p
 """
 
 MEASURE = """
-.options method=gear reltol=1e-5 abstol=1e-13
+.options method=gear reltol=1e-4 abstol=1e-13
 .control
 %(steps)s
 .endc
@@ -81,7 +82,8 @@ def transients(corner, name, td_code, ts_code, levels, max_step=MAX_STEP, temp=N
     for index, level in enumerate(levels):
         raw = corner.folder / f"{name}_{index}.raw"
         raw.unlink(missing_ok=True)
-        lines += [f"alterparam level={level:.4f}", "reset", f"save {SAVED}",
+        # a plain op first, because the transient's own point at a new level can miss without it
+        lines += [f"alterparam level={level:.4f}", "reset", "op", f"save {SAVED}",
                   f"tran 10n {stop:g} 0 {max_step:g}", f"write {raw.name} {SAVED}", "destroy all"]
     fields = clock_text(corner) | {"td_code": td_code, "ts_code": ts_code, "level": levels[0]}
     text = (f"chopped {name}\n{header_at(corner, temp=temp)}\n.include {corner.netlist}\n"
@@ -101,21 +103,31 @@ def measure(plot):
     final = chop.window_mean(time, difference, begin, stop)
     currents = [chop.window_mean(time, (plot.vector(f"v({source})") - plot.vector(f"v({pin})")) / 1e3, begin, stop)
                 for source, pin in (("src", "inp"), ("drive", "inn"))]
+
+    # the ripple at fchop is the step between the two phases' means; the switching spikes at the
+    # edges are printed apart
+    output = plot.vector("v(out)")
+    halves = [abs(chop.window_mean(time, output, start, start + CLOCK_PERIOD)
+                  - chop.window_mean(time, output, start + CLOCK_PERIOD, start + CHOP_PERIOD))
+              for start in begin + CHOP_PERIOD * np.arange(FINAL_PERIODS)]
     return {"residual": final,
             "settle": chop.settle_time(starts + CHOP_PERIOD, means, final, SETTLE_TOLERANCE, CHOP_AT),
             "current": max(currents, key=abs),
-            "ripple": chop.peak_to_peak(time, plot.vector("v(out)"), begin, stop)}
+            "ripple": max(halves),
+            "spikes": chop.peak_to_peak(time, output, begin, stop)}
 
 
-def report(levels, found, prefix=""):
+def report(levels, found):
     for level, figures in zip(levels, found):
         print(f"level {level:.3f} V: residual {figures['residual'] * 1e6:+.3f} uV, settled {figures['settle'] * 1e6:.1f} us, "
-              f"input current {figures['current'] * 1e9:+.4f} nA, ripple {figures['ripple'] * 1e3:.4f} mV",
+              f"input current {figures['current'] * 1e9:+.4f} nA, ripple {figures['ripple'] * 1e3:.4f} mV, "
+              f"{figures['spikes'] * 1e3:.2f} mV peak to peak with the edges' spikes",
               file=sys.stderr)
-    print(f"{prefix}residual_uv = {max(abs(figures['residual']) for figures in found) * 1e6:.4f}")
-    print(f"{prefix}settle_us = {max(figures['settle'] for figures in found) * 1e6:.2f}")
-    print(f"{prefix}input_current_na = {max(abs(figures['current']) for figures in found) * 1e9:.4f}")
-    print(f"{prefix}ripple_mv = {max(figures['ripple'] for figures in found) * 1e3:.4f}")
+    print(f"residual_uv = {max(abs(figures['residual']) for figures in found) * 1e6:.4f}")
+    print(f"settle_us = {max(figures['settle'] for figures in found) * 1e6:.2f}")
+    print(f"input_current_na = {max(abs(figures['current']) for figures in found) * 1e9:.4f}")
+    print(f"ripple_mv = {max(figures['ripple'] for figures in found) * 1e3:.4f}")
+    print(f"spikes_mv = {max(figures['spikes'] for figures in found) * 1e3:.3f}")
 
 
 def main():

@@ -9,6 +9,7 @@ rsrc src inp 1k
 vchop chop 0 {vdd}
 vclk clk_drive 0 pulse(0 {vdd} 10u 5n 5n 11.245u 25u)
 rclk clk_drive clk 1k
+cclk clk 0 100f
 xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 0 chop clk toddle_rail
 
 .options method=gear reltol=1e-4

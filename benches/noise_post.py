@@ -19,7 +19,7 @@ SPOT = 1.0
 # inside the choppers: the input chopper, the whole input stage, and the folding sources, mirror
 # devices and choppers of the summing stage
 INSIDE_BLOCKS = {"xchop_in", "xinput"}
-INSIDE_SUMMING = {"xsource_p", "xsource_n", "xmirror_in", "xmirror_out", "xchop_fold", "xchop_mirror"}
+INSIDE_SUMMING = {"xsource_p", "xsource_n", "xmirror_in", "xmirror_out", "xchop_out", "xchop_mirror"}
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 plot = read_raw(folder / "noise_worst.raw")
