@@ -41,8 +41,10 @@ xdut vdd 0 inp inn out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 
 cload out 0 20p
 """
 
+# vntol at 10 uV: with the chopping clock's latches in the netlist, the first point at 1 uV failed
+# gmin and source stepping at tt, and 10 uV is still far below the trim's step of 0.3 mV
 MEASURE = """
-.options method=gear reltol=1e-5 abstol=1e-13
+.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-5
 .control
 %(steps)s
 .endc
