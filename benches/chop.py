@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -14,9 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # clk at 40 kHz, high for 45 % of its period, so the chopping frequency is 20 kHz
 CLOCK_PERIOD = 25e-6
 CLOCK_HIGH = 0.45
-CLOCK_DELAY = 10e-6
+CLOCK_DELAY = 35e-6
 EDGE = 5e-9
-CHOP_AT = 5e-6
+CHOP_AT = 30e-6
+RAMP = 1e-6
 CHOP_PERIOD = 2 * CLOCK_PERIOD
 PERIODS = 4
 FINAL_PERIODS = 2
@@ -26,20 +28,22 @@ SETTLE_TOLERANCE = 10e-6
 # the time-step case: the shifted dac at 8 steps gives the chopper a few millivolts to remove
 STEP_CASE_STEPS = 8
 
+# the transient starts from zero with every supply and pin ramping in RAMP, as in the start-up bench,
+# because the operating point with the clock's latches in the netlist failed gmin and source stepping
 CIRCUIT = """
 .include %(root)s/cells/toddle_rail.spice
 .include %(root)s/cells/trim_codes.spice
 .param td_code=%(td_code)d ts_code=%(ts_code)d level=%(level).4f
-vdd vdd 0 {vdd}
-vbench bench 0 {vdd}
-iref bench iref 1u
-vxo2 xo2 0 {vdd*xo2_bit}
-vxo1 xo1 0 {vdd*xo1_bit}
-vxo0 xo0 0 {vdd*xo0_bit}
+vdd vdd 0 pwl(0 0 %(ramp)g {vdd})
+vbench bench 0 pwl(0 0 %(ramp)g {vdd})
+iref bench iref pwl(0 0 %(ramp)g 1u)
+vxo2 xo2 0 pwl(0 0 %(ramp)g {vdd*xo2_bit})
+vxo1 xo1 0 pwl(0 0 %(ramp)g {vdd*xo1_bit})
+vxo0 xo0 0 pwl(0 0 %(ramp)g {vdd*xo0_bit})
 %(trim_pins)s
 vpd pd 0 0
 
-* chop rises once the continuous point is solved, and clk runs through 1 kohm with 5 ns edges
+* chop rises once the continuous mode has settled, and clk runs through 1 kohm with 5 ns edges
 vchop chop_drive 0 pwl(0 0 %(chop_at)g 0 %(chop_end)g {vdd})
 rchop chop_drive chop 1k
 vclk clk_drive 0 pulse(0 {vdd} %(clock_delay)g %(edge)g %(edge)g %(clock_high)g %(clock_period)g)
@@ -48,8 +52,8 @@ cclk clk 0 100f
 
 * servo: inn follows out shifted by its distance from mid-supply, so out idles at mid-supply and
 * the input difference carries no error of the open-loop gain
-vcm src 0 {level}
-vmid mid 0 {vdd/2}
+vcm src 0 pwl(0 0 %(ramp)g {level})
+vmid mid 0 pwl(0 0 %(ramp)g {vdd/2})
 rsource_p src inp 1k
 eservo drive out src mid 1
 rsource_n drive inn 1k
@@ -59,7 +63,7 @@ cload out 0 20p
 """
 
 MEASURE = """
-.options method=gear reltol=1e-4 abstol=1e-13
+.options method=gear reltol=1e-5 abstol=1e-13
 .control
 %(steps)s
 .endc
@@ -70,7 +74,9 @@ SAVED = "v(inp) v(inn) v(out) v(src) v(drive)"
 
 
 def clock_text(corner):
-    return {"root": ROOT, "trim_pins": trim_pins(), "chop_at": CHOP_AT, "chop_end": CHOP_AT + EDGE,
+    pins = "\n".join(re.sub(r"^(\S+ \S+ 0) (\{.*\})$", rf"\1 pwl(0 0 {RAMP:g} \2)", line)
+                     for line in trim_pins().splitlines())
+    return {"root": ROOT, "trim_pins": pins, "ramp": RAMP, "chop_at": CHOP_AT, "chop_end": CHOP_AT + EDGE,
             "clock_delay": CLOCK_DELAY, "edge": EDGE, "clock_high": CLOCK_HIGH * CLOCK_PERIOD - EDGE,
             "clock_period": CLOCK_PERIOD}
 
@@ -82,9 +88,8 @@ def transients(corner, name, td_code, ts_code, levels, max_step=MAX_STEP, temp=N
     for index, level in enumerate(levels):
         raw = corner.folder / f"{name}_{index}.raw"
         raw.unlink(missing_ok=True)
-        # a plain op first, because the transient's own point at a new level can miss without it
-        lines += [f"alterparam level={level:.4f}", "reset", "op", f"save {SAVED}",
-                  f"tran 10n {stop:g} 0 {max_step:g}", f"write {raw.name} {SAVED}", "destroy all"]
+        lines += [f"alterparam level={level:.4f}", "reset", f"save {SAVED}",
+                  f"tran 10n {stop:g} 0 {max_step:g} uic", f"write {raw.name} {SAVED}", "destroy all"]
     fields = clock_text(corner) | {"td_code": td_code, "ts_code": ts_code, "level": levels[0]}
     text = (f"chopped {name}\n{header_at(corner, temp=temp)}\n.include {corner.netlist}\n"
             + CIRCUIT % fields + MEASURE % {"steps": "\n".join(lines)})
