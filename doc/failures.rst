@@ -91,3 +91,38 @@ Fault builds racing on the kit's temporary file
 -----------------------------------------------
 
 In the CI run of commit 2b30ced the fault steer_gates_swapped failed to build, so signoff could not judge it: while both faults' copies drew their layouts at once, the kit's KLayout cell library of one deleted ``via_stack_code_pre.py`` in the shared temporary folder before the other had loaded it (``FileNotFoundError`` in the fault's build log). The CI run of commit 291c1a4 had passed with the same faults. ``layout/input_stage.py`` now points Python's temporary folder at a folder of its own before it loads the library, and three layouts drawn at once all finished.
+
+Output and mirror choppers breaking before they make
+----------------------------------------------------
+
+Wired on the phases as the input chopper is, the output and mirror choppers opened during the clock's non-overlap gap, and fp, fn, the cascodes' sources and the mirror drains floated on their 6.5 uA branch currents. A follower at VDD/2 with ideal bench phases at 20 kHz and 2.5 mV of offset from the direct DAC gave a chopped mean of -21.6 uV at tt (a scratch deck, not kept). Both choppers now take the phases as xb, x, sb and s, so their switches overlap through the gap, and the same deck gave -4.31 uV.
+
+Folding cascodes at the same W/L
+--------------------------------
+
+Grown to 200 um² at W/L 7 (37.8 um by 5.4 um), the folding cascodes' threshold rose by about 28 mV, and fp fell to VDD - 0.153 V at fast_hot, below the folding sources' vdsat of 0.161 V. At W/L 10 (44.8 um by 4.5 um, 202 um²) fp sits at VDD - 0.187 V there, and the loop bench gives 69.3 deg of phase margin at tt and 67.1 deg at fast_hot (``signoff sim signoff/toddle_rail.toml loop``, on branch summing at 8f329bf).
+
+A second subcircuit in the chopper's file
+-----------------------------------------
+
+A variant of the chopper with single-device switches, written as a second subcircuit in ``cells/chopper.spice``, was refused by signoff ("the schematic of summing_stage has no .subckt chopper_pmos"), and a ``.if`` on an instance parameter was not evaluated per instance. The choppers near a rail now use the one cell with its partner devices at minimum size.
+
+Chopping clock's non-overlap gap
+--------------------------------
+
+The first delay stage of the phase generator (4 um gates into 3 um loads) gave only 12.4 ns of gap at fast_hot (``signoff sim signoff/toddle_rail.toml chop_clock --corner fast_hot``, on branch clock). The long-gate delay barely changes over process, supply and temperature, so the stage was lengthened to 7 um gates with 4.5 um gate loads, which give 42.7 ns at fast_hot and 38.1 ns at slow_cold.
+
+Class-AB crowbar in power-down
+------------------------------
+
+With gp pulled to vdd and gn to vss, the stack nodes of the class-AB bias decayed in subthreshold and held the control pair on between the two pulls, which drew 2.27 uA 100 us after entry, still falling (``signoff sim signoff/toddle_rail.toml pd --corner tt``, on branch powerdown). stackp is now pulled to vdd and stackn to vss as well, and the same bench gives 1.9 nA.
+
+Operating point with the chopping clock in the netlist
+------------------------------------------------------
+
+With the clock's latches, the choppers and the power-down logic all in the netlist, the offset bench's first point at vcm = 0 failed gmin and source stepping at tt and reached ngspice's transient fallback, which the benches refuse, although each change alone had passed. A vntol of 10 uV in the offset decks let the same point converge at tt, and it stays far below the trim's 0.3 mV step. The chopped transients at fast_hot still failed their operating point, with the iref node driven to NaN while the series switch was off during gmin stepping, so the chopped bench now starts from zero with every supply and pin ramping in 1 us, as the start-up bench does, at reltol 1e-5.
+
+Chopped follower stopped by the well diode's model
+--------------------------------------------------
+
+The chopped follower (1 kHz sine from 0.3 V to VDD - 0.3 V, clk at 40 kHz) stops with "timestep too small" at a clock edge, each time in a junction of a pair's isolated well (the p-well to deep n-well diode of the kit's isolbox, parts dinner, dinrevh or dinrevl), at 210 us to 710 us at tt. Tried at tt and each stopped the same way: reltol 1e-4 and 1e-5, largest steps of 0.2 us, 0.1 us and 20 ns, clk edges of 20 ns, trtol of 1 and 20, the sparse solver, gmin of 1e-11, maxord 2, and a start from a supply ramp. The chopped bench, with the output held at mid-supply, runs through the same edges. The row chop_function stays in ``signoff/pending`` until the cause is found.
