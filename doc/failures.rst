@@ -125,4 +125,4 @@ With the clock's latches, the choppers and the power-down logic all in the netli
 Chopped follower stopped by the well diode's model
 --------------------------------------------------
 
-The chopped follower (1 kHz sine from 0.3 V to VDD - 0.3 V, clk at 40 kHz) stops with "timestep too small" at a clock edge, each time in a junction of a pair's isolated well (the p-well to deep n-well diode of the kit's isolbox, parts dinner, dinrevh or dinrevl), at 210 us to 710 us at tt. Tried at tt and each stopped the same way: reltol 1e-4 and 1e-5, largest steps of 0.2 us, 0.1 us and 20 ns, clk edges of 20 ns, trtol of 1 and 20, the sparse solver, gmin of 1e-11, maxord 2, and a start from a supply ramp. The chopped bench, with the output held at mid-supply, runs through the same edges. The row chop_function stays in ``signoff/pending`` until the cause is found.
+The chopped follower (1 kHz sine from 0.3 V to VDD - 0.3 V, clk at 40 kHz) stops with "timestep too small" at a clock edge, each time in a junction of a pair's isolated well (the p-well to deep n-well diode of the kit's isolbox, parts dinner, dinrevh or dinrevl), at 210 us to 710 us at tt. Tried at tt and each stopped the same way: reltol 1e-4 and 1e-5, largest steps of 0.2 us and 0.1 us, clk edges of 20 ns, trtol of 1 and 20, the sparse solver, gmin of 1e-11, maxord 2, and a start from a supply ramp. With a largest step of 20 ns the run reached 1.635 ms before it stopped (7.5 minutes), and its error over the part of the second period that it covered peaked at 36.5 mV at 1.035 ms, with the input near 0.33 V, against the row's 10 mV. That peak has not been read point by point, so whether it is a chopping spike, a slewing error or the circuit's is open. The chopped bench, with the output held at mid-supply, runs through the same edges. The row chop_function stays in ``signoff/pending`` until the cause is found.
