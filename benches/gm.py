@@ -14,6 +14,9 @@ from toddle_rail.spice_output import read_table
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "toddle_rail.spice"
 TABLE = ROOT / "cells" / "trim_codes.spice"
+# the chopping phases start straight, because gmin stepping otherwise passes through states where
+# the input chopper crosses and the follower latches, and the operating point fails at fast_hot
+NODESET = ".nodeset v(s)={vdd} v(sb)=0 v(x)=0 v(xb)={vdd}\n"
 BLOCKS = ("bias", "chop_clock", "chopper", "input_stage", "summing_stage", "output_stage")
 
 SEARCH_VDD, SEARCH_TEMP = 3.3, 27
@@ -36,6 +39,7 @@ vbench bench 0 %(vdd)s
 iref bench iref 1u
 %(pins)s
 """
+
 
 # dc servo: inn follows out shifted by the common mode's distance from mid-supply, so the output
 # idles at mid-supply and both pairs stay balanced from vss to vdd
@@ -132,6 +136,7 @@ def blocks(netlist):
 def deck(corner, title, header, vdd, code, circuit, control, shifted_steps=0):
     return (f"{title}\n{header}\n{blocks(corner.netlist)}\n"
             + SUPPLIES % {"vdd": f"{vdd:g}", "pins": pins(vdd, code, shifted_steps)} + circuit
+            + ("\n" + NODESET if re.search(r"(?m) chop_clock$", circuit) else "")
             + "\n.options method=gear reltol=1e-4\n.control\nset appendwrite\n" + control + "\n.endc\n.end\n")
 
 

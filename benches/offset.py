@@ -29,6 +29,9 @@ vxo0 xo0 0 {vdd*xo0_bit}
 vpd pd 0 0
 vchop chop 0 0
 vclk clk 0 0
+* the chopping phases start straight, because gmin stepping otherwise passes through states where
+* the input chopper crosses and the follower latches, and the operating point fails at fast_hot
+.nodeset v(xdut.s)={vdd} v(xdut.sb)=0 v(xdut.x)=0 v(xdut.xb)={vdd}
 
 * dc servo: inn follows out shifted by the common mode's distance from mid-supply, so the output
 * idles at mid-supply at every common mode and the amplifier's gain adds no error that moves with it

@@ -30,6 +30,10 @@ cload out 0 20p
 vmeter out pin 0
 xdut vdd 0 inp out pin iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 pd chop clk toddle_rail
 
+* the chopping phases start straight, because gmin stepping otherwise passes through states where
+* the input chopper crosses and the follower latches, and the operating point fails at fast_hot
+.nodeset v(xdut.s)={vdd} v(xdut.sb)=0 v(xdut.x)=0 v(xdut.xb)={vdd}
+
 * out forced in the leakage cases
 vforce force 0 0
 rforce force out 1e15
