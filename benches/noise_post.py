@@ -4,22 +4,14 @@ from pathlib import Path
 
 import numpy as np
 
-from toddle_rail.noise import chopped_density, device_totals, instance_path
+from toddle_rail.noise import CHOP_HZ, HIGHEST_HZ, INSIDE_BLOCKS, INSIDE_SUMMING, chopped_density, device_totals, inside, instance_path
 from toddle_rail.spice_output import read_raw
 
 FREQUENCY = 10e3
 SHOWN = 6
 POINTS = 12
 
-# chopping at 20 kHz (clk at 40 kHz); harmonics above 200 kHz are taken at the ninth's density
-CHOP_HZ = 20e3
-HIGHEST_HZ = 200e3
 SPOT = 1.0
-
-# inside the choppers: the input chopper, the whole input stage, and the folding sources, mirror
-# devices and choppers of the summing stage
-INSIDE_BLOCKS = {"xchop_in", "xinput"}
-INSIDE_SUMMING = {"xsource_p", "xsource_n", "xmirror_in", "xmirror_out", "xchop_out", "xchop_mirror"}
 
 folder = Path(os.environ["SIGNOFF_DIR"])
 plot = read_raw(folder / "noise_worst.raw")
@@ -40,12 +32,6 @@ print(f"vn_check_nv = {density:.2f}")
 for name in ranked[:SHOWN]:
     share = (at_frequency(name) / gain * 1e9) ** 2 / density**2 * 100
     print(f"contributor {name[len('onoise_'):]}: {at_frequency(name) / gain * 1e9:.2f} nV/rtHz, {share:.1f} % of the power")
-
-
-def inside(path):
-    if len(path) < 2 or path[0] != "xdut":
-        return False
-    return path[1] in INSIDE_BLOCKS or (path[1] == "xsumming" and len(path) > 2 and path[2] in INSIDE_SUMMING)
 
 
 # every instance named inside must be found, so that a renamed device fails here

@@ -5,6 +5,15 @@ from toddle_rail.chop import folded_floor
 
 SPECTRUM = "onoise_spectrum"
 
+# chopping at 20 kHz (clk at 40 kHz); harmonics above 200 kHz are taken at the ninth's density
+CHOP_HZ = 20e3
+HIGHEST_HZ = 200e3
+
+# inside the choppers: the input chopper, the whole input stage, and the folding sources, mirror
+# devices and choppers of the summing stage
+INSIDE_BLOCKS = {"xchop_in", "xinput"}
+INSIDE_SUMMING = {"xsource_p", "xsource_n", "xmirror_in", "xmirror_out", "xchop_out", "xchop_mirror"}
+
 
 def device_totals(names):
     """The per-device noise vectors of an ngspice .noise plot, without their parts.
@@ -20,6 +29,13 @@ def device_totals(names):
 def instance_path(name):
     """The instance path of a noise vector, onoise_<kind>.<path>.<element>, without the element."""
     return tuple(name[len("onoise_"):].split(".")[1:-1])
+
+
+def inside(path):
+    """Whether a device of the follower bench's instance xdut sits inside the choppers."""
+    if len(path) < 2 or path[0] != "xdut":
+        return False
+    return path[1] in INSIDE_BLOCKS or (path[1] == "xsumming" and len(path) > 2 and path[2] in INSIDE_SUMMING)
 
 
 def input_powers(plot, inside):

@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from toddle_rail.checks import MeasurementError
+from toddle_rail import noise
 from toddle_rail.gm import flatness
 from toddle_rail.spice_output import read_raw, read_table
 from toddle_rail.thd import spectrum, thd_db
@@ -39,10 +40,13 @@ GM_STEP = 0.05
 LOOP_POINTS = 321
 LOOP_SPAN = (1.0, 100e6)
 
-# the worst point's sweep in benches/noise.sp, dec 20 from 1 Hz to 1 MHz
+# the worst point's sweep in benches/noise.sp, dec 20 from 0.1 Hz to 1 MHz; the chopped estimate
+# holds in the band well below the chopping frequency
 NOISE_CORNERS = ["tt", "fast_hot"]
-NOISE_POINTS = 121
-NOISE_SPAN = (1.0, 1e6)
+NOISE_POINTS = 141
+NOISE_SPAN = (0.1, 1e6)
+NOISE_SHOWN = (0.1, 100e3)
+CHOPPED_TOP = 5e3
 NOISE_SPOT = 10e3
 
 # benches/thd.sp and benches/thd_post.py
@@ -296,14 +300,21 @@ def plot_noise(known):
             raise PlotError(f"{path}: {spot:.2f} nV/rtHz at 10 kHz, the bench printed {printed:.2f}")
 
         level = figure_of(run, "vn_worst_cm_v")
-        axes.loglog(frequency, density,
-                    label=f"{describe(known[run.corner])}, common mode {level:.2f} V: {printed:.1f} nV/rtHz at 10 kHz")
+        line, = axes.loglog(frequency, density,
+                            label=f"{describe(known[run.corner])}, common mode {level:.2f} V: {printed:.1f} nV/rtHz at 10 kHz")
+
+        # chopped estimate: the inside devices' folded floor beside every other device's own density
+        inner, outer = noise.input_powers(plot, noise.inside)
+        floor = noise.folded_floor(frequency, np.sqrt(inner), noise.CHOP_HZ, noise.HIGHEST_HZ)
+        band = frequency <= CHOPPED_TOP
+        axes.loglog(frequency[band], np.sqrt(floor**2 + outer[band]) * 1e9, linestyle="--", color=line.get_color(),
+                    label=f"{describe(known[run.corner])}, chopped at 20 kHz, estimated from .noise")
 
     axes.plot([NOISE_SPOT], [limit("noise", "max")], marker="v", linestyle="none", color="black",
               label="limit at 10 kHz")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input noise (nV/rtHz)")
-    axes.set_xlim(*NOISE_SPAN)
+    axes.set_xlim(*NOISE_SHOWN)
     axes.set_title(f"Input-referred noise density, follower into 20 kOhm and 20 pF,\n"
                    f"worst common mode, {same_netlist(runs)}")
     axes.legend(loc="upper right")
