@@ -160,3 +160,50 @@ The netlists, benches and CI run of the first whole amplifier were read, and the
      - minor
      - No circuit change. The README states the range of the loop bench, and the datasheet will state the output range over which the rows hold.
      - loop bench at 0.5 V, 1.1 V, mid-supply and vdd - 0.5 V
+
+Review of the modes plan
+------------------------
+
+The plan for power-down and the chopped mode was read against the amplifier as built, by hand calculation from the kit's model card and the recorded CI figures, before the modes were designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - M1
+     - Chopped and trimmed at tt, the folding cascodes sit outside the output chopper, so a cascode's threshold error reaches fp and fn in turn and comes back to dc through the pairs' output conductance. With 7 um² cascodes that is about 25 uV of residual offset and about 67 nV/rtHz of flicker at 1 Hz.
+     - serious
+     - Folding cascodes of 202 um² at W/L 10 (44.8 um by 4.5 um), output chopper switches at I·ΔR of 0.107 mV at slow_cold with ΔR taken as 10% of R, and the chopped noise estimate takes every device outside the choppers with its own low-frequency .noise.
+     - rows chop_offset_mismatch (10 samples at tt) and chop_noise, whose bench prints the inside floor and the outside share
+   * - M2
+     - With a host clock at 51% duty the chopped output carries +Vos and -Vos for unequal times, so the mean is (2D - 1)·Vos, 8.8 uV for a trimmed 0.441 mV.
+     - serious
+     - clk runs at twice the chopping frequency into an on-chip divide-by-two, so each phase lasts exactly one clk period.
+     - chopped benches drive clk at 40 kHz with 45% high; the chop_clock bench prints the phases' duty error
+   * - M3
+     - In power-down with chop high and clk running at 100 kHz, a running phase chain costs about 140 nA, and a clamp of iref to vss sinks the host's 1 uA.
+     - serious
+     - chop_clock gates clk ahead of the divider while chop is low or pd is high, and the bias opens iref with a series switch.
+     - row pd_current at every corner, with clk at 100 kHz, chop high and iref driven
+   * - m8
+     - A mode-change row that waits for the output within 1 mV of its final mean cannot fail, because the chopped mean moves by at most the trimmed offset.
+     - minor
+     - The chopped bench reads the mean over each whole chopping period, every half period, and takes the time until it stays within 10 uV of its final value.
+     - row chop_settle at every corner
+   * - m9
+     - Power-down switches inside the input stage would make its drawn layout stale.
+     - minor
+     - The input stage is unchanged; its currents all come from the bias lines, which the bias clamps in power-down.
+     - configuration input_stage, drc and extraction unchanged
+   * - m10
+     - A residual offset read from the follower at 0.3 V includes the finite open-loop gain, about 18 uV at fast_hot.
+     - minor
+     - The chopped bench holds the output at mid-supply with a servo on inn and reads the input difference at 0.3 V, VDD/2 and VDD - 0.3 V.
+     - rows chop_offset and chop_offset_mismatch
+
+A rerun of the follower with a 1 V step found vxo kicked by +194 mV and -107 mV on the falling step, and by +65 mV and -26 mV on the rising one. Bypass capacitors on vxo (2 pF), nbc and pbc (1 pF) and nb and pb (0.5 pF) bring the kicks to +61 mV and -22 mV, and +4 mV and -13 mV (a follower deck at tt, not kept). The falling kick that remains arrives through pb, which moves the crossover string's current, and a larger capacitor on pb slows the wake-up, since pb charges from 1 uA. The follower, thd and function rows cover the handover's behaviour during such steps.
