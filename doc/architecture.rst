@@ -13,11 +13,17 @@ Blocks
      - Ports
      - Contents
    * - toddle_rail
-     - vdd vss inp inn out iref xo2 xo1 xo0 td4..td0 ts4..ts0
-     - the blocks below, with wire load estimates on the nets between them
+     - vdd vss inp inn out iref xo2 xo1 xo0 td4..td0 ts4..ts0 pd chop clk
+     - the blocks below, the input chopper between the pins and the input stage, and wire load estimates on the nets between them
    * - bias
-     - vdd vss iref xo2 xo1 xo0 nb nbc pb pbc vxo
-     - NMOS and PMOS reference diodes fed from IREF, the cascode gates, and the crossover string
+     - vdd vss iref xo2 xo1 xo0 pd nb nbc pb pbc vxo
+     - NMOS and PMOS reference diodes fed from IREF through a series switch, the cascode gates, the crossover string, bypass capacitors and the power-down clamps
+   * - chop_clock
+     - vdd vss clk chop pd s sb x xb
+     - clk gate, divide-by-two flip-flop with reset, and the non-overlapping phases s and x with their complements
+   * - chopper
+     - vdd vss a b ya yb s sb x xb
+     - 2 × 2 crossbar of switches, s high straight and x high crossed, with width parameters
    * - input_stage
      - vdd vss inp inn fp fn nb nbc pb pbc vxo td4..td0 ts4..ts0
      - both pairs in isolated p-wells, the followers, the steer and the two trim DACs
@@ -31,11 +37,11 @@ Blocks
      - vdd vss ref nbc fp fn s b3 b2 b1 b0
      - sign and 4-bit magnitude, units of 1/220 of its own pair's tail
    * - summing_stage
-     - vdd vss fp fn gp gn nb nbc pb pbc stackp stackn
-     - folded cascode with the floating current source in the mirror's input branch
+     - vdd vss fp fn gp gn nb nbc pb pbc stackp stackn s sb x xb
+     - folded cascode with the floating current source in the mirror's input branch, the output chopper at the folding nodes and the mirror chopper
    * - output_stage
-     - vdd vss gp gn out nb pb stackp stackn
-     - class-AB control pair, translinear stacks, output devices, Cc and Rz
+     - vdd vss gp gn out nb pb stackp stackn pd
+     - class-AB control pair, translinear stacks, output devices, Cc and Rz, and the power-down pulls
 
 The bias conventions are shared by every block. An NMOS unit (w = 4 um, l = 4 um) with its gate on nb sinks 1 uA, and a PMOS unit of the same size with its gate on pb sources 1 uA. A cascode of w = 4 um and l = 1 um per microampere on nbc or pbc holds its unit's drain about 0.3 V from the rail. The trim pins are static, high at vdd.
 
@@ -49,6 +55,17 @@ The replica detector copies the shifted common mode one NMOS VGS lower. The PMOS
 The crossover string is 4 uA from PMOS units in about 290 kohm of rppd (at code 3) referred to VSS. XO[2:0] short binary segments at the string's foot, so code 7 gives the lowest vxo. One code moves vxo by 71 mV with typical rppd, 79 mV with wcs and 64 mV with bcs (a dc run of the bias alone with tt devices at 3.3 V and 27 C, from 1.427 V at code 0 to 0.927 V at code 7 with typical rppd), and moves the handover by 77 mV to 95 mV in the gm bench's search at the three locked corners. Because the followers' VSG and the replica's VGS track, the right vxo moves little between transistor corners, and the code mainly absorbs the rppd spread. The search chose code 3 at tt, 5 at slow_cold (wcs rppd) and 2 at fast_hot (bcs rppd), and codes 2 to 5 at the crossing corners (``doc/crossings.rst``), so at least two codes are left on each side.
 
 The folding sources carry 12 uA each (half the tail plus 7 uA). They run at a quarter of the unit's density from a local gate made by one nb unit, so they stay saturated with the folding nodes 0.18 V to 0.25 V below vdd, and the direct pair keeps 0.2 V to 0.37 V across it at vcm = vdd. The output devices (w = 130 um, l = 1 um) idle near 30 uA. Miller capacitors of 7.0 pF (cap_cmim) with 3.9 kohm nulling resistors (rppd) go from the output to gp and to gn.
+
+Modes
+-----
+
+pd and chop are static pins in the vdd domain, and clk is a clock at twice the chopping frequency (20 kHz to 100 kHz, 40 kHz nominal).
+
+In power-down (pd high) the bias opens iref with a series NMOS and clamps nb and nbc to vss and pb and pbc to vdd, so every current of the input, summing and output stages stops. The output stage pulls gp and stackp to vdd and gn and stackn to vss, so out is high-impedance and the class-AB control pair cannot conduct between the two pulls. The clock gates clk at its first NAND. The input stage is unchanged, since all its currents come from the bias lines.
+
+In the chopped mode (chop high) the clock divides clk by two in a master-slave flip-flop and makes two non-overlapping phases through long-gate delay stages (about 40 ns of gap at every corner). The input chopper swaps inp and inn ahead of both pairs and their followers. The output chopper swaps the folding nodes fp and fn against the folding cascodes' sources, so the pairs, the trim DACs and the folding sources are inside the chop. The mirror chopper swaps the drains of the summing stage's two mirror devices against their cascodes. The output and mirror choppers take the phases as xb, x, sb and s, so they make before they break, because they carry the branch currents. The input chopper breaks before it makes. The folding cascodes stay outside and are 202 um² each. The floating source and the class-AB stage are outside too, and their offsets are divided by the gain ahead of them. The trim stays applied, so the ripple at the chopping frequency is twice the trimmed offset.
+
+With chop low the clock holds s high and x low and the amplifier is the continuous one. The divider is held in reset while stopped, so every chopped run starts in the straight phase.
 
 Trim pins
 ---------
