@@ -77,8 +77,48 @@ Pins
      - static digital, VDD domain
      - VSS or VDD
      - offset DAC of the shifted pair, ts4 is the sign
+   * - pd
+     - input
+     - static digital, VDD domain
+     - VSS or VDD
+     - power-down, high turns every current off and leaves out high-impedance
+   * - chop
+     - input
+     - static digital, VDD domain
+     - VSS or VDD
+     - chopped mode, high chops the input stage at half the clk frequency
+   * - clk
+     - input
+     - digital clock, VDD domain
+     - 20 kHz to 100 kHz, duty 40% to 60%
+     - chopping clock at twice the chopping frequency, used only while chop is high and pd low
 
 The 13 trim pins are static levels from the host chip's trim register, where high is VDD. They are set before use, and no run changes them after the supply ramp.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - pd
+     - chop
+     - What it does
+   * - continuous
+     - low
+     - low
+     - the amplifier as characterised in the rows of the specification, with every chopper held straight and clk ignored
+   * - chopped
+     - low
+     - high
+     - the input stage and the summing stage's folding nodes and mirror are chopped at half the clk frequency, which removes the trimmed offset, its drift and the flicker noise of the devices inside the choppers; the output carries a ripple at the chopping frequency of about twice the trimmed offset
+   * - power-down
+     - high
+     - any
+     - every current off, iref open, out high-impedance, clk stopped at its input; chop is ignored
+
+The trim registers stay applied in every mode. After pd falls, the output settles within the wake-up time below. After chop rises, the chopped offset settles within the chop_settle time below.
 
 Trim registers
 --------------
