@@ -44,6 +44,31 @@ The project's own rows, in the same run:
 | Searched crossover code against the production table (trim_table) | 0 codes | 0 | 0 at every corner | extracted |
 | Spare crossover codes, fewer side (crossover_range) | at least 1 | 3 | 2 (slow_cold and fast_hot) | extracted |
 
+## Modes
+
+The amplifier has two modes beyond the continuous one, set by static pins: power-down (pd high) and a chopped mode (chop high, with clk at twice the chopping frequency). They are built on the schematic. The figures below come from `signoff run signoff/toddle_rail.toml` started on commit 78ba9d2 (29 min 50 s on 8 cores, beside other runs; the commits after it change documents, the pending list and how the noise post imports its constants), with the input stage extracted and every other block a schematic. The chopped noise is an estimate from .noise, because ngspice has no periodic noise analysis: the devices inside the choppers count with their density folded from the odd harmonics of 20 kHz, and every device outside them with its own density at 1 Hz.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Phase gap of the chopping clock (chop_nonoverlap) | at least 20 ns | 39.5 ns | 38.1 ns | 42.7 ns | met |
+| Supply current in power-down (pd_current) | at most 100 nA | 2.77 nA | 2.42 nA | bench stopped | pending |
+| Output leakage in power-down (pd_leakage) | at most 10 nA | 0.0096 nA | 0.0081 nA | bench stopped | pending |
+| Wake-up after pd falls (wake_up) | at most 20 us | 9.73 us | 9.89 us | 9.41 us | met |
+| Chopped residual offset, production trim (chop_offset) | at most 10 uV | bench stopped | 3.87 uV | 8.00 uV | pending |
+| The same, 10 samples at tt (chop_offset_mismatch) | at most 10 uV | 15.54 uV (sample 1), 5.34 uV (sample 7), 8 stopped | | | pending |
+| Ripple at the chopping frequency (chop_ripple) | at most 2 mV | 0.206 and 0.218 mV (samples 1 and 7), 8 stopped | | | pending |
+| Chopped drift, 4 samples (chop_drift) | at most 0.1 uV/C | 0.089 uV/C (sample 1), 3 stopped | | | pending |
+| Mean input current, chopped (chop_input_current) | at most 1 nA | bench stopped | 0.017 nA | 0.328 nA | pending |
+| Input noise at 1 Hz, chopped, estimate (chop_noise) | at most 60 nV/rtHz | 49.3 | 42.4 | 89.2 | pending |
+| Continuous mode's own noise at 1 Hz, same point | printed only | 4348 nV/rtHz | 3987 nV/rtHz | 2717 nV/rtHz | |
+| Chopped settling after chop rises (chop_settle) | at most 100 us | bench stopped | 55 us | 55 us | pending |
+| Chopped follower tracking (chop_function) | at most 10 mV | bench stopped | bench stopped | bench stopped | pending |
+| Operating point without rshunt (dc_path) | 0 cases | 2 | 1 to 2 | 1 | pending |
+
+In the same run, with chop and pd low and every switch in place, the specification's rows give: gm_flatness 0.805 % (slow_cold), offset_trimmed 0.502 mV (sample 8 of 20; the added devices change every later mismatch draw, so the samples are other parts than before), thd -77.03 dB, ugb 1.351 MHz and phase_margin 67.09 deg (both fast_hot, where the larger folding cascodes took about 5 degrees), noise 48.64 nV/rtHz, supply_current 117.42 uA, function 1.071 mV, stability 2.33 %, startup 9.71 us (slow_cold, about 2 us slower with the bias bypass), model_agreement 0.447 %, open_loop_gain 106.34 dB, dac_unit 2.71 %, gm_under_trim 0.113 %, trim_table 0 and crossover_range 2. The table above still names the CI run of commit 291c1a4.
+
+"bench stopped" means the transient ended with "timestep too small", which voids the run. The chopped transients stop at a chopping edge inside the kit's well-diode model of the isolated p-wells, and the power-down transient at fast_hot at the iref node. With the chopping clock's latches in the netlist, operating points that converged before now need the chopping phases set by `.nodeset` in every bench (v(xdut.s) = VDD, v(xdut.sb) = 0, v(xdut.x) = 0, v(xdut.xb) = VDD), and even so gm_mismatch's sample 1 and 11 of the drift row's 20 samples reach the transient fallback. A user's deck needs the same nodeset and the option rshunt=1e12. Every such row stands in `signoff/pending`, and `doc/failures.rst` records what was tried.
+
 The records in `doc/records/` hold the long runs: `make offset-mc` trimmed 200 samples (seeds 1 to 200) with no failed sample, no clamped code and the model's curve within 0.102 mV of the transistors' in every sample; `make drift` ran 50 samples (seeds 1 to 50), mean 3.26 uV/C. The stretch row offset_drift is printed as unmet in `signoff/pending`: one DAC step is u·2n·UT and grows 45.7 % from -20 C to 85 C, and a step flat enough would take the DAC unit more than 10 % off 0.45 % of its tail over the corners. `doc/records/drift_attempts.rst` holds that analysis and five attempts; the fifth met the row on the schematic but moved the unit 24 % to 32 % at the cold and hot corners.
 
 The drawn input stage has its own configuration, `signoff/input_stage.toml`, of kind analog. In the same CI run it passed drc with no error, its gm bench gave 0.495 %, 0.804 % and 0.26 % at tt, slow_cold and fast_hot on the extracted netlist with the production table's code, and its planted layout fault was caught. Its area is 35,027 um² (287.6 um by 121.8 um). Its lvs item stays open with a reason that starts with 'tool:', because signoff 1.6c refuses the kit's isolbox in a schematic ("neither a defined subcircuit nor a device of the kit") although the kit's ngspice models define it. `make layout` stands in for it: it runs `signoff extract` against the schematic without the two well boxes, which matches every other device and port, and `layout/check_wells.py` checks that each drawn isolbox has the schematic's p-well, ring and substrate nets and size.
