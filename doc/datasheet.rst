@@ -392,6 +392,89 @@ The rows hold over the ranges below. Closer to the rails than the loop's input l
      - 1 us with the input at 0.2 V, VDD/2 and VDD - 0.2 V, and 10 us at VDD/2
      - startup
 
+Modes: results
+--------------
+
+The figures below come from ``signoff run signoff/toddle_rail.toml`` started on commit 78ba9d2, with the input stage extracted and every other block a schematic. "Stopped" means that the bench's transient ended with "timestep too small" and gave no value. Each such row, and each miss, stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Conditions
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - chop_nonoverlap
+     - gap between the chopping phases at 10 % of VDD, clk at 40 kHz and 45 % duty
+     - at least 20 ns
+     - 39.5 ns
+     - 38.1 ns
+     - 42.7 ns
+   * - pd_current
+     - VDD current in power-down, clk at 100 kHz, chop high, iref driven
+     - at most 100 nA
+     - 2.77 nA
+     - 2.42 nA
+     - stopped
+   * - pd_leakage
+     - current into out in power-down, out at 0.3 V and VDD - 0.3 V
+     - at most 10 nA
+     - 0.0096 nA
+     - 0.0081 nA
+     - stopped
+   * - wake_up
+     - pd falls, output within 10 mV, input at 0.2 V, VDD/2 and VDD - 0.2 V
+     - at most 20 us
+     - 9.73 us
+     - 9.89 us
+     - 9.41 us
+   * - chop_offset
+     - chopped residual offset, production trim, output held at VDD/2
+     - at most 10 uV
+     - stopped
+     - 3.87 uV
+     - 8.00 uV
+   * - chop_input_current
+     - mean input current through 1 kOhm, chopped
+     - at most 1 nA
+     - stopped
+     - 0.017 nA
+     - 0.328 nA
+   * - chop_settle
+     - chop rises, period mean within 10 uV of its final value
+     - at most 100 us
+     - stopped
+     - 55 us
+     - 55 us
+   * - chop_noise
+     - input noise at 1 Hz, chopped at 20 kHz, estimated from .noise
+     - at most 60 nV/rtHz
+     - 49.3 nV/rtHz
+     - 42.4 nV/rtHz
+     - 89.2 nV/rtHz
+   * - (continuous mode at 1 Hz, same point)
+     - printed beside chop_noise
+     -
+     - 4348 nV/rtHz
+     - 3987 nV/rtHz
+     - 2717 nV/rtHz
+   * - chop_function
+     - chopped follower, 1 kHz sine from 0.3 V to VDD - 0.3 V
+     - at most 10 mV
+     - stopped
+     - stopped
+     - stopped
+
+Over the mismatch samples at tt, chop_offset_mismatch gave 15.54 uV in sample 1 (a miss) and 5.34 uV in sample 7, chop_ripple 0.206 mV and 0.218 mV in the same samples, and chop_drift 0.089 uV/C in sample 1. The other samples stopped.
+
+The chopped noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench runs .noise of the follower in the continuous mode at twelve common modes. Each device inside the choppers (the input chopper, the input stage, the folding sources, the mirror devices and the output and mirror choppers) is taken with its density at the odd harmonics of 20 kHz, weighted by 8/(πk)², and every device outside them with its own density at 1 Hz. At fast_hot the outside devices give 83.8 nV/rtHz of the 89.2 nV/rtHz, and the inside floor is 30.8 nV/rtHz.
+
+The chopped residual offset is a mean over whole chopping periods of the input difference, with the output held at VDD/2 by a servo on inn, after the output has settled. The ripple is the step between the two phases' mean outputs; the switching spikes at each edge are printed apart and reach 5 mV to 11 mV peak to peak.
+
+A deck of the user's own needs the ngspice option rshunt=1e12, as every bench here sets, and the chopping phases set by ``.nodeset v(xdut.s)={vdd} v(xdut.sb)=0 v(xdut.x)=0 v(xdut.xb)={vdd}`` for the instance xdut. Without the nodeset gmin stepping passes through states where the input chopper crosses and the follower latches, and at fast_hot the operating point fails. Even with both, some mismatch samples reach ngspice's transient fallback, and the row dc_path, a follower deck without rshunt, fails at every corner.
+
 Characteristic curves
 ---------------------
 
@@ -438,4 +521,4 @@ Scope
 
 No logic acts during a run, because the 13 trim pins are static. The parts of the specification that concern logic (a bench around the model, a reset test, the place-and-route flow and a logic fault) therefore do not apply.
 
-A chopped mode for the sub-hertz band is a later option and is not built. The amplifier as built has no chopper, and the noise plot shows its flicker noise below 10 kHz.
+The chopped mode and power-down are built on the schematic, and their rows are given under Modes: results. Several of them are not yet measured, as said there.
