@@ -490,7 +490,7 @@ Loop gain and phase of the follower at the four input levels of the loop bench, 
 
 .. image:: plots/noise.png
 
-Input-referred noise density at the worst common mode (0.1 V), at tt and fast_hot. Below about 10 kHz the density rises with the devices' flicker noise. At 10 Hz the followers' current sources and the followers lead, ahead of the summing stage's mirror, in the same run at fast_hot.
+Input-referred noise density at the worst common mode at 10 kHz (0.1 V), at tt and fast_hot, from 0.1 Hz, in the continuous mode (solid) and as the chopped mode's estimate at 20 kHz (dashed, drawn up to 5 kHz, well below the chopping frequency). Below about 10 kHz the continuous density rises with the devices' flicker noise. At 10 Hz the followers' current sources and the followers lead, ahead of the summing stage's mirror, in the same run at fast_hot. The noise plot was redrawn by ``tools/plots.py noise`` on commit 9cc1a37's benches; the row chop_noise takes the worst of twelve common modes, which is VDD - 0.1 V at fast_hot.
 
 .. image:: plots/thd.png
 
