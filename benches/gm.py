@@ -16,7 +16,7 @@ TOP = ROOT / "cells" / "toddle_rail.spice"
 TABLE = ROOT / "cells" / "trim_codes.spice"
 # the chopping phases start straight, because gmin stepping otherwise passes through states where
 # the input chopper crosses and the follower latches, and the operating point fails at fast_hot
-NODESET = ".nodeset v(s)={vdd} v(sb)=0 v(x)=0 v(xb)={vdd}\n"
+PHASES = {"s": "{vdd}", "sb": "0", "x": "0", "xb": "{vdd}"}
 BLOCKS = ("bias", "chop_clock", "chopper", "input_stage", "summing_stage", "output_stage")
 
 SEARCH_VDD, SEARCH_TEMP = 3.3, 27
@@ -39,7 +39,6 @@ vbench bench 0 %(vdd)s
 iref bench iref 1u
 %(pins)s
 """
-
 
 # dc servo: inn follows out shifted by the common mode's distance from mid-supply, so the output
 # idles at mid-supply and both pairs stay balanced from vss to vdd
@@ -133,10 +132,16 @@ def blocks(netlist):
     return "\n".join(lines)
 
 
+def phase_nodeset(instance=""):
+    """The .nodeset line that starts the chopping phases straight, for the amplifier under instance."""
+    prefix = f"{instance}." if instance else ""
+    return ".nodeset " + " ".join(f"v({prefix}{net})={level}" for net, level in PHASES.items()) + "\n"
+
+
 def deck(corner, title, header, vdd, code, circuit, control, shifted_steps=0):
     return (f"{title}\n{header}\n{blocks(corner.netlist)}\n"
             + SUPPLIES % {"vdd": f"{vdd:g}", "pins": pins(vdd, code, shifted_steps)} + circuit
-            + ("\n" + NODESET if re.search(r"(?m) chop_clock$", circuit) else "")
+            + ("\n" + phase_nodeset() if re.search(r"(?m) chop_clock$", circuit) else "")
             + "\n.options method=gear reltol=1e-4\n.control\nset appendwrite\n" + control + "\n.endc\n.end\n")
 
 

@@ -274,7 +274,7 @@ def noise_runs(corner, code, levels):
     text = (f"model noise\n{corner.header.read_text()}\n.include {corner.netlist}\n"
             f".include {gm_bench.TOP}\n"
             f"vdd vdd 0 {vdd:g}\nvbench bench 0 {vdd:g}\niref bench iref 1u\n{pin_levels(vdd, code)}\n"
-            + NOISE_BENCH % {"mid": f"{vdd / 2:g}"} + gm_bench.NODESET.replace("v(", "v(xdut.")
+            + NOISE_BENCH % {"mid": f"{vdd / 2:g}"} + gm_bench.phase_nodeset("xdut")
             + "\n* the sparse solver, because klu gives wrong .noise results\n"
             ".options sparse method=gear reltol=1e-4\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     run(corner.folder, "noise", text)

@@ -29,10 +29,7 @@ vxo0 xo0 0 {vdd*xo0_bit}
 vpd pd 0 0
 vchop chop 0 0
 vclk clk 0 0
-* the chopping phases start straight, because gmin stepping otherwise passes through states where
-* the input chopper crosses and the follower latches, and the operating point fails at fast_hot
-.nodeset v(xdut.s)={vdd} v(xdut.sb)=0 v(xdut.x)=0 v(xdut.xb)={vdd}
-
+%(nodeset)s
 * dc servo: inn follows out shifted by the common mode's distance from mid-supply, so the output
 * idles at mid-supply at every common mode and the amplifier's gain adds no error that moves with it
 vcm src 0 {vdd/2}
@@ -82,7 +79,7 @@ def offsets(corner, name, sweeps, temp=None):
                   "let fold = (v(xdut.fp) + v(xdut.fn))/2", f"wrdata {table} vos fold",
                   "destroy all"]
     text = (f"offset {name}\n{header_at(corner, temp=temp)}\n.include {corner.netlist}\n"
-            + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins()} + MEASURE % {"steps": "\n".join(lines)})
+            + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins(), "nodeset": gm_bench.phase_nodeset("xdut")} + MEASURE % {"steps": "\n".join(lines)})
     run(corner.folder, name, text)
 
     found = []
