@@ -57,53 +57,57 @@ xslave_hold_p slave_fb ck slave vdd sg13_hv_pmos w=0.5u l=0.4u
 xqn_n qn q vss vss sg13_hv_nmos w=0.5u l=0.45u
 xqn_p qn q vdd vdd sg13_hv_pmos w=1u l=0.4u
 
+* phase delay
+* The two long-gate stages with their gate loads delay q by about 40 ns. Each phase rises only
+* once both q and its delayed copy agree, and falls as soon as q leaves it, so the gap is that
+* delay at every corner. The phases follow q alone, with no loop between them, so the operating
+* point has a single solution.
+xdelay1_n q_delay1 q vss vss sg13_hv_nmos w=0.3u l=7u    ; long and narrow, the gap's delay
+xdelay1_p q_delay1 q vdd vdd sg13_hv_pmos w=0.6u l=7u
+xload1 vss q_delay1 vss vss sg13_hv_nmos w=4.5u l=4.5u    ; gate as the delay's load
+xdelay2_n q_delay2 q_delay1 vss vss sg13_hv_nmos w=0.3u l=7u
+xdelay2_p q_delay2 q_delay1 vdd vdd sg13_hv_pmos w=0.6u l=7u
+xload2 vss q_delay2 vss vss sg13_hv_nmos w=4.5u l=4.5u
+xdelay_b_n q_delay2_b q_delay2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xdelay_b_p q_delay2_b q_delay2 vdd vdd sg13_hv_pmos w=1u l=0.4u
+
 * straight phase, on while q is high
-* Each phase starts only once the other's lines have crossed (x low, xb high), and the two
-* long-gate stages with their gate loads give about 40 ns of gap at every corner.
 xs_nor_n1 s_on qn vss vss sg13_hv_nmos w=0.5u l=0.45u
-xs_nor_n2 s_on x vss vss sg13_hv_nmos w=0.5u l=0.45u
-xs_nor_n3 s_on xb_low vss vss sg13_hv_nmos w=0.5u l=0.45u
-xs_nor_p1 s_nor_a qn vdd vdd sg13_hv_pmos w=1.5u l=0.4u
-xs_nor_p2 s_nor_b x s_nor_a vdd sg13_hv_pmos w=1.5u l=0.4u
-xs_nor_p3 s_on xb_low s_nor_b vdd sg13_hv_pmos w=1.5u l=0.4u
-xs_delay1_n s_delay1 s_on vss vss sg13_hv_nmos w=0.3u l=7u    ; long and narrow, the gap's delay
-xs_delay1_p s_delay1 s_on vdd vdd sg13_hv_pmos w=0.6u l=7u
-xs_load1 vss s_delay1 vss vss sg13_hv_nmos w=4.5u l=4.5u    ; gate as the delay's load
-xs_delay2_n s_delay2 s_delay1 vss vss sg13_hv_nmos w=0.3u l=7u
-xs_delay2_p s_delay2 s_delay1 vdd vdd sg13_hv_pmos w=0.6u l=7u
-xs_load2 vss s_delay2 vss vss sg13_hv_nmos w=4.5u l=4.5u
-xs_off_n s_off s_delay2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xs_off_p s_off s_delay2 vdd vdd sg13_hv_pmos w=1u l=0.4u
-xs_drive_n s s_off vss vss sg13_hv_nmos w=0.6u l=0.45u    ; about 2 ns edges into 150 ff
+xs_nor_n2 s_on q_delay2_b vss vss sg13_hv_nmos w=0.5u l=0.45u
+xs_nor_p1 s_nor_mid qn vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xs_nor_p2 s_on q_delay2_b s_nor_mid vdd sg13_hv_pmos w=1.5u l=0.4u
+xs_off_n s_off s_on vss vss sg13_hv_nmos w=0.5u l=0.45u
+xs_off_p s_off s_on vdd vdd sg13_hv_pmos w=1u l=0.4u
+
+* last stages gated, so stopped holds s high and sb low a gate from the pins
+xs_drive_n s s_off s_drive_mid vss sg13_hv_nmos w=1.2u l=0.45u    ; about 2 ns edges into 150 ff
+xs_drive_run_n s_drive_mid run vss vss sg13_hv_nmos w=1.2u l=0.45u
 xs_drive_p s s_off vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xs_drive_run_p s run vdd vdd sg13_hv_pmos w=1.5u l=0.4u
 xs_late_n s_late s_off vss vss sg13_hv_nmos w=0.5u l=0.45u
 xs_late_p s_late s_off vdd vdd sg13_hv_pmos w=1u l=0.4u
 xsb_drive_n sb s_late vss vss sg13_hv_nmos w=0.6u l=0.45u
-xsb_drive_p sb s_late vdd vdd sg13_hv_pmos w=1.5u l=0.4u
-xsb_low_n sb_low sb vss vss sg13_hv_nmos w=0.3u l=0.45u
-xsb_low_p sb_low sb vdd vdd sg13_hv_pmos w=0.6u l=0.4u
+xsb_drive_stop_n sb stop vss vss sg13_hv_nmos w=0.6u l=0.45u
+xsb_drive_p sb_drive_mid s_late vdd vdd sg13_hv_pmos w=3u l=0.4u
+xsb_drive_stop_p sb stop sb_drive_mid vdd sg13_hv_pmos w=3u l=0.4u
 
 * crossed phase, on while q is low
 xx_nor_n1 x_on q vss vss sg13_hv_nmos w=0.5u l=0.45u
-xx_nor_n2 x_on s vss vss sg13_hv_nmos w=0.5u l=0.45u
-xx_nor_n3 x_on sb_low vss vss sg13_hv_nmos w=0.5u l=0.45u
-xx_nor_p1 x_nor_a q vdd vdd sg13_hv_pmos w=1.5u l=0.4u
-xx_nor_p2 x_nor_b s x_nor_a vdd sg13_hv_pmos w=1.5u l=0.4u
-xx_nor_p3 x_on sb_low x_nor_b vdd sg13_hv_pmos w=1.5u l=0.4u
-xx_delay1_n x_delay1 x_on vss vss sg13_hv_nmos w=0.3u l=7u    ; long and narrow, the gap's delay
-xx_delay1_p x_delay1 x_on vdd vdd sg13_hv_pmos w=0.6u l=7u
-xx_load1 vss x_delay1 vss vss sg13_hv_nmos w=4.5u l=4.5u    ; gate as the delay's load
-xx_delay2_n x_delay2 x_delay1 vss vss sg13_hv_nmos w=0.3u l=7u
-xx_delay2_p x_delay2 x_delay1 vdd vdd sg13_hv_pmos w=0.6u l=7u
-xx_load2 vss x_delay2 vss vss sg13_hv_nmos w=4.5u l=4.5u
-xx_off_n x_off x_delay2 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xx_off_p x_off x_delay2 vdd vdd sg13_hv_pmos w=1u l=0.4u
+xx_nor_n2 x_on q_delay2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xx_nor_p1 x_nor_mid q vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xx_nor_p2 x_on q_delay2 x_nor_mid vdd sg13_hv_pmos w=1.5u l=0.4u
+xx_off_n x_off x_on vss vss sg13_hv_nmos w=0.5u l=0.45u
+xx_off_p x_off x_on vdd vdd sg13_hv_pmos w=1u l=0.4u
+
+* last stages gated, so stopped holds x low and xb high
 xx_drive_n x x_off vss vss sg13_hv_nmos w=0.6u l=0.45u    ; about 2 ns edges into 150 ff
-xx_drive_p x x_off vdd vdd sg13_hv_pmos w=1.5u l=0.4u
+xx_drive_stop_n x stop vss vss sg13_hv_nmos w=0.6u l=0.45u
+xx_drive_p x_drive_mid x_off vdd vdd sg13_hv_pmos w=3u l=0.4u
+xx_drive_stop_p x stop x_drive_mid vdd sg13_hv_pmos w=3u l=0.4u
 xx_late_n x_late x_off vss vss sg13_hv_nmos w=0.5u l=0.45u
 xx_late_p x_late x_off vdd vdd sg13_hv_pmos w=1u l=0.4u
-xxb_drive_n xb x_late vss vss sg13_hv_nmos w=0.6u l=0.45u
+xxb_drive_n xb x_late xb_drive_mid vss sg13_hv_nmos w=1.2u l=0.45u
+xxb_drive_run_n xb_drive_mid run vss vss sg13_hv_nmos w=1.2u l=0.45u
 xxb_drive_p xb x_late vdd vdd sg13_hv_pmos w=1.5u l=0.4u
-xxb_low_n xb_low xb vss vss sg13_hv_nmos w=0.3u l=0.45u
-xxb_low_p xb_low xb vdd vdd sg13_hv_pmos w=0.6u l=0.4u
+xxb_drive_run_p xb run vdd vdd sg13_hv_pmos w=1.5u l=0.4u
 .ends
