@@ -2,14 +2,16 @@ toddle-rail chopping clock
 .param clk_period=25u clk_high=11.25u pd_at=1
 vdd vdd 0 {vdd}
 
-* clk through 1 kohm with the pin's wiring
+* pins through 1 kohm into a pad's 1 pf
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {clk_high-5n} {clk_period})
 rclk clk_src clk 1k
-cclk clk 0 100f
+cpad_clk clk 0 1p
 vchop chop_src 0 pwl(0 0 5u 0 5.005u {vdd})
 rchop chop_src chop 1k
+cpad_chop chop 0 1p
 vpd pd_src 0 pwl(0 0 {pd_at} 0 {pd_at+5n} {vdd})
 rpd pd_src pd 1k
+cpad_pd pd 0 1p
 
 xclock vdd 0 clk chop pd s sb x xb chop_clock
 cs s 0 150f

@@ -9,9 +9,11 @@ vxo2 xo2 0 {vdd*xo2_bit}
 vxo1 xo1 0 {vdd*xo1_bit}
 vxo0 xo0 0 {vdd*xo0_bit}
 
-* the chopping phases start straight, because gmin stepping otherwise passes through states where
-* the input chopper crosses and the follower latches, and the operating point fails at fast_hot
-.nodeset v(xdut.s)={vdd} v(xdut.sb)=0 v(xdut.x)=0 v(xdut.xb)={vdd}
+* pads on the driven pins
+* A pin node with no capacitance stops a transient at its first edge, so iref and inp carry a pad's
+* 1 pf as they would on the chip. The static pins are tied to their sources.
+cpad_iref iref 0 1p
+cpad_inp inp 0 1p
 
 * 20 kohm and 20 pf to mid-supply
 vmid mid 0 {vdd/2}

@@ -14,9 +14,6 @@ from toddle_rail.spice_output import read_table
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "toddle_rail.spice"
 TABLE = ROOT / "cells" / "trim_codes.spice"
-# the chopping phases start straight, because gmin stepping otherwise passes through states where
-# the input chopper crosses and the follower latches, and the operating point fails at fast_hot
-PHASES = {"s": "{vdd}", "sb": "0", "x": "0", "xb": "{vdd}"}
 BLOCKS = ("bias", "chop_clock", "chopper", "input_stage", "summing_stage", "output_stage")
 
 SEARCH_VDD, SEARCH_TEMP = 3.3, 27
@@ -37,6 +34,7 @@ SUPPLIES = """
 vdd vdd 0 %(vdd)s
 vbench bench 0 %(vdd)s
 iref bench iref 1u
+cpad_iref iref 0 1p
 %(pins)s
 """
 
@@ -48,6 +46,8 @@ vin src 0 dc 0
 rsource_p src inp 1k
 eservo drive out src mid 1
 rsource_n drive inn 1k
+cpad_inp inp 0 1p
+cpad_inn inn 0 1p
 vsense_p fp_stage fp 0
 vsense_n fn_stage fn 0
 """
@@ -59,6 +59,8 @@ vin src 0 dc 0 ac 0.5
 rsource_p src inp 1k
 vinn drive 0 dc 0 ac -0.5
 rsource_n drive inn 1k
+cpad_inp inp 0 1p
+cpad_inn inn 0 1p
 vhold_p fp_stage 0 dc 0
 vhold_n fn_stage 0 dc 0
 """
@@ -132,17 +134,13 @@ def blocks(netlist):
     return "\n".join(lines)
 
 
-def phase_nodeset(instance=""):
-    """The .nodeset line that starts the chopping phases straight, for the amplifier under instance."""
-    prefix = f"{instance}." if instance else ""
-    return ".nodeset " + " ".join(f"v({prefix}{net})={level}" for net, level in PHASES.items()) + "\n"
-
-
+# vntol at 10 uV, because with the input chopper's switches between the pins and the pairs the first
+# point at vcm = 0 failed gmin and source stepping at ff, 3.0 V, 85 C (the code search runs at 3.3 V,
+# 27 C) of the crossing ff_low; 10 uV is far below any voltage that the sweeps read
 def deck(corner, title, header, vdd, code, circuit, control, shifted_steps=0):
     return (f"{title}\n{header}\n{blocks(corner.netlist)}\n"
             + SUPPLIES % {"vdd": f"{vdd:g}", "pins": pins(vdd, code, shifted_steps)} + circuit
-            + ("\n" + phase_nodeset() if re.search(r"(?m) chop_clock$", circuit) else "")
-            + "\n.options method=gear reltol=1e-4\n.control\nset appendwrite\n" + control + "\n.endc\n.end\n")
+            + "\n.options method=gear reltol=1e-4 vntol=1e-5\n.control\nset appendwrite\n" + control + "\n.endc\n.end\n")
 
 
 def loop_circuit(vdd):

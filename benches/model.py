@@ -48,6 +48,8 @@ vin src 0 dc 0
 rsource_p src inp 1k
 vdiff src drive dc 0
 rsource_n drive inn 1k
+cpad_inp inp 0 1p
+cpad_inn inn 0 1p
 vhold_p fp_stage 0 dc %(fold)s
 vhold_n fn_stage 0 dc %(fold)s
 """
@@ -100,7 +102,7 @@ def block_sweeps(corner, probes, code, fold, header):
 
     circuit = BLOCK_BENCH % {"fold": f"{fold:.6f}"} + gm_bench.top_level({"bias", "input_stage"})
     text = (f"model blocks\n{header}\n{gm_bench.blocks(corner.netlist)}\n"
-            f"vdd vdd 0 {vdd:g}\nvbench bench 0 {vdd:g}\niref bench iref 1u\n{pin_levels(vdd, code)}\n{circuit}\n"
+            f"vdd vdd 0 {vdd:g}\nvbench bench 0 {vdd:g}\niref bench iref 1u\ncpad_iref iref 0 1p\n{pin_levels(vdd, code)}\n{circuit}\n"
             ".options method=gear reltol=1e-4\n.control\nset appendwrite\n" + "\n".join(lines) + "\n.endc\n.end\n")
     run(corner.folder, "blocks", text)
 
@@ -273,8 +275,8 @@ def noise_runs(corner, code, levels):
     vdd = corner.vdd
     text = (f"model noise\n{corner.header.read_text()}\n.include {corner.netlist}\n"
             f".include {gm_bench.TOP}\n"
-            f"vdd vdd 0 {vdd:g}\nvbench bench 0 {vdd:g}\niref bench iref 1u\n{pin_levels(vdd, code)}\n"
-            + NOISE_BENCH % {"mid": f"{vdd / 2:g}"} + gm_bench.phase_nodeset("xdut")
+            f"vdd vdd 0 {vdd:g}\nvbench bench 0 {vdd:g}\niref bench iref 1u\ncpad_iref iref 0 1p\n{pin_levels(vdd, code)}\n"
+            + NOISE_BENCH % {"mid": f"{vdd / 2:g}"}
             + "\n* the sparse solver, because klu gives wrong .noise results\n"
             ".options sparse method=gear reltol=1e-4\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
     run(corner.folder, "noise", text)

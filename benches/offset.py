@@ -22,6 +22,7 @@ CIRCUIT = """
 vdd vdd 0 {vdd}
 vbench bench 0 {vdd}
 iref bench iref 1u
+cpad_iref iref 0 1p
 vxo2 xo2 0 {vdd*xo2_bit}
 vxo1 xo1 0 {vdd*xo1_bit}
 vxo0 xo0 0 {vdd*xo0_bit}
@@ -29,7 +30,6 @@ vxo0 xo0 0 {vdd*xo0_bit}
 vpd pd 0 0
 vchop chop 0 0
 vclk clk 0 0
-%(nodeset)s
 * dc servo: inn follows out shifted by the common mode's distance from mid-supply, so the output
 * idles at mid-supply at every common mode and the amplifier's gain adds no error that moves with it
 vcm src 0 {vdd/2}
@@ -37,12 +37,14 @@ vmid mid 0 {vdd/2}
 rsource_p src inp 1k
 eservo drive out src mid 1
 rsource_n drive inn 1k
+cpad_inp inp 0 1p
+cpad_inn inn 0 1p
 xdut vdd 0 inp inn out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 pd chop clk toddle_rail
 cload out 0 20p
 """
 
-# vntol at 10 uV: with the chopping clock's latches in the netlist, the first point at 1 uV failed
-# gmin and source stepping at tt, and 10 uV is still far below the trim's step of 0.3 mV
+# vntol at 10 uV: at 1 uV the first point at vcm = 0 failed gmin and source stepping in some
+# samples (tt sample 3 with its trimmed codes), and 10 uV is still far below the trim's 0.3 mV step
 MEASURE = """
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-5
 .control
@@ -79,7 +81,7 @@ def offsets(corner, name, sweeps, temp=None):
                   "let fold = (v(xdut.fp) + v(xdut.fn))/2", f"wrdata {table} vos fold",
                   "destroy all"]
     text = (f"offset {name}\n{header_at(corner, temp=temp)}\n.include {corner.netlist}\n"
-            + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins(), "nodeset": gm_bench.phase_nodeset("xdut")} + MEASURE % {"steps": "\n".join(lines)})
+            + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins()} + MEASURE % {"steps": "\n".join(lines)})
     run(corner.folder, name, text)
 
     found = []

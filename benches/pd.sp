@@ -13,13 +13,22 @@ ihost host_gate 0 1u
 xhost_diode host_gate host_gate bench bench sg13_hv_pmos w=4u l=4u
 xhost_out iref host_gate bench bench sg13_hv_pmos w=4u l=4u
 
-* pd rises at 5 us, chop high, clk at 100 khz
-vpd pd_drive 0 pulse(0 {vdd} 5u 5n 5n 1 2)
+* chop rises at 1 us and clk starts at 2 us, so the operating point is the stopped clock's; pd
+* rises at 5 us, or stands high from the start in the leakage cases
+.param pd_start=0
+vpd pd_drive 0 pwl(0 {pd_start} 5u {pd_start} 5.005u {vdd})
 rpd pd_drive pd 1k
-vchop chop_drive 0 {vdd}
+vchop chop_drive 0 pwl(0 0 1u 0 1.005u {vdd})
 rchop chop_drive chop 1k
-vclk clk_drive 0 pulse(0 {vdd} 0 5n 5n 4.995u 10u)
+vclk clk_drive 0 pulse(0 {vdd} 2u 5n 5n 4.995u 10u)
 rclk clk_drive clk 1k
+
+* pads on the driven pins
+cpad_iref iref 0 1p
+cpad_pd pd 0 1p
+cpad_chop chop 0 1p
+cpad_clk clk 0 1p
+cpad_inp inp 0 1p
 
 * follower with its load; the meter takes the current into the output pin alone
 vin src 0 {vdd/2}
@@ -30,11 +39,7 @@ cload out 0 20p
 vmeter out pin 0
 xdut vdd 0 inp out pin iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 pd chop clk toddle_rail
 
-* the chopping phases start straight, because gmin stepping otherwise passes through states where
-* the input chopper crosses and the follower latches, and the operating point fails at fast_hot
-.nodeset v(xdut.s)={vdd} v(xdut.sb)=0 v(xdut.x)=0 v(xdut.xb)={vdd}
-
-* out forced in the leakage cases
+* out is forced only in the leakage cases, which run in power-down from the start
 vforce force 0 0
 rforce force out 1e15
 
@@ -56,13 +61,15 @@ echo "pd_current_na = $&pd_current_na"
 echo "pd_current_early_na = $&pd_early_na"
 destroy all
 
-* output leakage with out forced near each rail
+* output leakage with out forced near each rail, in power-down from the operating point on
 let worst = 0
+alterparam pd_start=$&supply
 foreach position 0 1
   let target = 0.3
   if $position = 1
     let target = supply - 0.3
   end
+  reset
   alter vforce dc = $&target
   alter rforce = 1m
   tran 20n 205u 0 200n

@@ -21,6 +21,10 @@ cload out 0 20p
 * the sensor's output ramps with the supply to its level
 vin src 0 pwl(0 0 {ramp} {level})
 rsrc src inp 1k
+
+* pads on the driven pins
+cpad_iref iref 0 1p
+cpad_inp inp 0 1p
 xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 0 0 0 toddle_rail
 
 .options method=gear reltol=1e-4

@@ -26,9 +26,10 @@ rload out mid 20k
 cload out 0 20p
 xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 pd 0 0 toddle_rail
 
-* the chopping phases start straight, because gmin stepping otherwise passes through states where
-* the input chopper crosses and the follower latches, and the operating point fails at fast_hot
-.nodeset v(xdut.s)={vdd} v(xdut.sb)=0 v(xdut.x)=0 v(xdut.xb)={vdd}
+* pads on the driven pins
+cpad_iref iref 0 1p
+cpad_pd pd 0 1p
+cpad_inp inp 0 1p
 
 .options method=gear reltol=1e-4
 .control

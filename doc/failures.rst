@@ -126,3 +126,15 @@ Chopped follower stopped by the well diode's model
 --------------------------------------------------
 
 The chopped follower (1 kHz sine from 0.3 V to VDD - 0.3 V, clk at 40 kHz) stops with "timestep too small" at a clock edge, each time in a junction of a pair's isolated well (the p-well to deep n-well diode of the kit's isolbox, parts dinner, dinrevh or dinrevl), at 210 us to 710 us at tt. Tried at tt and each stopped the same way: reltol 1e-4 and 1e-5, largest steps of 0.2 us and 0.1 us, clk edges of 20 ns, trtol of 1 and 20, the sparse solver, gmin of 1e-11, maxord 2, and a start from a supply ramp. With a largest step of 20 ns the run reached 1.635 ms before it stopped (7.5 minutes), and its error over the part of the second period that it covered peaked at 36.5 mV at 1.035 ms, with the input near 0.33 V, against the row's 10 mV. That peak has not been read point by point, so whether it is a chopping spike, a slewing error or the circuit's is open. The chopped bench, with the output held at mid-supply, runs through the same edges. The row chop_function stays in ``signoff/pending`` until the cause is found.
+
+Chopping clock without an operating point of its own
+----------------------------------------------------
+
+The phase generator made each phase wait for the other through cross-coupled NOR gates. With chop and pd low and no rshunt, the clock alone failed dynamic and true gmin stepping at every corner, and under the whole corner header source stepping failed too ("trouble with node xclock.pdb"). Its divider alone converged at once. In the amplifier the same loop made the dc_path deck fail at every corner, sent sample 1 of gm_mismatch and 11 of the drift row's 20 samples to the transient fallback, and was hidden elsewhere by a ``.nodeset`` on the phases in every bench.
+
+Gating the four cross inputs and the last stage of each phase line with run, so that the stopped loop is open, was tried first. In scratch decks of the clock alone without rshunt, the clock still failed both gmin steppings at tt and ff (source stepping found the point) and failed every method at ss and -20 C, because run is not a hard zero while gmin stepping moves every node, so the gated loop closes again on the way. The phases are now made from q and a copy of q delayed by the two long-gate stages: each phase rises once q and the delayed copy agree and falls as soon as q leaves it. No loop remains between the phases, and the last stages stay gated by run. The clock alone now converges by dynamic gmin stepping with chop low and with pd high at every corner (bench clock_op), and the gap is 39.6 ns at tt and 41.8 ns at fast_hot with a duty error of 0.017 % (``signoff sim signoff/toddle_rail.toml chop_clock``). Every ``.nodeset`` is gone from the benches. The first point at vcm = 0 of the offset and gm sweeps still failed gmin and source stepping in some cases (tt sample 3 of the offset bench with its trimmed codes, and the gm code search at the crossing ff_low), and in scratch copies of those decks it converged by dynamic gmin stepping once the input chopper was replaced by 1 ohm, or with vntol at 10 uV. The offset decks keep vntol at 10 uV, the gm decks take it as well, and 10 uV is far below any voltage that those sweeps read.
+
+Pins without capacitance
+------------------------
+
+The chopped bench at tt stopped at chop's rising edge ("trouble with node iref" or "chop"), and the power-down bench at fast_hot at pd's rising edge (5.0015 us, node iref), at either tolerance setting. iref was fed by an ideal current source, and chop and pd reached gates alone through 1 kohm, so those nodes had no capacitance and the step collapsed at their first edge. The stops at chopping edges blamed above on the isolbox's well diode had the same cause. Every bench now loads each driven pin (inp, inn, iref, pd, chop and clk) with a pad's 1 pF behind its source resistance, and the power-down leakage cases start in power-down, because forcing out through 1 mohm while the amplifier was still on stopped them 1.8 ns in. The power-down bench at fast_hot then gives 5.42 nA of supply current and 1.05 nA of output leakage (``signoff sim signoff/toddle_rail.toml pd --corner fast_hot``).
