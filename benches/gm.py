@@ -9,7 +9,7 @@ import numpy as np
 from toddle_rail import gm
 from toddle_rail.netlist import current, flatten, widest_group
 from toddle_rail.ngspice import Corner, SimulationError, header_at, run
-from toddle_rail.spice_output import read_table
+from toddle_rail.spice_output import joined_halves, read_table, sweep_halves
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "toddle_rail.spice"
@@ -134,23 +134,32 @@ def blocks(netlist):
     return "\n".join(lines)
 
 
-# vntol at 10 uV, because with the input chopper's switches between the pins and the pairs the first
-# point at vcm = 0 failed gmin and source stepping at ff, 3.0 V, 85 C (the code search runs at 3.3 V,
-# 27 C) of the crossing ff_low; 10 uV is far below any voltage that the sweeps read
+# itl2 at 100, the iteration limit of an operating point, because at ngspice's default of 50 the
+# first point of a dc sweep failed gmin stepping at common modes where a plain op converged
 def deck(corner, title, header, vdd, code, circuit, control, shifted_steps=0):
     return (f"{title}\n{header}\n{blocks(corner.netlist)}\n"
             + SUPPLIES % {"vdd": f"{vdd:g}", "pins": pins(vdd, code, shifted_steps)} + circuit
-            + "\n.options method=gear reltol=1e-4 vntol=1e-5\n.control\nset appendwrite\n" + control + "\n.endc\n.end\n")
+            + "\n.options method=gear reltol=1e-4 itl2=100\n.control\nset appendwrite\n" + control + "\n.endc\n.end\n")
 
 
 def loop_circuit(vdd):
     return LOOP % {"mid": f"{vdd / 2:g}"} + top_level()
 
 
+def sweep_start(vdd, step):
+    """Mid-supply on the sweep's grid, where both pairs carry current and the first point is found directly."""
+    return round(vdd / 2 / step) * step
+
+
 def dc_lines(probes, vdd, table):
     saved = " ".join(device.probe("xinput") for device in probes["shifted"] + probes["direct"])
+    return "\n".join(dc_half(probes, saved, command, table) for command in
+                     sweep_halves("vin", 0, vdd, DC_STEP, sweep_start(vdd, DC_STEP)))
+
+
+def dc_half(probes, saved, command, table):
     return f"""save all {saved}
-dc vin 0 {vdd:g} {DC_STEP:g}
+{command}
 let shifted = {current(probes["shifted"], "xinput")}
 let direct = {current(probes["direct"], "xinput")}
 let follower = v(xinput.shift_p)
@@ -163,7 +172,7 @@ destroy all"""
 
 def read_dc(path, vdd):
     """The closed-loop dc sweep: common mode and a dict of DC_COLUMNS."""
-    plot = read_table(path, DC_COLUMNS)
+    plot = joined_halves(read_table(path, DC_COLUMNS))
     vcm = plot.scale
     expected = np.round(np.arange(0, vdd + DC_STEP / 2, DC_STEP), 6)
     if vcm.size != expected.size or np.any(np.abs(vcm - expected) > 1e-6):

@@ -8,7 +8,7 @@ from benches import gm as gm_bench
 from benches import model as model_bench
 from toddle_rail.ngspice import Corner, SimulationError, header_at, run
 from toddle_rail.offset import Trim, worst_offset
-from toddle_rail.spice_output import read_table
+from toddle_rail.spice_output import joined_halves, read_table, sweep_halves
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_INSET = 0.3
@@ -43,11 +43,11 @@ xdut vdd 0 inp inn out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 
 cload out 0 20p
 """
 
-# vntol at 10 uV: at 1 uV the first point at vcm = 0 failed gmin and source stepping in some
-# samples (tt sample 3 with its trimmed codes), and 10 uV is still far below the trim's 0.3 mV step
+# itl2 at 100, as for the gm decks
 MEASURE = """
-.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-5
+.options method=gear reltol=1e-5 abstol=1e-13 itl2=100
 .control
+set appendwrite
 %(steps)s
 .endc
 .end
@@ -70,23 +70,24 @@ def offsets(corner, name, sweeps, temp=None):
 
     temp replaces the corner's temperature, for the drift bench's runs in the same sample.
 
-    Every reading is a dc sweep from vcm = 0 to the point wanted, because a lone point near vdd
-    solved from scratch reached ngspice's transient fallback in some mismatch samples.
+    Every reading is a dc sweep that starts at mid-supply and runs to each end, because a lone point
+    where one pair's tail is steered off, near either rail, reached ngspice's transient fallback in
+    some mismatch samples when solved from scratch.
     """
     lines = []
     for table, stop, td_code, ts_code in sweeps:
         (corner.folder / table).unlink(missing_ok=True)
-        lines += [f"alterparam td_code={td_code}", f"alterparam ts_code={ts_code}", "reset",
-                  f"dc vcm 0 {stop:.4f} {SWEEP_STEP:.4f}", "let vos = v(inn) - v(inp)",
-                  "let fold = (v(xdut.fp) + v(xdut.fn))/2", f"wrdata {table} vos fold",
-                  "destroy all"]
+        lines += [f"alterparam td_code={td_code}", f"alterparam ts_code={ts_code}", "reset"]
+        for command in sweep_halves("vcm", 0, stop, SWEEP_STEP, min(stop, gm_bench.sweep_start(corner.vdd, SWEEP_STEP))):
+            lines += [command, "let vos = v(inn) - v(inp)", "let fold = (v(xdut.fp) + v(xdut.fn))/2",
+                      f"wrdata {table} vos fold", "destroy all"]
     text = (f"offset {name}\n{header_at(corner, temp=temp)}\n.include {corner.netlist}\n"
             + CIRCUIT % {"root": ROOT, "trim_pins": trim_pins()} + MEASURE % {"steps": "\n".join(lines)})
     run(corner.folder, name, text)
 
     found = []
     for table, *_ in sweeps:
-        plot = read_table(corner.folder / table, ["vos", "fold"])
+        plot = joined_halves(read_table(corner.folder / table, ["vos", "fold"]))
         found.append((plot.scale, plot.vector("vos"), plot.vector("fold")))
     return found
 

@@ -132,7 +132,12 @@ Chopping clock without an operating point of its own
 
 The phase generator made each phase wait for the other through cross-coupled NOR gates. With chop and pd low and no rshunt, the clock alone failed dynamic and true gmin stepping at every corner, and under the whole corner header source stepping failed too ("trouble with node xclock.pdb"). Its divider alone converged at once. In the amplifier the same loop made the dc_path deck fail at every corner, sent sample 1 of gm_mismatch and 11 of the drift row's 20 samples to the transient fallback, and was hidden elsewhere by a ``.nodeset`` on the phases in every bench.
 
-Gating the four cross inputs and the last stage of each phase line with run, so that the stopped loop is open, was tried first. In scratch decks of the clock alone without rshunt, the clock still failed both gmin steppings at tt and ff (source stepping found the point) and failed every method at ss and -20 C, because run is not a hard zero while gmin stepping moves every node, so the gated loop closes again on the way. The phases are now made from q and a copy of q delayed by the two long-gate stages: each phase rises once q and the delayed copy agree and falls as soon as q leaves it. No loop remains between the phases, and the last stages stay gated by run. The clock alone now converges by dynamic gmin stepping with chop low and with pd high at every corner (bench clock_op), and the gap is 39.6 ns at tt and 41.8 ns at fast_hot with a duty error of 0.017 % (``signoff sim signoff/toddle_rail.toml chop_clock``). Every ``.nodeset`` is gone from the benches. The first point at vcm = 0 of the offset and gm sweeps still failed gmin and source stepping in some cases (tt sample 3 of the offset bench with its trimmed codes, and the gm code search at the crossing ff_low), and in scratch copies of those decks it converged by dynamic gmin stepping once the input chopper was replaced by 1 ohm, or with vntol at 10 uV. The offset decks keep vntol at 10 uV, the gm decks take it as well, and 10 uV is far below any voltage that those sweeps read.
+Gating the four cross inputs and the last stage of each phase line with run, so that the stopped loop is open, was tried first. In scratch decks of the clock alone without rshunt, the clock still failed both gmin steppings at tt and ff (source stepping found the point) and failed every method at ss and -20 C, because run is not a hard zero while gmin stepping moves every node, so the gated loop closes again on the way. The phases are now made from q and a copy of q delayed by the two long-gate stages: each phase rises once q and the delayed copy agree and falls as soon as q leaves it. No loop remains between the phases, and the last stages stay gated by run. The clock alone now converges by dynamic gmin stepping with chop low and with pd high at every corner (bench clock_op), and the gap is 39.6 ns at tt and 41.8 ns at fast_hot with a duty error of 0.017 % (``signoff sim signoff/toddle_rail.toml chop_clock``). Every ``.nodeset`` is gone from the benches.
+
+First points of the dc sweeps
+-----------------------------
+
+Without the nodeset, the first point of the offset and gm sweeps at vcm = 0 still failed gmin and source stepping in some cases (tt sample 3 of the offset bench with its trimmed codes, the drift bench at -20 C, and the gm code search at the crossing ff_low), with ngspice naming the direct pair's isolated well diode. In scratch copies of those decks the point converged once either the crossed pmos or the crossed nmos switches of the input chopper were taken out, so the homotopy passes through states where the input chopper's crossed branch conducts. Two things made the points hard. A common mode at a rail turns one pair's tail off, which leaves that pair's common source and well on its keeper alone. And the first point of a dc sweep gets ngspice's itl2 of 50 iterations for each gmin step, where an op gets itl1 of 100: in tt sample 1 of the offset bench the dc sweep's first point at 1.65 V and 1.7 V failed while a plain op at the same levels converged by dynamic gmin stepping, and with itl2 at 100 the dc point converged too. The gm and offset sweeps now start at mid-supply and run down to 0 V and up to VDD from there, with itl2 at 100, and the crossing ff_low's gm search then ran (0.27 %, ``signoff sim tools/crossings.toml gm --corner ff_low``).
 
 Pins without capacitance
 ------------------------

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from toddle_rail.spice_output import SpiceOutputError, read_figures, read_plots, read_raw, read_table
+from toddle_rail.spice_output import (SpiceOutputError, joined_halves, read_figures, read_plots, read_raw, read_table,
+                                     sweep_halves)
 
 DECK = Path(__file__).parent / "cases" / "rc_lowpass.cir"
 
@@ -223,3 +224,42 @@ def test_missing_figure_fails_but_unasked_lines_do_not_matter():
     assert read_figures(PRINTED + "junk = ???\n", ["xo_code"]) == {"xo_code": 5.0}
     with pytest.raises(SpiceOutputError, match="figure 'ugb_mhz' is missing"):
         read_figures(PRINTED, ["ugb_mhz"])
+
+
+def test_sweep_halves_start_inside():
+    assert sweep_halves("vin", 0, 3.3, 0.05, 1.65) == ["dc vin 1.6500 0.0000 -0.0500", "dc vin 1.7000 3.3000 0.0500"]
+
+
+def test_sweep_halves_start_at_top_is_one_run():
+    assert sweep_halves("vcm", 0, 1.0, 0.05, 1.0) == ["dc vcm 1.0000 0.0000 -0.0500"]
+
+
+def test_sweep_halves_start_outside_fails():
+    with pytest.raises(SpiceOutputError):
+        sweep_halves("vin", 0, 3.3, 0.05, 3.5)
+
+
+def _halves_table(tmp_path, scale):
+    path = tmp_path / "halves.txt"
+    path.write_text("".join(f"{x:g} {2 * x:g}\n" for x in scale))
+    return read_table(path, ["twice"])
+
+
+def test_joined_halves_rises(tmp_path):
+    plot = joined_halves(_halves_table(tmp_path, [0.2, 0.1, 0.0, 0.3, 0.4]))
+    assert np.allclose(plot.scale, [0.0, 0.1, 0.2, 0.3, 0.4])
+    assert np.allclose(plot.vector("twice"), [0.0, 0.2, 0.4, 0.6, 0.8])
+
+
+def test_joined_halves_falling_only(tmp_path):
+    assert np.allclose(joined_halves(_halves_table(tmp_path, [0.2, 0.1, 0.0])).scale, [0.0, 0.1, 0.2])
+
+
+def test_joined_halves_refuses_overlap(tmp_path):
+    with pytest.raises(SpiceOutputError):
+        joined_halves(_halves_table(tmp_path, [0.2, 0.1, 0.0, 0.2, 0.3]))
+
+
+def test_joined_halves_refuses_a_second_fall(tmp_path):
+    with pytest.raises(SpiceOutputError):
+        joined_halves(_halves_table(tmp_path, [0.2, 0.1, 0.3, 0.4, 0.35]))

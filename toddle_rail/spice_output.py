@@ -195,6 +195,34 @@ def read_table(path, columns, complex_values=False):
     return Plot(path, "", ("scale", *columns), values)
 
 
+def sweep_halves(source, low, high, step, start):
+    """The dc commands of a sweep from low to high that starts at start: down to low, then up from the next point.
+
+    A point where a pair's tail is steered off is a hard first point for the operating point, so the
+    two halves start where both are easy and continue from there.
+    """
+    if not (step > 0 and low <= start <= high):
+        raise SpiceOutputError(f"a sweep from {low:g} to {high:g} in {step:g} cannot start at {start:g}")
+    commands = [f"dc {source} {start:.4f} {low:.4f} {-step:.4f}"]
+    if high - start > step / 2:
+        commands.append(f"dc {source} {start + step:.4f} {high:.4f} {step:.4f}")
+    return commands
+
+
+def joined_halves(plot):
+    """The rows of a table written by the commands of sweep_halves, in rising order of the scale.
+
+    The table must hold a falling run and then, if any, a rising run above the falling run's first point.
+    """
+    scale = plot.scale
+    steps = np.diff(scale)
+    turn = int(np.argmax(steps > 0)) + 1 if np.any(steps > 0) else scale.size
+    down, up = scale[:turn], scale[turn:]
+    if np.any(np.diff(down) >= 0) or np.any(np.diff(up) <= 0) or (up.size and up[0] <= down[0]):
+        raise SpiceOutputError(f"{plot.path}: the sweep is not one falling run followed by a rising run above its start")
+    return Plot(plot.path, plot.title, plot.names, np.concatenate([plot.values[:turn][::-1], plot.values[turn:]]))
+
+
 def _table_number(path, number, token):
     try:
         return float(token)
