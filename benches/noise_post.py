@@ -4,12 +4,14 @@ from pathlib import Path
 
 import numpy as np
 
-from toddle_rail.noise import CHOP_HZ, HIGHEST_HZ, INSIDE_BLOCKS, INSIDE_SUMMING, chopped_density, device_totals, inside, instance_path
+from toddle_rail.noise import (CHOP_HZ, HIGHEST_HZ, INSIDE_BLOCKS, INSIDE_SUMMING, chopped_density, device_totals,
+                               inside, instance_path, outside_contributors)
 from toddle_rail.spice_output import read_raw
 
 FREQUENCY = 10e3
 SHOWN = 6
 POINTS = 12
+OUTSIDE_SHOWN = 4
 
 SPOT = 1.0
 
@@ -42,9 +44,11 @@ if missing:
     raise SystemExit(f"{folder / 'noise_worst.raw'}: no noise from {', '.join(sorted(missing))}")
 
 estimates = []
+contributors = {}
 for point in range(POINTS):
     spectrum = read_raw(folder / f"noise_point_{point}.raw")
     chopped, floor, outer = chopped_density(spectrum, inside, CHOP_HZ, HIGHEST_HZ, SPOT)
+    contributors[point] = outside_contributors(spectrum, inside, SPOT, OUTSIDE_SHOWN)
     spot = int(np.argmin(np.abs(spectrum.scale - SPOT)))
     continuous = float(abs(spectrum.vector("inoise_spectrum")[spot]))
     print(f"chopped estimate at point {point}: {chopped * 1e9:.2f} nV/rtHz at {SPOT:g} Hz "
@@ -52,8 +56,14 @@ for point in range(POINTS):
     estimates.append((chopped, floor, outer, continuous, point))
 
 chopped, floor, outer, continuous, point = max(estimates)
+outside_point = max(estimates, key=lambda estimate: estimate[2])[4]
+for shown in sorted({point, outside_point}):
+    listed = ", ".join(f"{name} {density * 1e9:.2f}" for name, density in contributors[shown])
+    print(f"largest outside the choppers at point {shown}, nV/rtHz at {SPOT:g} Hz: {listed}")
+
 print(f"chop_1hz_nv = {chopped * 1e9:.3f}")
 print(f"chop_floor_nv = {floor * 1e9:.3f}")
-print(f"chop_outside_1hz_nv = {outer * 1e9:.3f}")
+print(f"chop_outside_1hz_nv = {estimates[outside_point][2] * 1e9:.3f}")
+print(f"chop_outside_point = {outside_point}")
 print(f"continuous_1hz_nv = {continuous * 1e9:.2f}")
 print(f"chop_worst_point = {point}")

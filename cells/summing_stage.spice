@@ -18,10 +18,21 @@ xchop_out vdd vss fp fn cascode_source_p cascode_source_n xb x sb s chopper wn=0
 
 * folding cascodes
 * They sit outside the output chopper, which hands a cascode's threshold error to fp and fn in turn,
-* so they need 200 um^2. W/L goes from 7 to 10 because the longer channel raises vth by about
-* 30 mV, and at w/l 7 fp fell to vdd - 0.15 V, below the folding sources' vdsat at fast_hot.
-xcascode_p gp pbc cascode_source_p vdd sg13_hv_pmos w=44.8u l=4.5u ng=7    ; fp at vdd - 0.22 V
-xcascode_n top pbc cascode_source_n vdd sg13_hv_pmos w=44.8u l=4.5u ng=7
+* and their flicker noise reaches the input through the conductance at fp and fn, which the direct
+* pair and the idle shifted pair raise near vdd. Four times the area halves that noise. At W/L 10 on
+* pbc it took phase margin at fast_hot from 67 to 54 deg, because gm stays at 48 uS while the gate
+* capacitance grows, so they run at W/L 40 (81 uS at fast_hot) from a gate of their own.
+xcascode_p gp cascode_gate cascode_source_p vdd sg13_hv_pmos w=179.2u l=4.5u ng=28    ; 806 um^2
+xcascode_n top cascode_gate cascode_source_n vdd sg13_hv_pmos w=179.2u l=4.5u ng=28
+
+* cascode gate
+* A diode at the cascodes' density sits under one rppd drop from vdd, so fp and fn stay that drop
+* below vdd at every corner, where pbc held them before.
+xcascode_drop vdd cascode_drop_node vss rppd w=0.5u l=420u    ; 0.19 V to 0.23 V at 1 uA
+xcascode_diode cascode_gate cascode_gate cascode_drop_node vdd sg13_hv_pmos w=25.6u l=4.5u ng=4
+xcascode_bias_casc cascode_gate nbc cascode_bias_mid vss sg13_hv_nmos w=4u l=1u
+xcascode_bias cascode_bias_mid nb vss vss sg13_hv_nmos w=4u l=4u
+xcascode_bypass cascode_gate vdd cap_cmim w=25.8u l=25.8u    ; 1.0 pF, as on pbc
 
 * floating source in the mirror input branch
 xfloat_p top stackp bottom vdd sg13_hv_pmos w=14u l=2u ng=7    ; copies the class-AB control pair
@@ -29,10 +40,11 @@ xfloat_n float_drain stackn bottom vss sg13_hv_nmos w=14u l=2u ng=7
 xfloat_cascode top pb float_drain vss sg13_hv_nmos w=14u l=1u ng=7
 
 * wide-swing cascode mirror
+* the cascodes are outside the mirror chopper, so they get four times the unit cascode's area
 xmirror_in in_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=7    ; 7 uA, unit density
 xmirror_out out_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=7
-xmirror_cascode_in bottom nbc in_source vss sg13_hv_nmos w=28u l=1u ng=7
-xmirror_cascode_out gn nbc out_source vss sg13_hv_nmos w=28u l=1u ng=7
+xmirror_cascode_in bottom nbc in_source vss sg13_hv_nmos w=56u l=2u ng=7
+xmirror_cascode_out gn nbc out_source vss sg13_hv_nmos w=56u l=2u ng=7
 
 * mirror chopper
 * Both gates stay on bottom, so swapping the drains swaps which device is the diode. Phases go in

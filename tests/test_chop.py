@@ -5,7 +5,7 @@ import pytest
 
 from toddle_rail.checks import MeasurementError
 from toddle_rail.chop import folded_floor, peak_to_peak, period_means, settle_time, window_mean
-from toddle_rail.noise import chopped_density, device_totals, instance_path
+from toddle_rail.noise import chopped_density, device_totals, instance_path, outside_contributors
 from toddle_rail.spice_output import Plot
 
 PERIOD = 50e-6
@@ -146,6 +146,19 @@ def test_chopped_density():
     assert 30e-9 < floor < 31e-9
     assert outside == pytest.approx(np.hypot(100e-9, 10e-9), rel=1e-6)
     assert chopped == pytest.approx(np.hypot(inner, outside), rel=1e-6)
+
+
+def test_outside_contributors():
+    plot = spectrum(gain=3.0)
+    listed = outside_contributors(plot, lambda path: path[1] == "xinput", 1.0, 4)
+
+    # input-referred, largest first, the pair left out as inside
+    assert [name for name, _ in listed] == ["xdut.xsumming.xcascode_p", "xdut.xoutput.xrz_p"]
+    assert listed[0][1] == pytest.approx(100e-9, rel=1e-6)
+    assert listed[1][1] == pytest.approx(10e-9, rel=1e-6)
+    assert outside_contributors(plot, lambda path: False, 1.0, 1)[0][0] == "xdut.xinput.x1"
+    with pytest.raises(MeasurementError):
+        outside_contributors(plot, lambda path: False, 3.0, 4)
 
 
 def test_noise_that_does_not_add_up_fails():

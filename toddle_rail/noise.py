@@ -52,16 +52,34 @@ def input_powers(plot, inside):
     return powers[True], powers[False]
 
 
+def spot_index(plot, frequency):
+    index = int(np.argmin(np.abs(plot.scale - frequency)))
+    if abs(plot.scale[index] / frequency - 1) > 1e-3:
+        raise MeasurementError(f"{plot.path}: no point at {frequency:g} Hz")
+    return index
+
+
 def chopped_density(plot, inside, chop_hz, highest_hz, frequency):
     """Estimated input noise density at frequency with chopping at chop_hz, and its two parts.
 
     The devices inside the choppers are moved to the odd harmonics of chop_hz and fold back as a
     floor; every other device keeps its own density at frequency.
     """
-    scale = plot.scale
-    index = int(np.argmin(np.abs(scale - frequency)))
-    if abs(scale[index] / frequency - 1) > 1e-3:
-        raise MeasurementError(f"{plot.path}: no point at {frequency:g} Hz")
+    index = spot_index(plot, frequency)
     inner, outer = input_powers(plot, inside)
-    floor = folded_floor(scale, np.sqrt(inner), chop_hz, highest_hz)
+    floor = folded_floor(plot.scale, np.sqrt(inner), chop_hz, highest_hz)
     return float(np.hypot(floor, np.sqrt(outer[index]))), floor, float(np.sqrt(outer[index]))
+
+
+def outside_contributors(plot, inside, frequency, count):
+    """The count largest input-referred densities at frequency of the devices outside the choppers.
+
+    Each comes as its instance path joined by dots and its density, largest first.
+    """
+    index = spot_index(plot, frequency)
+    gain = abs(plot.vector(SPECTRUM)[index]) / abs(plot.vector("inoise_spectrum")[index])
+    if not np.isfinite(gain) or gain <= 0:
+        raise MeasurementError(f"{plot.path}: the noise gain at {frequency:g} Hz is not finite and positive")
+    densities = [(".".join(instance_path(name)), float(abs(plot.vector(name)[index]) / gain))
+                 for name in device_totals(plot.names) if not inside(instance_path(name))]
+    return sorted(densities, key=lambda pair: pair[1], reverse=True)[:count]
