@@ -2,7 +2,7 @@
 
 xbias vdd vss iref xo2 xo1 xo0 pd nb nbc pb pbc vxo bias
 xclock vdd vss clk chop pd s sb x xb chop_clock
-xchop_in vdd vss inp inn chopped_p chopped_n s sb x xb chopper
+xchop_in vdd vss inp inn chopped_p chopped_n s sb x xb input_chopper
 xinput vdd vss chopped_p chopped_n fp fn nb nbc pb pbc vxo td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 input_stage
 xsumming vdd vss fp fn gp gn nb nbc pb pbc stackp stackn s sb x xb summing_stage
 xoutput vdd vss gp gn out nb pb stackp stackn pd output_stage
