@@ -38,7 +38,7 @@ xdut vdd 0 inp out out iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 pd chop clk toddle_r
 save v(src) v(inp) v(out)
 tran 0.2u 2m 0 0.2u
 
-* error against the source, and the pin's largest kick from the input chopper
+* error against the source, and the pin's largest kick at the chopping edges
 let error_mv = abs(v(out)-v(src))*1000
 let kick = abs(v(inp)-v(src))*1000
 meas tran error_peak max error_mv from=1m to=2m
