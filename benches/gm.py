@@ -14,7 +14,8 @@ from toddle_rail.spice_output import joined_halves, read_table, sweep_halves
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "toddle_rail.spice"
 TABLE = ROOT / "cells" / "trim_codes.spice"
-BLOCKS = ("bias", "chop_clock", "chopper", "input_stage", "summing_stage", "output_stage")
+BLOCKS = ("bias", "chop_clock", "chopper", "input_chopper", "input_stage", "summing_stage", "output_stage")
+CHOPPERS = ("chopper", "input_chopper")
 
 SEARCH_VDD, SEARCH_TEMP = 3.3, 27
 CODES = range(8)
@@ -99,7 +100,7 @@ def top_level(blocks=None):
         # a chopper left out stands in its straight position, as with chop low
         straight = {}
         for words in instances:
-            if words[-1] == "chopper" and "chopper" not in blocks:
+            if words[-1] in CHOPPERS and words[-1] not in blocks:
                 a, b, ya, yb = words[3:7]
                 straight.update({ya: a, yb: b})
         instances = [[straight.get(word, word) for word in words] for words in instances if words[-1] in blocks]
