@@ -13,8 +13,10 @@ xsource_n fn source_gate vdd vdd sg13_hv_pmos w=192u l=4u ng=48
 * The phases go in as xb, x, sb, s, so these switches overlap through the clock's non-overlap gap
 * where the input chopper breaks. Break-before-make here left fp, fn and the cascode sources
 * floating on their branch currents for the gap, which cost about 17 uV of chopped offset at tt.
-* fp and fn sit near vdd, so the pmos pass them alone and the nmos are minimum size.
-xchop_out vdd vss fp fn cascode_source_p cascode_source_n xb x sb s chopper wn=0.3u wp=40u ngp=4
+* fp and fn sit near vdd, so the pmos pass them alone and the nmos are minimum size. At 40 um the
+* pmos charge moved fp and fn by about 170 mV at each edge, which the direct pair's gate-drain
+* capacitance carried to the input pin, so they are 20 um.
+xchop_out vdd vss fp fn cascode_source_p cascode_source_n xb x sb s chopper wn=0.3u wp=20u ngp=2
 
 * folding cascodes
 * They sit outside the output chopper, which hands a cascode's threshold error to fp and fn in turn,
