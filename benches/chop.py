@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -7,7 +6,7 @@ import numpy as np
 
 from benches.offset import TRIM_INSET, production_trim, trim_pins
 from toddle_rail import chop
-from toddle_rail.ngspice import Corner, header_at, run
+from toddle_rail.ngspice import Corner, SimulationError, header_at, run
 from toddle_rail.spice_output import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,55 +14,68 @@ ROOT = Path(__file__).resolve().parent.parent
 # clk at 40 kHz, high for 45 % of its period, so the chopping frequency is 20 kHz
 CLOCK_PERIOD = 25e-6
 CLOCK_HIGH = 0.45
-CLOCK_DELAY = 35e-6
+CLOCK_DELAY = 10e-6
 EDGE = 5e-9
-CHOP_AT = 30e-6
-RAMP = 1e-6
+CHOP_AT = 5e-6
 CHOP_PERIOD = 2 * CLOCK_PERIOD
 PERIODS = 4
 FINAL_PERIODS = 2
 MAX_STEP = 100e-9
+MARKS_BEFORE = 20e-9
+MARKS_AFTER = 100e-9
 SETTLE_TOLERANCE = 10e-6
+SOURCE_RESISTANCE = 1e3
+
+# reltol and abstol; the benches run loose, and the time-step case compares it with tight
+TOLERANCES = {"loose": (1e-4, 1e-12), "tight": (1e-5, 1e-13)}
+TOLERANCE = "loose"
 
 # the time-step case: the shifted dac at 8 steps gives the chopper a few millivolts to remove
 STEP_CASE_STEPS = 8
 
-# the transient starts from zero with every supply and pin ramping in RAMP, as in the start-up bench,
-# because the operating point with the clock's latches in the netlist failed gmin and source stepping
 CIRCUIT = """
-.include %(root)s/cells/toddle_rail.spice
+.include %(top)s
 .include %(root)s/cells/trim_codes.spice
 .param td_code=%(td_code)d ts_code=%(ts_code)d level=%(level).4f
-vdd vdd 0 pwl(0 0 %(ramp)g {vdd})
-vbench bench 0 pwl(0 0 %(ramp)g {vdd})
-iref bench iref pwl(0 0 %(ramp)g 1u)
-vxo2 xo2 0 pwl(0 0 %(ramp)g {vdd*xo2_bit})
-vxo1 xo1 0 pwl(0 0 %(ramp)g {vdd*xo1_bit})
-vxo0 xo0 0 pwl(0 0 %(ramp)g {vdd*xo0_bit})
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+iref bench iref 1u
 %(trim_pins)s
-vpd pd 0 0
+vxo2 xo2 0 {vdd*xo2_bit}
+vxo1 xo1 0 {vdd*xo1_bit}
+vxo0 xo0 0 {vdd*xo0_bit}
 
-* chop rises once the continuous mode has settled, and clk runs through 1 kohm with 5 ns edges
+* pins loaded as pads, 1 pf behind each source's own resistance
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
 vchop chop_drive 0 pwl(0 0 %(chop_at)g 0 %(chop_end)g {vdd})
 rchop chop_drive chop 1k
 vclk clk_drive 0 pulse(0 {vdd} %(clock_delay)g %(edge)g %(edge)g %(clock_high)g %(clock_period)g)
 rclk clk_drive clk 1k
-cclk clk 0 100f
+cpad_iref iref 0 1p
+cpad_pd pd 0 1p
+cpad_chop chop 0 1p
+cpad_clk clk 0 1p
+cpad_inp inp 0 1p
+cpad_inn inn 0 1p
+
+* step limit near the clk edges
+%(marks)s
 
 * servo: inn follows out shifted by its distance from mid-supply, so out idles at mid-supply and
 * the input difference carries no error of the open-loop gain
-vcm src 0 pwl(0 0 %(ramp)g {level})
-vmid mid 0 pwl(0 0 %(ramp)g {vdd/2})
-rsource_p src inp 1k
+vcm src 0 {level}
+vmid mid 0 {vdd/2}
+rsource_p src inp %(source)g
 eservo drive out src mid 1
-rsource_n drive inn 1k
+rsource_n drive inn %(source)g
 xdut vdd 0 inp inn out iref xo2 xo1 xo0 td4 td3 td2 td1 td0 ts4 ts3 ts2 ts1 ts0 pd chop clk toddle_rail
 rload out mid 20k
 cload out 0 20p
 """
 
 MEASURE = """
-.options method=gear reltol=1e-5 abstol=1e-13
+.options method=gear reltol=%(reltol)g abstol=%(abstol)g
 .control
 %(steps)s
 .endc
@@ -73,31 +85,65 @@ MEASURE = """
 SAVED = "v(inp) v(inn) v(out) v(src) v(drive)"
 
 
-def clock_text(corner):
-    pins = "\n".join(re.sub(r"^(\S+ \S+ 0) (\{.*\})$", rf"\1 pwl(0 0 {RAMP:g} \2)", line)
-                     for line in trim_pins().splitlines())
-    return {"root": ROOT, "trim_pins": pins, "ramp": RAMP, "chop_at": CHOP_AT, "chop_end": CHOP_AT + EDGE,
-            "clock_delay": CLOCK_DELAY, "edge": EDGE, "clock_high": CLOCK_HIGH * CLOCK_PERIOD - EDGE,
-            "clock_period": CLOCK_PERIOD}
+def step_marks(max_step):
+    """A source on no node of the circuit with a corner every tenth of max_step near each clk edge.
+
+    The clock alone, with clk through 1 kohm and 1 pf, stopped on 'timestep too small' at a clk edge
+    at most tolerances and steps, and ran once the step there was limited. Each corner is a breakpoint.
+    """
+    spacing = max_step / 10
+    first = CLOCK_DELAY - MARKS_BEFORE
+    points = [(0.0, 0.0)]
+    for edge in (CLOCK_DELAY, CLOCK_DELAY + CLOCK_HIGH * CLOCK_PERIOD):
+        count = round((MARKS_BEFORE + MARKS_AFTER) / spacing)
+        points += [(edge - MARKS_BEFORE + index * spacing, 1e-3 * (index % 2)) for index in range(count + 1)]
+    points.append((first + CLOCK_PERIOD, 0.0))
+    corners = " ".join(f"{time:.9g} {level:g}" for time, level in points)
+    return f"vmarks marks 0 pwl({corners} r={first:.9g})\nrmarks marks 0 1k"
 
 
-def transients(corner, name, td_code, ts_code, levels, max_step=MAX_STEP, temp=None):
-    """One chopped transient a level in one deck; each level's raw file, named by its index."""
-    stop = CLOCK_DELAY + PERIODS * CHOP_PERIOD
-    lines = []
+def transients(corner, name, td_code, ts_code, levels, max_step=MAX_STEP, temp=None, tolerance=TOLERANCE,
+               netlist=None, top=None, source=SOURCE_RESISTANCE, fallback=True):
+    """One chopped transient a level, each in its own deck and raw file, named by the level's index.
+
+    netlist and top replace the corner's netlist and the top cell's file, for the copies that take one
+    part of the residual out.
+
+    A level that stops on 'timestep too small' is run again at the tight tolerance, which the
+    time-step case compares with the loose one, unless fallback is off.
+    """
+    found = []
     for index, level in enumerate(levels):
-        raw = corner.folder / f"{name}_{index}.raw"
-        raw.unlink(missing_ok=True)
-        lines += [f"alterparam level={level:.4f}", "reset", f"save {SAVED}",
-                  f"tran 10n {stop:g} 0 {max_step:g} uic", f"write {raw.name} {SAVED}", "destroy all"]
-    fields = clock_text(corner) | {"td_code": td_code, "ts_code": ts_code, "level": levels[0]}
-    text = (f"chopped {name}\n{header_at(corner, temp=temp)}\n.include {corner.netlist}\n"
-            + CIRCUIT % fields + MEASURE % {"steps": "\n".join(lines)})
-    run(corner.folder, name, text)
-    return [measure(read_raw(corner.folder / f"{name}_{index}.raw")) for index in range(len(levels))]
+        deck = f"{name}_{index}"
+        try:
+            transient(corner, deck, td_code, ts_code, level, max_step, temp, tolerance, netlist, top, source)
+        except SimulationError as error:
+            if not fallback or tolerance == "tight" or "timestep too small" not in str(error).lower():
+                raise
+            print(f"{deck} at {level:.2f} V stopped on 'timestep too small' at the {tolerance} tolerance, "
+                  f"run again at the tight one", file=sys.stderr)
+            deck += "_tight"
+            transient(corner, deck, td_code, ts_code, level, max_step, temp, "tight", netlist, top, source)
+        found.append(measure(read_raw(corner.folder / f"{deck}.raw"), source))
+    return found
 
 
-def measure(plot):
+def transient(corner, deck, td_code, ts_code, level, max_step, temp, tolerance, netlist, top, source):
+    stop = CLOCK_DELAY + PERIODS * CHOP_PERIOD
+    raw = corner.folder / f"{deck}.raw"
+    raw.unlink(missing_ok=True)
+    fields = {"root": ROOT, "top": top or ROOT / "cells" / "toddle_rail.spice", "trim_pins": trim_pins(),
+              "chop_at": CHOP_AT, "chop_end": CHOP_AT + EDGE, "clock_delay": CLOCK_DELAY, "edge": EDGE,
+              "clock_high": CLOCK_HIGH * CLOCK_PERIOD - EDGE, "clock_period": CLOCK_PERIOD, "source": source,
+              "marks": step_marks(max_step), "td_code": td_code, "ts_code": ts_code, "level": level}
+    reltol, abstol = TOLERANCES[tolerance]
+    steps = "\n".join([f"save {SAVED}", f"tran 10n {stop:g} 0 {max_step:g}", f"write {raw.name} {SAVED}"])
+    text = (f"chopped {deck}\n{header_at(corner, temp=temp)}\n.include {netlist or corner.netlist}\n"
+            + CIRCUIT % fields + MEASURE % {"reltol": reltol, "abstol": abstol, "steps": steps})
+    run(corner.folder, deck, text)
+
+
+def measure(plot, source=SOURCE_RESISTANCE):
     """Residual offset, its settling, mean input current and output ripple of one chopped transient."""
     time = plot.scale
     difference = plot.vector("v(inp)") - plot.vector("v(inn)")
@@ -106,8 +152,8 @@ def measure(plot):
     stop = CLOCK_DELAY + PERIODS * CHOP_PERIOD
     begin = stop - FINAL_PERIODS * CHOP_PERIOD
     final = chop.window_mean(time, difference, begin, stop)
-    currents = [chop.window_mean(time, (plot.vector(f"v({source})") - plot.vector(f"v({pin})")) / 1e3, begin, stop)
-                for source, pin in (("src", "inp"), ("drive", "inn"))]
+    currents = [chop.window_mean(time, (plot.vector(f"v({node})") - plot.vector(f"v({pin})")) / source, begin, stop)
+                for node, pin in (("src", "inp"), ("drive", "inn"))]
 
     # the ripple at fchop is the step between the two phases' means; the switching spikes at the
     # edges are printed apart
@@ -135,21 +181,35 @@ def report(levels, found):
     print(f"spikes_mv = {max(figures['spikes'] for figures in found) * 1e3:.3f}")
 
 
+def step_case(corner):
+    """The residual at mid-supply at the benches' step and tolerance, with the step halved and with the tight tolerance."""
+    levels = [round(corner.vdd / 2, 4)]
+    runs = {"bench": (MAX_STEP, TOLERANCE), "half_step": (MAX_STEP / 2, TOLERANCE), "tight": (MAX_STEP, "tight")}
+    residual = {name: transients(corner, name, 0, STEP_CASE_STEPS, levels, max_step, tolerance=tolerance,
+                                 fallback=False)[0]["residual"]
+                for name, (max_step, tolerance) in runs.items()}
+    for name, (max_step, tolerance) in runs.items():
+        reltol, abstol = TOLERANCES[tolerance]
+        print(f"{name}: residual {residual[name] * 1e6:+.4f} uV, largest step {max_step * 1e9:g} ns, "
+              f"reltol {reltol:g}, abstol {abstol:g}", file=sys.stderr)
+
+    halved = abs(residual["bench"] - residual["half_step"])
+    tightened = abs(residual["bench"] - residual["tight"])
+    print(f"halved_step_delta_uv = {halved * 1e6:.4f}")
+    print(f"tolerance_delta_uv = {tightened * 1e6:.4f}")
+    print(f"step_delta_uv = {max(halved, tightened) * 1e6:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--rails", action="store_true", help="only the two trim points, for the mismatch samples")
-    parser.add_argument("--step-case", action="store_true", help="the residual at mid-supply with the step halved")
+    parser.add_argument("--step-case", action="store_true", help="the residual at mid-supply with the step halved and the tolerance tightened")
     arguments = parser.parse_args()
     corner = Corner.from_environment()
     vdd = corner.vdd
 
     if arguments.step_case:
-        levels = [round(vdd / 2, 4)]
-        full, half = (transients(corner, name, 0, STEP_CASE_STEPS, levels, max_step)[0]
-                      for name, max_step in (("full_step", MAX_STEP), ("half_step", MAX_STEP / 2)))
-        print(f"residual {full['residual'] * 1e6:+.4f} uV at {MAX_STEP * 1e9:g} ns, "
-              f"{half['residual'] * 1e6:+.4f} uV at {MAX_STEP * 1e9 / 2:g} ns", file=sys.stderr)
-        print(f"step_delta_uv = {abs(full['residual'] - half['residual']) * 1e6:.4f}")
+        step_case(corner)
         return
 
     trim = production_trim(corner).trim

@@ -1,8 +1,11 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches.chop import CLOCK_DELAY, CLOCK_HIGH, CLOCK_PERIOD, MAX_STEP, step_marks
+from benches.chop_parts import CASCODES, SKEW, cascode_area, shifted_cascode, skewed_top, wide_switches
 from toddle_rail.checks import MeasurementError
 from toddle_rail.chop import folded_floor, peak_to_peak, period_means, settle_time, window_mean
 from toddle_rail.noise import chopped_density, device_totals, instance_path
@@ -154,3 +157,81 @@ def test_noise_that_does_not_add_up_fails():
     values[:, 6] *= 3
     with pytest.raises(MeasurementError):
         chopped_density(Plot(plot.path, plot.title, plot.names, values), lambda path: False, 20e3, 200e3, 1.0)
+
+
+SUMMING = """.subckt summing_stage vdd vss fp fn gp gn nb nbc pb pbc stackp stackn s sb x xb
+xchop_out vdd vss fp fn cascode_source_p cascode_source_n xb x sb s chopper wn=0.3u wp=40u ngp=4
+xcascode_p gp pbc cascode_source_p vdd sg13_hv_pmos w=44.8u l=4.5u ng=7
+xcascode_n top pbc cascode_source_n vdd sg13_hv_pmos w=44.8u l=4.5u ng=7
+xmirror_cascode_in bottom nbc in_source vss sg13_hv_nmos w=28u l=1u ng=7
+xmirror_cascode_out gn nbc out_source vss sg13_hv_nmos w=28u l=1u ng=7
+.ends summing_stage
+.subckt output_stage vdd vss gp gn out nb pb stackp stackn pd
+.ends output_stage
+"""
+
+
+def test_step_marks_around_each_clk_edge():
+    text = step_marks(MAX_STEP)
+    corners = re.search(r"pwl\((.*) r=(\S+)\)", text)
+    numbers = [float(word) for word in corners.group(1).split()]
+    times = np.array(numbers[0::2])
+    assert np.all(np.diff(times) > 0)
+    assert float(corners.group(2)) in times
+
+    # a corner every 10 ns from 20 ns before each edge to 100 ns after it, and none elsewhere
+    inner = times[1:-1]
+    falling = CLOCK_DELAY + CLOCK_HIGH * CLOCK_PERIOD
+    assert np.min(np.abs(inner - CLOCK_DELAY)) < 1e-15 and np.min(np.abs(inner - falling)) < 1e-15
+    assert np.all((np.abs(inner - CLOCK_DELAY - 40e-9) <= 60e-9 + 1e-15) | (np.abs(inner - falling - 40e-9) <= 60e-9 + 1e-15))
+    assert len(inner) == 2 * 13
+    assert np.diff(inner)[:12] == pytest.approx(10e-9)
+    assert times[-1] - times[1] == pytest.approx(CLOCK_PERIOD)
+
+
+def test_wide_switches_copy():
+    wide = wide_switches(SUMMING)
+    assert "chopper wn=0.3u wp=400u ngp=40\n" in wide
+    assert wide.replace("wp=400u ngp=40", "wp=40u ngp=4") == SUMMING
+
+
+def test_shifted_cascode_copies():
+    shifted = shifted_cascode(SUMMING, "xcascode_p")
+    assert "xcascode_p gp pbc_shifted cascode_source_p vdd" in shifted
+    body = shifted.split(".ends summing_stage")[0]
+    assert "vxcascode_p_shift pbc_shifted pbc 0.001" in body
+    assert "xcascode_n top pbc cascode_source_n" in body
+
+    shifted = shifted_cascode(SUMMING, "xmirror_cascode_out")
+    assert "xmirror_cascode_out gn nbc_shifted out_source vss" in shifted
+    assert "xmirror_cascode_in bottom nbc in_source vss" in shifted
+    assert "vxmirror_cascode_out_shift nbc_shifted nbc 0.001" in shifted.split(".ends summing_stage")[0]
+
+
+def test_cascode_mismatch_sigma():
+    # one device's delvto over sqrt(w l), sqrt(2) of that between the two of a pair
+    sigmas = {name: delvto / np.sqrt(cascode_area(SUMMING, instance)) * np.sqrt(2)
+              for name, (instance, delvto) in CASCODES.items()}
+    assert sigmas["cascode"] == pytest.approx(4.5e-3 / np.sqrt(44.8 * 4.5) * np.sqrt(2), rel=1e-9)
+    assert sigmas["cascode"] == pytest.approx(0.448e-3, rel=1e-3)
+    assert sigmas["mirror_cascode"] == pytest.approx(7e-3 / np.sqrt(28 * 1) * np.sqrt(2), rel=1e-9)
+
+
+def test_copies_of_a_netlist_without_the_part_fail():
+    renamed = SUMMING.replace("xchop_out", "xchopper_out").replace("xcascode_p", "xcascode_left")
+    with pytest.raises(MeasurementError):
+        wide_switches(renamed)
+    with pytest.raises(MeasurementError):
+        shifted_cascode(renamed, "xcascode_p")
+    with pytest.raises(MeasurementError):
+        cascode_area(renamed, "xcascode_p")
+
+
+def test_skewed_top_moves_only_the_input_chopper():
+    top = skewed_top(SKEW, 3.3)
+    assert re.search(r"(?m)^xchop_in .* s_input sb_input x_input xb_input chopper$", top)
+    assert re.search(r"(?m)^xsumming .* s sb x xb summing_stage$", top)
+    assert top.rstrip().endswith(".ends")
+    assert len(re.findall(r"(?m)^askew_", top)) == 12
+    assert "d_buffer(rise_delay=5e-09 fall_delay=5e-09)" in top
+    assert "dac_bridge(out_low=0 out_high=3.3 " in top
