@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= gm
 CORNER ?= tt
 
-.PHONY: all venv signoff check test trim-table crossings bench offset-mc drift layout picture plots clean
+.PHONY: all venv signoff check test trim-table crossings bench offset-mc drift chop-parts layout picture plots clean
 
 all: venv signoff
 
@@ -56,6 +56,10 @@ offset-mc: venv layout
 
 drift: venv layout
 	$(RECORD) drift
+
+# the chopped residual's parts at tt, outside CI; doc/records/chop_parts.rst gives its last run
+chop-parts: venv layout
+	signoff sim tools/chop_parts.toml chop_parts --corner tt --samples 0
 
 # drawn input stage, the single-device cell that first checked the kit's isolbox, and the
 # netlist that the configurations simulate

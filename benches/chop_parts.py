@@ -87,8 +87,8 @@ def skewed_top(delay, vdd):
     """
     top = (ROOT / "cells" / "toddle_rail.spice").read_text()
     top = replace_line(top, r"^xchop_in\s.*$",
-                       lambda line: re.sub(r"\bs sb x xb chopper$", " ".join(f"{phase}_input" for phase in PHASES)
-                                           + " chopper", line.group(0)), "cells/toddle_rail.spice")
+                       lambda line: re.sub(r"\bs sb x xb (\w*chopper)$", " ".join(f"{phase}_input" for phase in PHASES)
+                                           + r" \1", line.group(0)), "cells/toddle_rail.spice")
     if " s_input " not in top:
         raise SimulationError("the input chopper's phases are not s sb x xb")
     lines = []

@@ -28,10 +28,12 @@ xcascode_p gp cascode_gate cascode_source_p vdd sg13_hv_pmos w=179.2u l=4.5u ng=
 xcascode_n top cascode_gate cascode_source_n vdd sg13_hv_pmos w=179.2u l=4.5u ng=28
 
 * cascode gate
-* A diode at the cascodes' density sits under one rppd drop from vdd, so fp and fn stay that drop
-* below vdd at every corner, where pbc held them before.
-xcascode_drop vdd cascode_drop_node vss rppd w=0.5u l=420u    ; 0.19 V to 0.23 V at 1 uA
-xcascode_diode cascode_gate cascode_gate cascode_drop_node vdd sg13_hv_pmos w=25.6u l=4.5u ng=4
+* A diode at the cascodes' density from vdd, then one rppd drop, so fp and fn stay that drop below
+* vdd at every corner, where pbc held them before. The rppd sits below the diode because a diode fed
+* through the rppd alone lost its dc path during gmin stepping, as nb once did, and the follower's
+* operating point at vdd - 0.5 V failed at fast_hot.
+xcascode_diode cascode_top cascode_top vdd vdd sg13_hv_pmos w=25.6u l=4.5u ng=4
+xcascode_drop cascode_top cascode_gate vss rppd w=0.5u l=620u    ; fp 0.19 V to 0.23 V below vdd
 xcascode_bias_casc cascode_gate nbc cascode_bias_mid vss sg13_hv_nmos w=4u l=1u
 xcascode_bias cascode_bias_mid nb vss vss sg13_hv_nmos w=4u l=4u
 xcascode_bypass cascode_gate vdd cap_cmim w=25.8u l=25.8u    ; 1.0 pF, as on pbc
