@@ -242,7 +242,7 @@ def test_copies_of_a_netlist_without_the_part_fail():
 
 def test_skewed_top_moves_only_the_input_chopper():
     top = skewed_top(SKEW, 3.3)
-    assert re.search(r"(?m)^xchop_in .* s_input sb_input x_input xb_input chopper$", top)
+    assert re.search(r"(?m)^xchop_in .* s_input sb_input x_input xb_input input_chopper$", top)
     assert re.search(r"(?m)^xsumming .* s sb x xb summing_stage$", top)
     assert top.rstrip().endswith(".ends")
     assert len(re.findall(r"(?m)^askew_", top)) == 12
