@@ -207,3 +207,48 @@ The plan for power-down and the chopped mode was read against the amplifier as b
      - rows chop_offset and chop_offset_mismatch
 
 A rerun of the follower with a 1 V step found vxo kicked by +194 mV and -107 mV on the falling step, and by +65 mV and -26 mV on the rising one. Bypass capacitors on vxo (2 pF), nbc and pbc (1 pF) and nb and pb (0.5 pF) bring the kicks to +61 mV and -22 mV, and +4 mV and -13 mV (a follower deck at tt, not kept). The falling kick that remains arrives through pb, which moves the crossover string's current, and a larger capacitor on pb slows the wake-up, since pb charges from 1 uA. The follower, thd and function rows cover the handover's behaviour during such steps.
+
+Review of the modes landing
+---------------------------
+
+The landed decks of the modes were run with one change at a time, at tt unless another corner is named. Each case below was seen in those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - N1
+     - The chopping clock alone, with chop, pd and clk low and no rshunt, failed both gmin steppings, and source stepping failed as well under the whole corner header. With the clock in, the dc_path deck failed at every corner, gm_mismatch's sample 1 and 11 of the drift row's 20 samples reached the transient fallback, and every bench needed a nodeset on the phases.
+     - serious
+     - The phases follow q and a delayed copy of q, with no loop between them, and their last stages are gated by run. The first points of the gm and offset sweeps, which still failed in some samples, are now reached from mid-supply with itl2 at 100 (``doc/failures.rst``). No bench keeps a nodeset.
+     - project row clock_op (the clock alone without rshunt, chop low and pd high, every corner); rows dc_path, gm_mismatch and offset_drift; crossing ff_low of ``make crossings``
+   * - N2
+     - The chopped bench stopped at chop's rising edge and the power-down bench at fast_hot at pd's rising edge, because iref, chop and pd had no capacitance.
+     - serious
+     - Every bench loads inp, inn, iref, pd, chop and clk with a pad's 1 pF behind its source resistance, the leakage cases start in power-down, and the chopped transients limit their step near each clk edge.
+     - rows chop_timestep (the step halved and the tolerance tightened) and every chopped and power-down row at every corner
+   * - N3
+     - At each chopping edge the input pin jumped by up to 41 mV behind 1 kOhm, and chop_function compared out with v(inp), so it read that kick.
+     - serious
+     - chop_function compares out with the source and prints the pin's largest kick. The input chopper has its own cell with 3 um and 6 um switches and half-size dummies. Most of the kick came from the output chopper's charge through the direct pair's gate-drain capacitance, so its pmos switches went from 40 um to 20 um.
+     - row chop_function at every corner, with kick_mv printed
+   * - N4
+     - chop_noise at fast_hot read 89.2 nV/rtHz, of which 83.8 came from the folding and mirror cascodes outside the choppers.
+     - serious
+     - Folding cascodes of 806 um² at W/L 40 on a gate of their own, and mirror cascodes of four times the area.
+     - row chop_noise at every corner, whose post prints the outside share and its four largest devices
+   * - N5
+     - chop_offset_mismatch read 15.54 uV in one sample, and the residual had no budget.
+     - serious
+     - ``make chop-parts`` runs copies that each take one part out, and the record of the chopped residual's parts lists them.
+     - row chop_offset_mismatch over 10 samples; ``doc/records/chop_parts.rst``
+   * - N6
+     - The fault pd_gn_clamp_missing could not be judged, since pd_leakage did not run at fast_hot.
+     - minor
+     - Follows from N2.
+     - the fault at every corner in the sign-off

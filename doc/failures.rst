@@ -142,4 +142,19 @@ Without the nodeset, the first point of the offset and gm sweeps at vcm = 0 stil
 Pins without capacitance
 ------------------------
 
-The chopped bench at tt stopped at chop's rising edge ("trouble with node iref" or "chop"), and the power-down bench at fast_hot at pd's rising edge (5.0015 us, node iref), at either tolerance setting. iref was fed by an ideal current source, and chop and pd reached gates alone through 1 kohm, so those nodes had no capacitance and the step collapsed at their first edge. The stops at chopping edges blamed above on the isolbox's well diode had the same cause. Every bench now loads each driven pin (inp, inn, iref, pd, chop and clk) with a pad's 1 pF behind its source resistance, and the power-down leakage cases start in power-down, because forcing out through 1 mohm while the amplifier was still on stopped them 1.8 ns in. The power-down bench at fast_hot then gives 5.42 nA of supply current and 1.05 nA of output leakage (``signoff sim signoff/toddle_rail.toml pd --corner fast_hot``).
+The chopped bench at tt stopped at chop's rising edge ("trouble with node iref" or "chop"), and the power-down bench at fast_hot at pd's rising edge (5.0015 us, node iref), at either tolerance setting. iref was fed by an ideal current source, and chop and pd reached gates alone through 1 kohm, so those nodes had no capacitance and the step collapsed at their first edge. Every bench now loads each driven pin (inp, inn, iref, pd, chop and clk) with a pad's 1 pF behind its source resistance, and the power-down leakage cases start in power-down, because forcing out through 1 mohm while the amplifier was still on stopped them 1.8 ns in. The power-down bench at fast_hot then gives 5.42 nA of supply current and 1.05 nA of output leakage (``signoff sim signoff/toddle_rail.toml pd --corner fast_hot``).
+
+Chopped transients stopped at clk edges
+---------------------------------------
+
+With the pads in place, the chopped follower still stopped with "timestep too small" exactly at a clk edge, 210 us into the run at tt, each time naming a diode of an isolated well (``signoff sim signoff/toddle_rail.toml chop_follower --corner tt``). It stopped at other edges with clk shifted by 12.3 ns, with trapezoidal integration (at 710 us), with a largest step of 20 ns, and with the well diodes replaced by capacitors in a scratch copy, where the named node became iref. With ideal phase sources in place of the clock it ran to 2 ms. A bench source that reaches no node of the circuit, with a breakpoint every 10 ns from 20 ns before each clk edge to 100 ns after it, carried the follower through 2 ms at tt, slow_cold and fast_hot at reltol 1e-4. The chopped benches place such breakpoints at a tenth of their largest step, and rerun a level at reltol 1e-5 and abstol 1e-13 if it still stops. The cause inside the simulator was not found, so a user's chopped transient needs the same step limit near the clk edges.
+
+Input pin kicked by the output chopper
+--------------------------------------
+
+The chopped follower's pin jumped by 26.5 mV at each edge with the old input chopper (10 um and 20 um switches) and 18.3 mV with the new one (3 um and 6 um with half-size dummies) in scratch runs at tt. The dummies alone changed it by 0.5 mV. With the output chopper's pmos switches at 10 um in place of 40 um the kick fell to 6.2 mV, because their charge moved fp and fn by about 170 mV and the direct pair's gate-drain capacitance carried it to the gates and out through the closing input switch. Those switches are now 20 um, and the chopped follower gives a tracking error of 6.45 mV at tt and 6.75 mV at fast_hot against the source, where it gave 10.8 mV and 11.9 mV with 40 um (scratch runs with the step limit above).
+
+Folding cascodes' flicker noise and their gate
+----------------------------------------------
+
+At fast_hot with the input near VDD the folding cascodes gave 56.5 nV/rtHz each at 1 Hz, outside the choppers, because the direct pair and the idle shifted pair raise the conductance at fp and fn there. Four times their area at W/L 10 on pbc took the phase margin at fast_hot to 54 deg, since their gm stays at 48 uS while their capacitance grows. They now run at W/L 40 (806 um²) from a gate of their own, a diode at their density one rppd drop from vdd, and the mirror cascodes have four times their area. Fed through the rppd alone, the diode lost its dc path during gmin stepping, and the loop and noise benches' operating point at VDD - 0.5 V failed at fast_hot, as nb once did. The rppd now sits below the diode, 620 um long so fp stays 0.19 V (fast_hot) to 0.23 V (slow_cold) below vdd as before, and the same point converges by dynamic gmin stepping.
