@@ -222,7 +222,7 @@ The corners are the locked corners of the sign-off. Mismatch samples run at tt w
 Results
 -------
 
-Every figure in this section comes from ``signoff run signoff/toddle_rail.toml`` inside ``.ci/run`` on a clean clone of commit 291c1a4 ("CI 291c1a4"), unless it names a record of ``make offset-mc`` or ``make drift``. Each bench simulates the drawn input stage's extracted netlist inside the schematics of the bias, summing and output stages; signoff labels such figures "schematic" because three of the four blocks are. The Source column says where each figure comes from: "extracted" is the amplifier with the extracted input stage, and "model" is the model of errors and noise, fitted at the corner to block runs of the same netlist.
+Every figure in this section comes from ``signoff run signoff/toddle_rail.toml`` inside ``.ci/run`` on a clean clone of commit f63c410 ("CI f63c410"), unless it names a record of ``make offset-mc`` or ``make drift``. Each bench simulates the drawn input stage's extracted netlist inside the schematics of the bias, summing and output stages; signoff labels such figures "schematic" because three of the four blocks are. The Source column says where each figure comes from: "extracted" is the amplifier with the extracted input stage, and "model" is the model of errors and noise, fitted at the corner to block runs of the same netlist.
 
 .. list-table::
    :header-rows: 1
@@ -236,15 +236,15 @@ Every figure in this section comes from ``signoff run signoff/toddle_rail.toml``
    * - Input-stage Gm flatness (gm_flatness)
      - largest deviation from the mean over VSS to VDD, production code
      - at most 6 %
-     - 0.495 %
-     - 0.804 % (slow_cold)
-     - extracted, CI 291c1a4
+     - 0.494 %
+     - 0.800 % (slow_cold)
+     - extracted, CI f63c410
    * - Trimmed offset (offset_trimmed)
      - largest magnitude over VSS to VDD after the two-point trim, 20 mismatch samples at tt
      - at most 1.0 mV
-     - 0.086 mV to 0.441 mV over the samples
-     - 0.441 mV (sample 11)
-     - extracted, CI 291c1a4
+     - 0.063 mV to 0.689 mV over the samples
+     - 0.689 mV (sample 6)
+     - extracted, CI f63c410
    * - Trimmed offset, Monte Carlo
      - as above, 200 mismatch samples at tt
      - at most 1.0 mV
@@ -260,69 +260,69 @@ Every figure in this section comes from ``signoff run signoff/toddle_rail.toml``
    * - Follower THD (thd)
      - 10 kHz, 2.0 Vpp about VDD/2, harmonics 2 to 9
      - at most -60 dB
-     - -78.15 dB
-     - -76.74 dB (fast_hot)
-     - extracted, CI 291c1a4
+     - -78.17 dB
+     - -77.38 dB (fast_hot)
+     - extracted, CI f63c410
    * - Unity-gain bandwidth (ugb)
      - lowest of four input levels
      - at least 1 MHz
-     - 1.520 MHz
-     - 1.348 MHz (fast_hot)
-     - extracted, CI 291c1a4
+     - 1.536 MHz
+     - 1.378 MHz (fast_hot)
+     - extracted, CI f63c410
    * - Phase margin (phase_margin)
      - lowest of four input levels
      - at least 55 deg
-     - 74.7 deg
-     - 72.5 deg (fast_hot)
-     - extracted, CI 291c1a4
+     - 69.3 deg
+     - 66.8 deg (fast_hot)
+     - extracted, CI f63c410
    * - Input noise (noise)
      - 10 kHz, worst of twelve common modes (from .noise)
      - at most 60 nV/rtHz
-     - 42.04 nV/rtHz
-     - 48.70 nV/rtHz (fast_hot)
-     - extracted, CI 291c1a4
+     - 42.13 nV/rtHz
+     - 48.66 nV/rtHz (fast_hot)
+     - extracted, CI f63c410
    * - Supply current (supply_current)
      - 3.3 V, 27 C, tt only, bench reference excluded
      - at most 130 uA
-     - 117.42 uA
+     - 118.41 uA
      - tt only
-     - extracted, CI 291c1a4
+     - extracted, CI f63c410
    * - Tracking error (function_tt, function)
      - 1 kHz sine from 0.3 V to VDD - 0.3 V
      - at most 10 mV
-     - 0.868 mV
-     - 1.087 mV (fast_hot)
-     - extracted, CI 291c1a4
+     - 0.856 mV
+     - 1.055 mV (fast_hot)
+     - extracted, CI f63c410
    * - Small-step overshoot (stability)
      - 100 mV steps, worst of three input levels
      - at most 20 %
-     - 0.32 %
-     - 0.61 % (fast_hot)
-     - extracted, CI 291c1a4
+     - 0.83 %
+     - 2.17 % (fast_hot)
+     - extracted, CI f63c410
    * - Start-up (startup)
      - time from the end of the supply ramp until out stays within 10 mV of its input, worst of four cases
      - at most 50 us
-     - 7.20 us
-     - 7.83 us (slow_cold)
-     - extracted, CI 291c1a4
+     - 10.08 us
+     - 10.70 us (slow_cold)
+     - extracted, CI f63c410
    * - Model Gm against the input stage (model_agreement)
      - worst |Gm_model - Gm_circuit| / Gm_circuit over VSS to VDD
      - at most 2 %
-     - 0.303 % (at 0.45 V)
-     - 0.448 % (slow_cold, at 1.35 V); 0.221 % at fast_hot
-     - model against extracted, CI 291c1a4
+     - 0.304 %
+     - 0.452 % (slow_cold); 0.221 % at fast_hot
+     - model against extracted, CI f63c410
    * - Open-loop gain (open_loop_gain, stretch)
      - lowest of four input levels
      - at least 80 dB
-     - 107.65 dB
-     - 98.51 dB (fast_hot)
-     - extracted, CI 291c1a4
+     - 117.08 dB
+     - 111.55 dB (fast_hot)
+     - extracted, CI f63c410
    * - Trimmed offset drift (offset_drift, stretch), **not met**
      - -20 C to 85 C, trim at 27 C, worst over common mode, tt
      - at most 3 uV/C
      - mean 3.26 uV/C over 50 samples
-     - 9.70 uV/C (sample 21); 24 of 50 samples over the limit. CI's 20 samples: 0.98 uV/C to 5.91 uV/C, 12 over
-     - extracted, drift record and CI 291c1a4
+     - 9.70 uV/C (sample 21); 24 of 50 samples over the limit. CI's 20 samples: 0.52 uV/C to 8.40 uV/C, 11 over
+     - extracted, drift record and CI f63c410
 
 The drift row is a stretch row and is not met. One DAC step is u · 2 n U_T, which grows by 45.7% from -20 C to 85 C, while much of the offset it corrects does not. A step flat enough would take the DAC unit more than 10% away from 0.45% of its pair's tail over the corners. The drift attempts record holds the analysis and five attempts; the fifth met the row on the schematic but moved the unit by 24% to 32% at the cold and hot corners.
 
@@ -338,13 +338,13 @@ The project adds rows of its own, from the same run:
      - Source
    * - DAC unit fitted by the model against 0.45% of its own pair's tail (dac_unit)
      - at most 10 %
-     - 1.87 % (unit 0.4584 %)
+     - 1.88 %
      - 2.72 % (fast_hot)
      - model
    * - Gm flatness in 10 mismatch samples, production code (gm_mismatch)
      - at most 6 %
-     - 0.390 % to 1.691 %
-     - 1.691 % (sample 9)
+     - 0.404 % to 1.225 %
+     - 1.225 % (sample 8)
      - extracted
    * - Gm change with the shifted DAC at 8 steps, 1.0 V to 1.3 V (gm_under_trim)
      - at most 1 %
@@ -395,7 +395,7 @@ The rows hold over the ranges below. Closer to the rails than the loop's input l
 Modes: results
 --------------
 
-The figures below come from ``signoff run signoff/toddle_rail.toml`` started on commit 78ba9d2, with the input stage extracted and every other block a schematic. "Stopped" means that the bench's transient ended with "timestep too small" and gave no value. Each such row, and each miss, stands in ``signoff/pending``.
+The figures below come from ``signoff run signoff/toddle_rail.toml`` inside ``.ci/run`` on a clean clone of commit f63c410, with the input stage extracted and every other block a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -409,71 +409,91 @@ The figures below come from ``signoff run signoff/toddle_rail.toml`` started on 
    * - chop_nonoverlap
      - gap between the chopping phases at 10 % of VDD, clk at 40 kHz and 45 % duty
      - at least 20 ns
-     - 39.5 ns
-     - 38.1 ns
-     - 42.7 ns
+     - 38.2 ns
+     - 36.3 ns
+     - 41.8 ns
+   * - clock_op
+     - stopped clock alone without rshunt, chop low and pd high, cases whose operating point fails
+     - 0 cases
+     - 0
+     - 0
+     - 0
    * - pd_current
      - VDD current in power-down, clk at 100 kHz, chop high, iref driven
      - at most 100 nA
-     - 2.77 nA
-     - 2.42 nA
-     - stopped
+     - 2.92 nA
+     - 2.55 nA
+     - 5.62 nA
    * - pd_leakage
      - current into out in power-down, out at 0.3 V and VDD - 0.3 V
      - at most 10 nA
      - 0.0096 nA
      - 0.0081 nA
-     - stopped
+     - 1.05 nA
    * - wake_up
      - pd falls, output within 10 mV, input at 0.2 V, VDD/2 and VDD - 0.2 V
      - at most 20 us
-     - 9.73 us
-     - 9.89 us
-     - 9.41 us
+     - 7.34 us
+     - 7.84 us
+     - 7.04 us
    * - chop_offset
      - chopped residual offset, production trim, output held at VDD/2
      - at most 10 uV
-     - stopped
-     - 3.87 uV
-     - 8.00 uV
+     - 3.10 uV
+     - 2.72 uV
+     - 5.02 uV
    * - chop_input_current
      - mean input current through 1 kOhm, chopped
      - at most 1 nA
-     - stopped
      - 0.017 nA
-     - 0.328 nA
+     - 0.015 nA
+     - 0.169 nA
    * - chop_settle
      - chop rises, period mean within 10 uV of its final value
      - at most 100 us
-     - stopped
+     - 55 us
      - 55 us
      - 55 us
    * - chop_noise
      - input noise at 1 Hz, chopped at 20 kHz, estimated from .noise
      - at most 60 nV/rtHz
-     - 49.3 nV/rtHz
-     - 42.4 nV/rtHz
-     - 89.2 nV/rtHz
-   * - (continuous mode at 1 Hz, same point)
-     - printed beside chop_noise
+     - 39.83 nV/rtHz
+     - 34.49 nV/rtHz
+     - 51.78 nV/rtHz
+   * - (outside the choppers)
+     - share of the devices outside the choppers, worst point, printed beside chop_noise
      -
-     - 4348 nV/rtHz
-     - 3987 nV/rtHz
-     - 2717 nV/rtHz
+     - 16.89 nV/rtHz
+     - 14.15 nV/rtHz
+     - 39.79 nV/rtHz
+   * - (continuous mode at 1 Hz)
+     - at chop_noise's point, printed beside it
+     -
+     - 4343 nV/rtHz
+     - 3982 nV/rtHz
+     - 4785 nV/rtHz
    * - chop_function
-     - chopped follower, 1 kHz sine from 0.3 V to VDD - 0.3 V
+     - chopped follower, 1 kHz sine from 0.3 V to VDD - 0.3 V, out against the source
      - at most 10 mV
-     - stopped
-     - stopped
-     - stopped
+     - 6.54 mV
+     - 6.03 mV
+     - 6.93 mV
+   * - (input pin's kick)
+     - largest jump of inp behind 1 kOhm and 1 pF at a chopping edge, printed by the same bench
+     -
+     - 9.13 mV
+     - 7.26 mV
+     - 10.84 mV
 
-Over the mismatch samples at tt, chop_offset_mismatch gave 15.54 uV in sample 1 (a miss) and 5.34 uV in sample 7, chop_ripple 0.206 mV and 0.218 mV in the same samples, and chop_drift 0.089 uV/C in sample 1. The other samples stopped.
+Over the mismatch samples at tt, chop_offset_mismatch gave 0.29 uV to 9.88 uV in 10 samples (worst sample 6), chop_ripple 0.057 mV to 0.648 mV, and chop_drift 0.008 uV/C to 0.047 uV/C in 4 samples. The row chop_timestep gives 0.114 uV with the largest step halved and 0.036 uV with the tolerance tightened from reltol 1e-4 and abstol 1e-12 to 1e-5 and 1e-13, against 1 uV.
 
-The chopped noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench runs .noise of the follower in the continuous mode at twelve common modes. Each device inside the choppers (the input chopper, the input stage, the folding sources, the mirror devices and the output and mirror choppers) is taken with its density at the odd harmonics of 20 kHz, weighted by 8/(πk)², and every device outside them with its own density at 1 Hz. At fast_hot the outside devices give 83.8 nV/rtHz of the 89.2 nV/rtHz, and the inside floor is 30.8 nV/rtHz.
+The chopped noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench runs .noise of the follower in the continuous mode at twelve common modes. Each device inside the choppers (the input chopper, the input stage, the folding sources, the mirror devices and the output and mirror choppers) is taken with its density at the odd harmonics of 20 kHz, weighted by 8/(πk)², and every device outside them with its own density at 1 Hz. At fast_hot with the input near VDD the folding cascodes give 27.1 nV/rtHz each and the mirror cascodes 7.4 nV/rtHz each.
 
-The chopped residual offset is a mean over whole chopping periods of the input difference, with the output held at VDD/2 by a servo on inn, after the output has settled. The ripple is the step between the two phases' mean outputs; the switching spikes at each edge are printed apart and reach 5 mV to 11 mV peak to peak.
+The chopped residual offset is a mean over whole chopping periods of the input difference, with the output held at VDD/2 by a servo on inn, after the output has settled. The ripple is the step between the two phases' mean outputs. The pin's kick is the charge of the switches at each chopping edge, mostly the output chopper's, carried to the input through the direct pair's gate-drain capacitance. The figure is for a 1 kOhm source and a 1 pF pad, and a source of higher resistance raises the kick and its share of the residual.
 
-A deck of the user's own needs the ngspice option rshunt=1e12, as every bench here sets, and the chopping phases set by ``.nodeset v(xdut.s)={vdd} v(xdut.sb)=0 v(xdut.x)=0 v(xdut.xb)={vdd}`` for the instance xdut. Without the nodeset gmin stepping passes through states where the input chopper crosses and the follower latches, and at fast_hot the operating point fails. Even with both, some mismatch samples reach ngspice's transient fallback, and the row dc_path, a follower deck without rshunt, fails at every corner.
+The residual's parts were measured by ``make chop-parts`` on an earlier version of the circuit (record of the chopped residual's parts, commit db21a00): at tt the output chopper's switches gave 3.9 uV to 5.5 uV, the 1 kOhm source at most 0.6 uV, a 1 mV threshold difference 10.7 uV to 11.0 uV on the folding cascodes and 3.8 uV to 4.2 uV on the mirror cascodes, and a 5 ns delay of the input chopper's phases up to 1.9 uV. Since then the output chopper's switches are half as wide and both cascode pairs have three and four times the area. The same target on this circuit stopped at one case's operating point, so its parts are not given here.
+
+A deck of the user's own needs no nodeset. The row dc_path solves the follower's operating point and supply ac at VDD/2 without rshunt, and the row clock_op the stopped clock alone. The project's configurations still set rshunt=1e12, because gmin stepping failed at some common modes of the gm and offset sweeps without it. Each driven pin (inp, inn, iref, pd, chop and clk) should carry a pad's 1 pF behind its source resistance, because a pin node without capacitance stops ngspice's transient at its first edge. A chopped transient in ngspice also needs its step limited near each clk edge. The benches add a source on no node of the circuit with a breakpoint every 10 ns from 20 ns before each clk edge to 100 ns after it, because without it the transient stopped with "timestep too small" at a clk edge at every tolerance tried.
 
 Characteristic curves
 ---------------------
@@ -521,4 +541,4 @@ Scope
 
 No logic acts during a run, because the 13 trim pins are static. The parts of the specification that concern logic (a bench around the model, a reset test, the place-and-route flow and a logic fault) therefore do not apply.
 
-The chopped mode and power-down are built on the schematic, and their rows are given under Modes: results. Several of them are not yet measured, as said there.
+The chopped mode and power-down are built on the schematic, and their rows are given under Modes: results, each measured at every corner or sample that it names.

@@ -226,7 +226,7 @@ The landed decks of the modes were run with one change at a time, at tt unless a
      - The chopping clock alone, with chop, pd and clk low and no rshunt, failed both gmin steppings, and source stepping failed as well under the whole corner header. With the clock in, the dc_path deck failed at every corner, gm_mismatch's sample 1 and 11 of the drift row's 20 samples reached the transient fallback, and every bench needed a nodeset on the phases.
      - serious
      - The phases follow q and a delayed copy of q, with no loop between them, and their last stages are gated by run. The first points of the gm and offset sweeps, which still failed in some samples, are now reached from mid-supply with itl2 at 100 (``doc/failures.rst``). No bench keeps a nodeset.
-     - project row clock_op (the clock alone without rshunt, chop low and pd high, every corner); rows dc_path, gm_mismatch and offset_drift; crossing ff_low of ``make crossings``
+     - project row clock_op (the clock alone without rshunt, chop low and pd high, every corner); rows dc_path, gm_mismatch and offset_drift (all 20 samples); the gm bench at the crossing ff_low, 0.27 % (``signoff sim tools/crossings.toml gm --corner ff_low`` on f63c410)
    * - N2
      - The chopped bench stopped at chop's rising edge and the power-down bench at fast_hot at pd's rising edge, because iref, chop and pd had no capacitance.
      - serious
@@ -240,7 +240,7 @@ The landed decks of the modes were run with one change at a time, at tt unless a
    * - N4
      - chop_noise at fast_hot read 89.2 nV/rtHz, of which 83.8 came from the folding and mirror cascodes outside the choppers.
      - serious
-     - Folding cascodes of 806 um² at W/L 40 on a gate of their own, and mirror cascodes of four times the area.
+     - Folding cascodes of 605 um² at W/L 40 on a gate of their own, and mirror cascodes of four times the area. The outside share is 39.8 nV/rtHz at fast_hot, its worst.
      - row chop_noise at every corner, whose post prints the outside share and its four largest devices
    * - N5
      - chop_offset_mismatch read 15.54 uV in one sample, and the residual had no budget.

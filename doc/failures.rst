@@ -120,12 +120,12 @@ With gp pulled to vdd and gn to vss, the stack nodes of the class-AB bias decaye
 Operating point with the chopping clock in the netlist
 ------------------------------------------------------
 
-With the clock's latches, the choppers and the power-down logic all in the netlist, the offset bench's first point at vcm = 0 failed gmin and source stepping at tt and reached ngspice's transient fallback, which the benches refuse, although each change alone had passed. A vntol of 10 uV in the offset decks let the same point converge at tt, and it stays far below the trim's 0.3 mV step. The chopped transients at fast_hot still failed their operating point, with the iref node driven to NaN while the series switch was off during gmin stepping, so the chopped bench now starts from zero with every supply and pin ramping in 1 us, as the start-up bench does, at reltol 1e-5.
+With the clock's latches, the choppers and the power-down logic all in the netlist, the offset bench's first point at vcm = 0 failed gmin and source stepping at tt and reached ngspice's transient fallback, which the benches refuse, although each change alone had passed. A vntol of 10 uV in the offset decks let the same point converge at tt, and it stays far below the trim's 0.3 mV step. The chopped transients at fast_hot still failed their operating point, with the iref node driven to NaN while the series switch was off during gmin stepping, so the chopped bench now starts from zero with every supply and pin ramping in 1 us, as the start-up bench does, at reltol 1e-5. The ramp and the vntol were both removed once the clock had an operating point of its own and the sweeps started at mid-supply (below).
 
 Chopped follower stopped by the well diode's model
 --------------------------------------------------
 
-The chopped follower (1 kHz sine from 0.3 V to VDD - 0.3 V, clk at 40 kHz) stops with "timestep too small" at a clock edge, each time in a junction of a pair's isolated well (the p-well to deep n-well diode of the kit's isolbox, parts dinner, dinrevh or dinrevl), at 210 us to 710 us at tt. Tried at tt and each stopped the same way: reltol 1e-4 and 1e-5, largest steps of 0.2 us and 0.1 us, clk edges of 20 ns, trtol of 1 and 20, the sparse solver, gmin of 1e-11, maxord 2, and a start from a supply ramp. With a largest step of 20 ns the run reached 1.635 ms before it stopped (7.5 minutes), and its error over the part of the second period that it covered peaked at 36.5 mV at 1.035 ms, with the input near 0.33 V, against the row's 10 mV. That peak has not been read point by point, so whether it is a chopping spike, a slewing error or the circuit's is open. The chopped bench, with the output held at mid-supply, runs through the same edges. The row chop_function stays in ``signoff/pending`` until the cause is found.
+The chopped follower (1 kHz sine from 0.3 V to VDD - 0.3 V, clk at 40 kHz) stops with "timestep too small" at a clock edge, each time in a junction of a pair's isolated well (the p-well to deep n-well diode of the kit's isolbox, parts dinner, dinrevh or dinrevl), at 210 us to 710 us at tt. Tried at tt and each stopped the same way: reltol 1e-4 and 1e-5, largest steps of 0.2 us and 0.1 us, clk edges of 20 ns, trtol of 1 and 20, the sparse solver, gmin of 1e-11, maxord 2, and a start from a supply ramp. With a largest step of 20 ns the run reached 1.635 ms before it stopped (7.5 minutes), and its error over the part of the second period that it covered peaked at 36.5 mV at 1.035 ms, with the input near 0.33 V, against the row's 10 mV. That peak has not been read point by point, so whether it is a chopping spike, a slewing error or the circuit's is open. The chopped bench, with the output held at mid-supply, runs through the same edges. The row chop_function stayed in ``signoff/pending`` until the pads and the step limit near the clk edges, described below, let the bench run, and the 36.5 mV was found to be mostly the pin's own kick, since the row then compared out with v(inp).
 
 Chopping clock without an operating point of its own
 ----------------------------------------------------
@@ -157,4 +157,4 @@ The chopped follower's pin jumped by 26.5 mV at each edge with the old input cho
 Folding cascodes' flicker noise and their gate
 ----------------------------------------------
 
-At fast_hot with the input near VDD the folding cascodes gave 56.5 nV/rtHz each at 1 Hz, outside the choppers, because the direct pair and the idle shifted pair raise the conductance at fp and fn there. Four times their area at W/L 10 on pbc took the phase margin at fast_hot to 54 deg, since their gm stays at 48 uS while their capacitance grows. They now run at W/L 40 (806 um²) from a gate of their own, a diode at their density one rppd drop from vdd, and the mirror cascodes have four times their area. Fed through the rppd alone, the diode lost its dc path during gmin stepping, and the loop and noise benches' operating point at VDD - 0.5 V failed at fast_hot, as nb once did. The rppd now sits below the diode, 620 um long so fp stays 0.19 V (fast_hot) to 0.23 V (slow_cold) below vdd as before, and the same point converges by dynamic gmin stepping.
+At fast_hot with the input near VDD the folding cascodes gave 56.5 nV/rtHz each at 1 Hz, outside the choppers, because the direct pair and the idle shifted pair raise the conductance at fp and fn there. Four times their area at W/L 10 on pbc took the phase margin at fast_hot to 54 deg, since their gm stays at 48 uS while their capacitance grows. They were then given W/L 40 (806 um²) on a gate of their own, a diode at their density one rppd drop from vdd, and the mirror cascodes four times their area. Fed through the rppd alone, the diode lost its dc path during gmin stepping, and the loop and noise benches' operating point at VDD - 0.5 V failed at fast_hot, as nb once did. The rppd now sits below the diode, 620 um long so fp stays 0.19 V (fast_hot) to 0.23 V (slow_cold) below vdd as before, and the same point converged by dynamic gmin stepping. The sign-off run of commit 9b50c30 still lost two operating points near VDD at fast_hot, the step bench's at VDD - 0.5 V and the chopped bench's at VDD - 0.3 V, both failing every stepping method. In a scratch copy of the step deck the point converged with the folding cascodes at 202 um², failed at W/L 40 with two and four times that area, and converged at W/L 40 with three times, and at W/L 20 and 30 with four times, where fp sat only 0.15 V and 0.18 V below vdd at fast_hot, against the folding sources' vdsat of 0.16 V. The cascodes are now 605 um² (155 um by 3.9 um) at W/L 40, and the CI run of f63c410 measured every row at every corner with them. The outside share at fast_hot is then 39.8 nV/rtHz and chop_noise 51.8 nV/rtHz. Operating points close to a rail, where one pair's tail is steered off, remain the amplifier's weakest for ngspice.

@@ -39,7 +39,7 @@ The threshold terms are the change per mV times the kit's mismatch sigma of the 
 Runs
 ----
 
-Both runs are of commit db21a00, with the input stage extracted and the other blocks as schematics.
+Both runs are of commit db21a00, with the input stage extracted and the other blocks as schematics. That commit still had the continuous input chopper of 10 um and 20 um switches, the output chopper's pmos switches at 40 um, folding cascodes of 202 um² and mirror cascodes of 28 um², so the figures below describe that circuit. ``make chop-parts`` on the final circuit stopped at the operating point of its buffered case, which reached ngspice's transient fallback, so the final circuit's parts are not recorded yet.
 
 .. list-table::
 

@@ -15,65 +15,65 @@ toddle-rail is a rail-to-rail input, class-AB output amplifier for a wearable bi
 
 ## Results
 
-The figures below come from `signoff run` inside `.ci/run` on a clean clone of commit 291c1a4 (its `spec/values.csv`), where every bench simulates the drawn input stage's extracted netlist with the bias, summing and output stages as schematics, unless they name a record. signoff labels those rows "schematic" because three of the four blocks are. The locked corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives); mismatch samples run at tt with fixed seeds. "Model" marks a figure of the model of errors and noise, fitted at each corner to block runs of the same extracted netlist.
+The figures below come from `signoff run` inside `.ci/run` on a clean clone of commit f63c410 (its `spec/values.csv`, 19 min 30 s on 8 cores), where every bench simulates the drawn input stage's extracted netlist with the other blocks as schematics, unless they name a record. signoff labels those rows "schematic" because most of the blocks are. The locked corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives); mismatch samples run at tt with fixed seeds. "Model" marks a figure of the model of errors and noise, fitted at each corner to block runs of the same extracted netlist. Every row is run with chop and pd low and every switch of the modes in place.
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| Input-stage Gm flatness over VSS to VDD (gm_flatness) | at most 6 % | 0.495 % | 0.804 % (slow_cold) | extracted |
-| Trimmed offset over common mode, 20 samples (offset_trimmed) | at most 1.0 mV | 0.086 to 0.441 | 0.441 mV (sample 11) | extracted |
-| Trimmed offset, 200 samples of `make offset-mc` | at most 1.0 mV | mean 0.201 | 0.452 mV (sample 146), yield 200 of 200 | extracted, offset Monte Carlo record |
-| Follower THD, 10 kHz, 2 Vpp (thd) | at most -60 dB | -78.15 dB | -76.74 dB (fast_hot) | extracted |
-| Unity-gain bandwidth, lowest of four input levels (ugb) | at least 1 MHz | 1.520 MHz | 1.348 MHz (fast_hot) | extracted |
-| Phase margin, lowest of four input levels (phase_margin) | at least 55 deg | 74.7 deg | 72.5 deg (fast_hot) | extracted |
-| Input noise at 10 kHz, worst common mode (noise) | at most 60 nV/rtHz | 42.04 nV/rtHz | 48.70 nV/rtHz (fast_hot) | extracted |
-| Supply current, tt (supply_current) | at most 130 uA | 117.42 uA | tt only | extracted |
-| Tracking error, 1 kHz sine (function_tt, function) | at most 10 mV | 0.868 mV | 1.087 mV (fast_hot) | extracted |
-| Small-step overshoot, worst of three levels (stability) | at most 20 % | 0.32 % | 0.61 % (fast_hot) | extracted |
-| Start-up, settling after the supply ramp, worst of four cases (startup) | at most 50 us | 7.20 us | 7.83 us (slow_cold) | extracted |
-| Model Gm against the input stage, worst common mode (model_agreement) | at most 2 % | 0.303 % | 0.448 % (slow_cold), 0.221 % at fast_hot | model against extracted |
-| Open-loop gain (open_loop_gain, stretch) | at least 80 dB | 107.65 dB | 98.51 dB (fast_hot) | extracted |
-| Trimmed offset drift, -20 C to 85 C (offset_drift, stretch), **not met** | at most 3 uV/C | 20 samples: 0.98 to 5.91 | 9.70 uV/C (sample 21 of the 50 of `make drift`), 24 of 50 over | extracted, drift record |
+| Input-stage Gm flatness over VSS to VDD (gm_flatness) | at most 6 % | 0.494 % | 0.800 % (slow_cold) | extracted |
+| Trimmed offset over common mode, 20 samples (offset_trimmed) | at most 1.0 mV | 0.063 to 0.689 | 0.689 mV (sample 6) | extracted |
+| Trimmed offset, 200 samples of `make offset-mc` | at most 1.0 mV | mean 0.201 | 0.452 mV (sample 146), yield 200 of 200 | extracted, offset Monte Carlo record of commit 5354c03 |
+| Follower THD, 10 kHz, 2 Vpp (thd) | at most -60 dB | -78.17 dB | -77.38 dB (fast_hot) | extracted |
+| Unity-gain bandwidth, lowest of four input levels (ugb) | at least 1 MHz | 1.536 MHz | 1.378 MHz (fast_hot) | extracted |
+| Phase margin, lowest of four input levels (phase_margin) | at least 55 deg | 69.3 deg | 66.8 deg (fast_hot) | extracted |
+| Input noise at 10 kHz, worst common mode (noise) | at most 60 nV/rtHz | 42.13 nV/rtHz | 48.66 nV/rtHz (fast_hot) | extracted |
+| Supply current, tt (supply_current) | at most 130 uA | 118.41 uA | tt only | extracted |
+| Tracking error, 1 kHz sine (function_tt, function) | at most 10 mV | 0.856 mV | 1.055 mV (fast_hot) | extracted |
+| Small-step overshoot, worst of three levels (stability) | at most 20 % | 0.83 % | 2.17 % (fast_hot) | extracted |
+| Start-up, settling after the supply ramp, worst of four cases (startup) | at most 50 us | 10.08 us | 10.70 us (slow_cold) | extracted |
+| Model Gm against the input stage, worst common mode (model_agreement) | at most 2 % | 0.304 % | 0.452 % (slow_cold), 0.221 % at fast_hot | model against extracted |
+| Open-loop gain (open_loop_gain, stretch) | at least 80 dB | 117.08 dB | 111.55 dB (fast_hot) | extracted |
+| Trimmed offset drift, -20 C to 85 C (offset_drift, stretch), **not met** | at most 3 uV/C | 20 samples: 0.52 to 8.40 | 8.40 uV/C (sample 12), 11 of 20 over; 9.70 uV/C in the 50 of `make drift` | extracted, drift record |
 
 The project's own rows, in the same run:
 
 | Row | Limit | tt | Worst | Source |
 |---|---|---|---|---|
-| DAC unit fitted by the model against 0.45 % of its own pair's tail (dac_unit) | at most 10 % | 1.866 % | 2.723 % (fast_hot) | model |
-| Gm flatness in 10 mismatch samples, production code (gm_mismatch) | at most 6 % | 0.390 to 1.691 | 1.691 % (sample 9) | extracted |
+| DAC unit fitted by the model against 0.45 % of its own pair's tail (dac_unit) | at most 10 % | 1.878 % | 2.717 % (fast_hot) | model |
+| Gm flatness in 10 mismatch samples, production code (gm_mismatch) | at most 6 % | 0.404 to 1.225 | 1.225 % (sample 8) | extracted |
 | Gm change with the shifted DAC at 8 steps, 1.0 V to 1.3 V, tt (gm_under_trim) | at most 1 % | 0.113 % | tt only | extracted |
 | Searched crossover code against the production table (trim_table) | 0 codes | 0 | 0 at every corner | extracted |
 | Spare crossover codes, fewer side (crossover_range) | at least 1 | 3 | 2 (slow_cold and fast_hot) | extracted |
+| Follower cases without rshunt whose operating point or supply ac fails (dc_path) | 0 cases | 0 | 0 at every corner | extracted |
+| Stopped clock alone without rshunt, chop low and pd high, failing its operating point (clock_op) | 0 cases | 0 | 0 at every corner | schematic |
 
 ## Modes
 
-The amplifier has two modes beyond the continuous one, set by static pins: power-down (pd high) and a chopped mode (chop high, with clk at twice the chopping frequency). They are built on the schematic. The figures below come from `signoff run signoff/toddle_rail.toml` started on commit 78ba9d2 (29 min 50 s on 8 cores, beside other runs; the commits after it change documents, the pending list and how the noise post imports its constants), with the input stage extracted and every other block a schematic. The chopped noise is an estimate from .noise, because ngspice has no periodic noise analysis: the devices inside the choppers count with their density folded from the odd harmonics of 20 kHz, and every device outside them with its own density at 1 Hz.
+The amplifier has two modes beyond the continuous one, set by static pins: power-down (pd high) and a chopped mode (chop high, with clk at twice the chopping frequency). They are built on the schematic. The figures below come from the same CI run of commit f63c410. The chopped noise is an estimate from .noise, because ngspice has no periodic noise analysis: the devices inside the choppers count with their density folded from the odd harmonics of 20 kHz, and every device outside them with its own density at 1 Hz.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Phase gap of the chopping clock (chop_nonoverlap) | at least 20 ns | 39.5 ns | 38.1 ns | 42.7 ns | met |
-| Supply current in power-down (pd_current) | at most 100 nA | 2.77 nA | 2.42 nA | bench stopped | pending |
-| Output leakage in power-down (pd_leakage) | at most 10 nA | 0.0096 nA | 0.0081 nA | bench stopped | pending |
-| Wake-up after pd falls (wake_up) | at most 20 us | 9.73 us | 9.89 us | 9.41 us | met |
-| Chopped residual offset, production trim (chop_offset) | at most 10 uV | bench stopped | 3.87 uV | 8.00 uV | pending |
-| The same, 10 samples at tt (chop_offset_mismatch) | at most 10 uV | 15.54 uV (sample 1), 5.34 uV (sample 7), 8 stopped | | | pending |
-| Ripple at the chopping frequency (chop_ripple) | at most 2 mV | 0.206 and 0.218 mV (samples 1 and 7), 8 stopped | | | pending |
-| Chopped drift, 4 samples (chop_drift) | at most 0.1 uV/C | 0.089 uV/C (sample 1), 3 stopped | | | pending |
-| Mean input current, chopped (chop_input_current) | at most 1 nA | bench stopped | 0.017 nA | 0.328 nA | pending |
-| Input noise at 1 Hz, chopped, estimate (chop_noise) | at most 60 nV/rtHz | 49.3 | 42.4 | 89.2 | pending |
-| Continuous mode's own noise at 1 Hz, same point | printed only | 4348 nV/rtHz | 3987 nV/rtHz | 2717 nV/rtHz | |
-| Chopped settling after chop rises (chop_settle) | at most 100 us | bench stopped | 55 us | 55 us | pending |
-| Chopped follower tracking (chop_function) | at most 10 mV | bench stopped | bench stopped | bench stopped | pending |
-| Operating point without rshunt (dc_path) | 0 cases | 2 | 1 to 2 | 1 | pending |
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Phase gap of the chopping clock (chop_nonoverlap) | at least 20 ns | 38.2 ns | 36.3 ns | 41.8 ns |
+| Supply current in power-down, clk at 100 kHz, chop high (pd_current) | at most 100 nA | 2.92 nA | 2.55 nA | 5.62 nA |
+| Output leakage in power-down (pd_leakage) | at most 10 nA | 0.0096 nA | 0.0081 nA | 1.05 nA |
+| Wake-up after pd falls (wake_up) | at most 20 us | 7.34 us | 7.84 us | 7.04 us |
+| Chopped residual offset, production trim (chop_offset) | at most 10 uV | 3.10 uV | 2.72 uV | 5.02 uV |
+| Mean input current, chopped (chop_input_current) | at most 1 nA | 0.017 nA | 0.015 nA | 0.169 nA |
+| Input noise at 1 Hz, chopped, estimate (chop_noise) | at most 60 nV/rtHz | 39.83 | 34.49 | 51.78 |
+| Share of the devices outside the choppers, worst point | under 45 nV/rtHz (design aim) | 16.89 | 14.15 | 39.79 |
+| Continuous mode's own noise at 1 Hz, at chop_noise's point | printed only | 4343 nV/rtHz | 3982 nV/rtHz | 4785 nV/rtHz |
+| Chopped settling after chop rises (chop_settle) | at most 100 us | 55 us | 55 us | 55 us |
+| Chopped follower tracking against the source (chop_function) | at most 10 mV | 6.54 mV | 6.03 mV | 6.93 mV |
+| Largest kick of the input pin behind 1 kOhm and 1 pF, printed | | 9.13 mV | 7.26 mV | 10.84 mV |
 
-In the same run, with chop and pd low and every switch in place, the specification's rows give: gm_flatness 0.805 % (slow_cold), offset_trimmed 0.502 mV (sample 8 of 20; the added devices change every later mismatch draw, so the samples are other parts than before), thd -77.03 dB, ugb 1.351 MHz and phase_margin 67.09 deg (both fast_hot, where the larger folding cascodes took about 5 degrees), noise 48.64 nV/rtHz, supply_current 117.42 uA, function 1.071 mV, stability 2.33 %, startup 9.71 us (slow_cold, about 2 us slower with the bias bypass), model_agreement 0.447 %, open_loop_gain 106.34 dB, dac_unit 2.71 %, gm_under_trim 0.113 %, trim_table 0 and crossover_range 2. The table above still names the CI run of commit 291c1a4.
+Over the mismatch samples at tt: chop_offset_mismatch 0.29 uV to 9.88 uV in 10 samples (worst sample 6, against 10 uV), chop_ripple 0.057 mV to 0.648 mV (against 2 mV), and chop_drift 0.008 uV/C to 0.047 uV/C in 4 samples (against 0.1 uV/C). The row chop_timestep gives 0.114 uV with the largest step halved and 0.036 uV with the tolerance tightened to reltol 1e-5 and abstol 1e-13, against 1 uV. In chop_drift's sample 1 the level at 3.0 V and -20 C stopped on "timestep too small" at reltol 1e-4 and was run again at the tight tolerance, as the chopped benches do.
 
-"bench stopped" means the transient ended with "timestep too small", which voids the run. The chopped transients stop at a chopping edge inside the kit's well-diode model of the isolated p-wells, and the power-down transient at fast_hot at the iref node. With the chopping clock's latches in the netlist, operating points that converged before now need the chopping phases set by `.nodeset` in every bench (v(xdut.s) = VDD, v(xdut.sb) = 0, v(xdut.x) = 0, v(xdut.xb) = VDD), and even so gm_mismatch's sample 1 and 11 of the drift row's 20 samples reach the transient fallback. A user's deck needs the same nodeset and the option rshunt=1e12. Every such row stands in `signoff/pending`, and `doc/failures.rst` records what was tried.
+Every bench loads the driven pins (inp, inn, iref, pd, chop and clk) with a pad's 1 pF behind its source resistance, and none carries a nodeset. The chopped transients also place a breakpoint every tenth of their largest step from 20 ns before each clk edge to 100 ns after it, on a source that reaches no node of the circuit, because without it they stopped with "timestep too small" at clk edges at every tolerance tried (`doc/failures.rst`). The parts of the chopped residual (source resistance, output chopper's switches, cascodes outside the choppers, the choppers' skew) are recorded in `doc/records/chop_parts.rst` for an earlier version of the circuit; `make chop-parts` on this one stopped at one case's operating point, which `signoff/pending` lists.
 
 The records in `doc/records/` hold the long runs: `make offset-mc` trimmed 200 samples (seeds 1 to 200) with no failed sample, no clamped code and the model's curve within 0.102 mV of the transistors' in every sample; `make drift` ran 50 samples (seeds 1 to 50), mean 3.26 uV/C. The stretch row offset_drift is printed as unmet in `signoff/pending`: one DAC step is u·2n·UT and grows 45.7 % from -20 C to 85 C, and a step flat enough would take the DAC unit more than 10 % off 0.45 % of its tail over the corners. `doc/records/drift_attempts.rst` holds that analysis and five attempts; the fifth met the row on the schematic but moved the unit 24 % to 32 % at the cold and hot corners.
 
-The drawn input stage has its own configuration, `signoff/input_stage.toml`, of kind analog. In the same CI run it passed drc with no error, its gm bench gave 0.495 %, 0.804 % and 0.26 % at tt, slow_cold and fast_hot on the extracted netlist with the production table's code, and its planted layout fault was caught. Its area is 35,027 um² (287.6 um by 121.8 um). Its lvs item stays open with a reason that starts with 'tool:', because signoff 1.6c refuses the kit's isolbox in a schematic ("neither a defined subcircuit nor a device of the kit") although the kit's ngspice models define it. `make layout` stands in for it: it runs `signoff extract` against the schematic without the two well boxes, which matches every other device and port, and `layout/check_wells.py` checks that each drawn isolbox has the schematic's p-well, ring and substrate nets and size.
+The drawn input stage has its own configuration, `signoff/input_stage.toml`, of kind analog. In the same CI run it passed drc with no error, its gm bench gave 0.494 %, 0.800 % and 0.26 % at tt, slow_cold and fast_hot on the extracted netlist with the production table's code, and its planted layout fault was caught. Its area is 35,027 um² (287.6 um by 121.8 um). Its lvs item stays open with a reason that starts with 'tool:', because signoff 1.6c refuses the kit's isolbox in a schematic ("neither a defined subcircuit nor a device of the kit") although the kit's ngspice models define it. `make layout` stands in for it: it runs `signoff extract` against the schematic without the two well boxes, which matches every other device and port, and `layout/check_wells.py` checks that each drawn isolbox has the schematic's p-well, ring and substrate nets and size.
 
-The amplifier's configuration ended in SIGNOFF PASS, with both of its planted faults caught, and the drawn stage's in SIGNOFF OPEN for the lvs item alone. The whole `.ci/run` took 465 s on 8 cores.
+The amplifier's configuration ended in SIGNOFF PASS, with 32 of 32 items and all four of its planted faults caught, and the drawn stage's in SIGNOFF OPEN for the lvs item alone. The whole `.ci/run` took 19 min 30 s on 8 cores.
 
 The loop bench measures bandwidth and phase margin with the input at 0.5 V, 1.1 V, mid-supply and VDD - 0.5 V, and the rows above hold over that range. Closer to the rails the output saturates into 20 kOhm and 20 pF and the bandwidth falls, so no row is claimed there. `doc/datasheet.rst` is the datasheet, with pins, trim registers, conditions, these results and the plots.
 
@@ -100,13 +100,13 @@ No logic acts during a run: the 13 trim pins are static levels from the host chi
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: bias, input_stage (with follower, steer and trim_dac), summing_stage, output_stage and the top toddle_rail; trim_codes.spice is generated |
+| cells/ | one subcircuit a file: bias, chop_clock, chopper (output and mirror choppers), input_chopper, input_stage (with follower, steer and trim_dac), summing_stage, output_stage and the top toddle_rail; trim_codes.spice is generated |
 | layout/ | the input stage's layout script, the extraction step that puts back the well boxes, the isolbox check, and the single isolated device that was checked first |
-| benches/ | ngspice decks, and the Python command benches gm, offset, model, drift and dac_step (the DAC step at -20 C, 27 C and 85 C in one sample, which no row reads) |
+| benches/ | ngspice decks, and the Python command benches gm, offset, model, drift, chop, chop_drift, dc_path (with the clock_op cases), chop_parts (outside CI) and dac_step (the DAC step at -20 C, 27 C and 85 C in one sample, which no row reads) |
 | toddle_rail/ | the model of errors and noise (`model.py`, its equations in `doc/model.rst`) and the measurement code: raw and table reading, netlist flattening for probes, Gm and code choice, THD, two-point trim, worst-case picks, reading mismatch runs for the records |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | the trim table generator, the crossing corners' configuration and table writer, the record writer behind make offset-mc and make drift, and the datasheet's plots |
+| tools/ | the trim table generator, the crossing corners' configuration and table writer, the residual parts' configuration, the record writer behind make offset-mc and make drift, and the datasheet's plots |
 | doc/ | the datasheet and its generated plots, the model, the design as built, its characterisation, the crossing corners, the design review, the design failures, the records of the long runs and the layout picture |
 
 The Python packages are numpy, scipy and pytest, and matplotlib for the plots. spicelib was tried for raw files, but version 1.6.4 refuses ngspice 45's binary raw files ("This RAW file does not have an axis"), so `toddle_rail/spice_output.py` reads them itself.
