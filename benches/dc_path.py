@@ -100,37 +100,30 @@ def main():
     # as a user's testbench would
     header = header_without_rshunt(corner)
 
-    failures = 0
     if arguments.clock:
-        for name, (chop, pd) in CLOCK_CASES.items():
-            text = f"clock {name}\n{header}\n.include {corner.netlist}\n" + CLOCK % {"chop": chop, "pd": pd}
-            try:
-                log = run(corner.folder, name, text)
-            except SimulationError as error:
-                print(f"{name}: {error}", file=sys.stderr)
-                failures += 1
-                continue
-            if not stopped_phases(log, corner.vdd):
-                print(f"{name}: the operating point is not the stopped state (s, xb high; sb, x low)", file=sys.stderr)
-                failures += 1
-                continue
-            print(f"{name}: op found without rshunt, phases stopped straight", file=sys.stderr)
-        print(f"op_failures = {failures}")
-        return
+        decks = {name: f"clock {name}\n{header}\n.include {corner.netlist}\n" + CLOCK % {"chop": chop, "pd": pd}
+                 for name, (chop, pd) in CLOCK_CASES.items()}
+    else:
+        decks = {name: f"dc path {name}\n{header}\n.include {corner.netlist}\n" + FOLLOWER % {"root": ROOT, "level": level}
+                 for name, level in CASES.items()}
 
-    for name, level in CASES.items():
-        text = f"dc path {name}\n{header}\n.include {corner.netlist}\n" + FOLLOWER % {"root": ROOT, "level": level}
+    failures = 0
+    for name, text in decks.items():
         try:
             log = run(corner.folder, name, text)
         except SimulationError as error:
             print(f"{name}: {error}", file=sys.stderr)
             failures += 1
             continue
-        if not re.search(r"(?m)^v\(out\) = \S+", log) or not re.search(r"(?m)^supply_gain = \S+", log):
+        if arguments.clock and not stopped_phases(log, corner.vdd):
+            print(f"{name}: the operating point is not the stopped state (s, xb high; sb, x low)", file=sys.stderr)
+            failures += 1
+            continue
+        if not arguments.clock and not (re.search(r"(?m)^v\(out\) = \S+", log)
+                                        and re.search(r"(?m)^supply_gain = \S+", log)):
             raise RuntimeError(f"{name}: the log holds no operating point or ac result")
-        print(f"{name}: op and ac found without rshunt", file=sys.stderr)
+        print(f"{name}: op found without rshunt", file=sys.stderr)
     print(f"op_failures = {failures}")
-
 
 if __name__ == "__main__":
     main()
