@@ -61,25 +61,38 @@ drift: venv layout
 chop-parts: venv layout
 	signoff sim tools/chop_parts.toml chop_parts --corner tt --samples 0
 
-# drawn input stage, the single-device cell that first checked the kit's isolbox, and the
-# netlist that the configurations simulate
+# the drawn leaves and the netlists with joined fingers that the configurations simulate; each leaf
+# has its own target, so a fault rebuilds only the leaf that it patches
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-LAYOUT := build/layout/input_stage.gds build/layout/input_stage.extracted.spice
+LEAVES := input_stage
 
-layout: $(LAYOUT)
+.PHONY: $(LEAVES)
 
-build/layout/input_stage.gds: layout/input_stage.py
+layout: $(LEAVES)
+
+$(LEAVES): %: build/layout/%.extracted.spice
+
+build/layout/%.gds: layout/%.py layout/primitives.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE, a Python with the klayout module, is not set" >&2; exit 1; }
-	$(KLAYOUT_PYTHON) layout/input_stage.py
+	$(KLAYOUT_PYTHON) layout/$*.py
+
+build/layout/%.extracted.spice: build/venv/.done build/layout/%.gds layout/extract.py toddle_rail/netlist.py
+	PYTHONPATH=. $(PYTHON) layout/extract.py $*
+
+# the input stage's isolboxes, checked against the schematic before extraction, and the
+# single-device cell that first checked the kit's isolbox
+build/layout/input_stage.extracted.spice: build/venv/.done build/layout/input_stage.gds layout/extract.py \
+		toddle_rail/netlist.py cells/input_stage.spice cells/follower.spice cells/steer.spice \
+		cells/trim_dac.spice layout/check_wells.py build/layout/nmos_iso.gds
+	$(KLAYOUT_PYTHON) layout/check_wells.py build/layout/input_stage.gds cells/input_stage.spice
+	PYTHONPATH=. $(PYTHON) layout/extract.py input_stage
+
+build/layout/nmos_iso.gds: layout/input_stage.py layout/primitives.py
 	$(KLAYOUT_PYTHON) layout/input_stage.py nmos_iso
 
-build/layout/input_stage.extracted.spice: build/venv/.done build/layout/input_stage.gds layout/extract.py layout/check_wells.py $(wildcard cells/*.spice)
-	$(KLAYOUT_PYTHON) layout/check_wells.py build/layout/input_stage.gds cells/input_stage.spice
-	PYTHONPATH=. $(PYTHON) layout/extract.py
-
-# the committed picture of the layout
-picture: build/layout/input_stage.gds
-	$(KLAYOUT_PYTHON) layout/input_stage.py picture
+# the committed pictures of the layouts
+picture: $(foreach leaf,$(LEAVES),build/layout/$(leaf).gds)
+	for leaf in $(LEAVES); do $(KLAYOUT_PYTHON) layout/$$leaf.py picture || exit 1; done
 
 clean:
 	rm -rf build/signoff build/layout build/standin build/extracted build/records

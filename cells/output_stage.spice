@@ -26,9 +26,9 @@ xstack_n2 stackn stackn stack_n_mid vss sg13_hv_nmos w=12u l=2u ng=6
 xstack_n_source stackn pb vdd vdd sg13_hv_pmos w=12u l=4u ng=3    ; 3 uA
 
 * miller compensation
-xcc_p out comp_p cap_cmim w=68.3u l=68.3u    ; 7.0 pF, gates and wiring add about 1.4 pF
+xcc_p comp_p out cap_cmim w=68.3u l=68.3u    ; 7.0 pF, gates and wiring add about 1.4 pF
 xrz_p comp_p gp vss rppd w=1u l=15u          ; 3.9 kohm
-xcc_n out comp_n cap_cmim w=68.3u l=68.3u
+xcc_n comp_n out cap_cmim w=68.3u l=68.3u
 xrz_n comp_n gn vss rppd w=1u l=15u
 
 * power-down pulls, out left high-impedance

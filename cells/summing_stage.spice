@@ -45,11 +45,13 @@ xfloat_n float_drain stackn bottom vss sg13_hv_nmos w=14u l=2u ng=7
 xfloat_cascode top pb float_drain vss sg13_hv_nmos w=14u l=1u ng=7
 
 * wide-swing cascode mirror
-* the cascodes are outside the mirror chopper, so they get four times the unit cascode's area
+* The cascodes sit outside the mirror chopper, so their threshold difference reaches the chopped
+* offset through the mirror's output conductance. At 112 um^2 they gave about 3.8 uV of its spread,
+* so they have 576 um^2 at the same W/L.
 xmirror_in in_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=7    ; 7 uA, unit density
 xmirror_out out_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=7
-xmirror_cascode_in bottom nbc in_source vss sg13_hv_nmos w=56u l=2u ng=7
-xmirror_cascode_out gn nbc out_source vss sg13_hv_nmos w=56u l=2u ng=7
+xmirror_cascode_in bottom nbc in_source vss sg13_hv_nmos w=128u l=4.5u ng=16
+xmirror_cascode_out gn nbc out_source vss sg13_hv_nmos w=128u l=4.5u ng=16
 
 * mirror chopper
 * Both gates stay on bottom, so swapping the drains swaps which device is the diode. Phases go in

@@ -6,48 +6,59 @@ from pathlib import Path
 from toddle_rail.netlist import join_fingers
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["input_stage", "follower", "steer", "trim_dac"]
-STANDIN = ROOT / "build" / "standin"
-OUTPUT = ROOT / "build" / "layout" / "input_stage.extracted.spice"
 WELL = re.compile(r"(?m)^x\S+ .* isolbox .*$")
 
-# the drawn stage's own configuration, read against the copy of the schematic
-CONFIG = """include = "signoff/input_stage.limits.toml"
+# each drawn leaf with the schematic files that its subcircuit reads, and its isolbox count
+LEAVES = {
+    "input_stage": (["input_stage", "follower", "steer", "trim_dac"], 2),
+    "summing_stage": (["summing_stage", "chopper"], 0),
+    "output_stage": (["output_stage"], 0),
+    "bias": (["bias"], 0),
+}
+
+CONFIG = """include = "signoff/{leaf}.limits.toml"
 
 [library]
-cells = ["input_stage"]
-layout = "build/layout/input_stage.gds"
-schematic = "build/standin/{cell}.spice"
+cells = ["{leaf}"]
+layout = "build/layout/{leaf}.gds"
+schematic = "build/standin/{leaf}/{{cell}}.spice"
 parasitics = "c"
 """
 
 
-def main():
-    # Magic extracts no isolbox, so it reads a copy of the schematic without the two well boxes,
-    # and the boxes are put back into its netlist with the sizes and nets of the schematic.
-    STANDIN.mkdir(parents=True, exist_ok=True)
-    schematic = (ROOT / "cells" / "input_stage.spice").read_text()
-    wells = WELL.findall(schematic)
-    if len(wells) != 2:
-        raise SystemExit(f"cells/input_stage.spice holds {len(wells)} isolbox instances, expected 2")
-    for cell in CELLS:
-        (STANDIN / f"{cell}.spice").write_text(WELL.sub("", (ROOT / "cells" / f"{cell}.spice").read_text()))
-    (STANDIN / "input_stage.toml").write_text(CONFIG)
+def main(leaf):
+    # Magic extracts no isolbox, so it reads a copy of the schematic without the well boxes, and
+    # the boxes are put back into its netlist with the sizes and nets of the schematic.
+    files, well_count = LEAVES[leaf]
+    standin = ROOT / "build" / "standin" / leaf
+    standin.mkdir(parents=True, exist_ok=True)
+    wells = WELL.findall((ROOT / "cells" / f"{leaf}.spice").read_text())
+    if len(wells) != well_count:
+        raise SystemExit(f"cells/{leaf}.spice holds {len(wells)} isolbox instances, expected {well_count}")
+    for name in files:
+        (standin / f"{name}.spice").write_text(WELL.sub("", (ROOT / "cells" / f"{name}.spice").read_text()))
+    (standin / f"{leaf}.toml").write_text(CONFIG.format(leaf=leaf))
 
-    done = subprocess.run(["signoff", "extract", "build/standin/input_stage.toml", "input_stage"], cwd=ROOT,
-                          capture_output=True, text=True)
+    config = str((standin / f"{leaf}.toml").relative_to(ROOT))
+    done = subprocess.run(["signoff", "extract", config, leaf], cwd=ROOT, capture_output=True, text=True)
     sys.stderr.write(done.stdout + done.stderr)
-    extracted = ROOT / "build" / "extracted" / "input_stage.spice"
+    extracted = ROOT / "build" / "extracted" / f"{leaf}.spice"
     if done.returncode != 0 or not extracted.exists():
         raise SystemExit(f"signoff extract failed (exit {done.returncode}), no {extracted.relative_to(ROOT)}")
 
     text = extracted.read_text()
-    if text.count(".ends") != 1 or not re.search(r"(?mi)^\.subckt input_stage ", text):
-        raise SystemExit(f"{extracted.relative_to(ROOT)} is not one subcircuit input_stage")
-    text = re.sub(r"(?mi)^\.ends", "\n".join(wells) + "\n.ends", join_fingers(text))
-    OUTPUT.write_text(text)
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: Magic's netlist of the drawn input stage with its {len(wells)} well boxes")
+    if text.count(".ends") != 1 or not re.search(rf"(?mi)^\.subckt {leaf} ", text):
+        raise SystemExit(f"{extracted.relative_to(ROOT)} is not one subcircuit {leaf}")
+    text = join_fingers(text)
+    if wells:
+        text = re.sub(r"(?mi)^\.ends", "\n".join(wells) + "\n.ends", text)
+    output = ROOT / "build" / "layout" / f"{leaf}.extracted.spice"
+    output.write_text(text)
+    print(f"wrote {output.relative_to(ROOT)}: Magic's netlist of the drawn {leaf}, fingers joined"
+          + (f", with its {len(wells)} well boxes" if wells else ""))
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2 or sys.argv[1] not in LEAVES:
+        raise SystemExit(f"usage: extract.py LEAF, one of {', '.join(LEAVES)}")
+    main(sys.argv[1])
