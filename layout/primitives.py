@@ -22,7 +22,8 @@ layout.dbu = 0.001
 layout.technology_name = 'sg13g2'
 LAYERS = {'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'psd': (14, 0), 'nwell': (31, 0), 'tgo': (44, 0),
           'm1': (8, 0), 'via1': (19, 0), 'm2': (10, 0), 'via2': (29, 0), 'm3': (30, 0), 'via3': (49, 0),
-          'm4': (50, 0), 'm1pin': (8, 2), 'm1text': (8, 25), 'm3pin': (30, 2), 'm3text': (30, 25)}
+          'm4': (50, 0), 'via4': (66, 0), 'm5': (67, 0), 'topvia1': (125, 0), 'topmetal1': (126, 0),
+          'm1pin': (8, 2), 'm1text': (8, 25), 'm3pin': (30, 2), 'm3text': (30, 25)}
 L = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
 TRACK = 0.7
