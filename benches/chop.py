@@ -6,6 +6,7 @@ import numpy as np
 
 from benches.offset import TRIM_INSET, production_trim, trim_pins
 from toddle_rail import chop
+from toddle_rail.marks import step_marks
 from toddle_rail.ngspice import Corner, SimulationError, header_at, run
 from toddle_rail.spice_output import read_raw
 
@@ -21,8 +22,6 @@ CHOP_PERIOD = 2 * CLOCK_PERIOD
 PERIODS = 4
 FINAL_PERIODS = 2
 MAX_STEP = 100e-9
-MARKS_BEFORE = 20e-9
-MARKS_AFTER = 100e-9
 SETTLE_TOLERANCE = 10e-6
 SOURCE_RESISTANCE = 1e3
 
@@ -85,23 +84,6 @@ MEASURE = """
 SAVED = "v(inp) v(inn) v(out) v(src) v(drive)"
 
 
-def step_marks(max_step):
-    """A source on no node of the circuit with a corner every tenth of max_step near each clk edge.
-
-    The clock alone, with clk through 1 kohm and 1 pf, stopped on 'timestep too small' at a clk edge
-    at most tolerances and steps, and ran once the step there was limited. Each corner is a breakpoint.
-    """
-    spacing = max_step / 10
-    first = CLOCK_DELAY - MARKS_BEFORE
-    points = [(0.0, 0.0)]
-    for edge in (CLOCK_DELAY, CLOCK_DELAY + CLOCK_HIGH * CLOCK_PERIOD):
-        count = round((MARKS_BEFORE + MARKS_AFTER) / spacing)
-        points += [(edge - MARKS_BEFORE + index * spacing, 1e-3 * (index % 2)) for index in range(count + 1)]
-    points.append((first + CLOCK_PERIOD, 0.0))
-    corners = " ".join(f"{time:.9g} {level:g}" for time, level in points)
-    return f"vmarks marks 0 pwl({corners} r={first:.9g})\nrmarks marks 0 1k"
-
-
 def transients(corner, name, td_code, ts_code, levels, max_step=MAX_STEP, temp=None, tolerance=TOLERANCE,
                netlist=None, top=None, source=SOURCE_RESISTANCE, fallback=True):
     """One chopped transient a level, each in its own deck and raw file, named by the level's index.
@@ -135,7 +117,8 @@ def transient(corner, deck, td_code, ts_code, level, max_step, temp, tolerance, 
     fields = {"root": ROOT, "top": top or ROOT / "cells" / "toddle_rail.spice", "trim_pins": trim_pins(),
               "chop_at": CHOP_AT, "chop_end": CHOP_AT + EDGE, "clock_delay": CLOCK_DELAY, "edge": EDGE,
               "clock_high": CLOCK_HIGH * CLOCK_PERIOD - EDGE, "clock_period": CLOCK_PERIOD, "source": source,
-              "marks": step_marks(max_step), "td_code": td_code, "ts_code": ts_code, "level": level}
+              "marks": step_marks(CLOCK_DELAY, CLOCK_PERIOD, CLOCK_HIGH, max_step), "td_code": td_code,
+              "ts_code": ts_code, "level": level}
     reltol, abstol = TOLERANCES[tolerance]
     steps = "\n".join([f"save {SAVED}", f"tran 10n {stop:g} 0 {max_step:g}", f"write {raw.name} {SAVED}"])
     text = (f"chopped {deck}\n{header_at(corner, temp=temp)}\n.include {netlist or corner.netlist}\n"

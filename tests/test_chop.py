@@ -1,15 +1,21 @@
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches.chop import CLOCK_DELAY, CLOCK_HIGH, CLOCK_PERIOD, MAX_STEP, step_marks
+from benches.chop import CLOCK_DELAY, CLOCK_HIGH, CLOCK_PERIOD, MAX_STEP
 from benches.chop_parts import CASCODES, SKEW, cascode_area, shifted_cascode, skewed_top, wide_switches
 from toddle_rail.checks import MeasurementError
 from toddle_rail.chop import folded_floor, peak_to_peak, period_means, settle_time, window_mean
+from toddle_rail.marks import step_marks
 from toddle_rail.noise import chopped_density, device_totals, instance_path, outside_contributors
 from toddle_rail.spice_output import Plot
+
+ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 50e-6
 
@@ -185,7 +191,7 @@ xmirror_cascode_out gn nbc out_source vss sg13_hv_nmos w=28u l=1u ng=7
 
 
 def test_step_marks_around_each_clk_edge():
-    text = step_marks(MAX_STEP)
+    text = step_marks(CLOCK_DELAY, CLOCK_PERIOD, CLOCK_HIGH, MAX_STEP)
     corners = re.search(r"pwl\((.*) r=(\S+)\)", text)
     numbers = [float(word) for word in corners.group(1).split()]
     times = np.array(numbers[0::2])
@@ -200,6 +206,15 @@ def test_step_marks_around_each_clk_edge():
     assert len(inner) == 2 * 13
     assert np.diff(inner)[:12] == pytest.approx(10e-9)
     assert times[-1] - times[1] == pytest.approx(CLOCK_PERIOD)
+
+
+def test_plain_decks_include_the_generated_marks():
+    done = subprocess.run([sys.executable, "tools/marks.py", "--check"], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)})
+    assert done.returncode == 0, done.stderr
+    for deck in ("pd", "chop_follower"):
+        text = (ROOT / "benches" / f"{deck}.sp").read_text()
+        assert f".include {deck}_marks.spice" in text and "vmarks" not in text
 
 
 def test_wide_switches_copy():

@@ -94,7 +94,7 @@ Every configuration sets the ngspice option `rshunt=1e12`, 1 Tohm from every nod
 
 The specification asks for the latch-up rule LU.b and the wide-line spacing rules of Metal1 to TopMetal2 to be measured by a script of the project's own as well. The sign-off's drc runs the kit's KLayout deck, which holds both, and the project writes no second copy of a check that the sign-off makes.
 
-No logic acts during a run: the 13 trim pins are static levels from the host chip's trim register. The specification's logic parts (a bench around the model, a reset test in Icarus, the OpenROAD flow and a logic fault) therefore do not apply.
+The chopping clock (`cells/chop_clock.spice`) is the one piece of logic, and it acts in every chopped row. It is built at transistor level from sg13_hv devices, because the kit's standard cells are 1.2 V parts: a clk gate, a divide-by-two master-slave flip-flop held in reset while the clock is stopped, and two non-overlapping phases made from long-gate delays. Its transistor benches judge it. chop_clock measures the gap between the phases at every corner (chop_nonoverlap), clock_op solves its stopped state alone without rshunt (clock_op), and the chopped rows run it inside the amplifier. It has no RTL view yet, so it has no bench around a model, no reset test in Icarus and no pass through the OpenROAD flow. The 13 trim pins are static levels from the host chip's trim register.
 
 ## Files
 
