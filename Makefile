@@ -64,7 +64,7 @@ chop-parts: venv layout
 # the drawn leaves and the netlists with joined fingers that the configurations simulate; each leaf
 # has its own target, so a fault rebuilds only the leaf that it patches
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-LEAVES := input_stage
+LEAVES := input_stage output_stage
 
 .PHONY: $(LEAVES)
 
@@ -86,6 +86,10 @@ build/layout/input_stage.extracted.spice: build/venv/.done build/layout/input_st
 		cells/trim_dac.spice layout/check_wells.py build/layout/nmos_iso.gds
 	$(KLAYOUT_PYTHON) layout/check_wells.py build/layout/input_stage.gds cells/input_stage.spice
 	PYTHONPATH=. $(PYTHON) layout/extract.py input_stage
+
+build/layout/output_stage.extracted.spice: build/venv/.done build/layout/output_stage.gds layout/extract.py \
+		toddle_rail/netlist.py cells/output_stage.spice
+	PYTHONPATH=. $(PYTHON) layout/extract.py output_stage
 
 build/layout/nmos_iso.gds: layout/input_stage.py layout/primitives.py
 	$(KLAYOUT_PYTHON) layout/input_stage.py nmos_iso

@@ -249,3 +249,37 @@ def save(cell, name):
     layout.write(f'build/layout/{name}.gds', options)
     box = cell.dbbox()
     print(f'{name}: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2')
+
+
+def stack(cell, x, y, lower, upper):
+    levels = ['m1', 'm2', 'm3', 'm4', 'm5']
+    first, last = levels.index(lower), levels.index(upper)
+    for index in range(first, last):
+        rect(cell, f'via{index + 1}', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # pads of 0.5 um, since a lone 0.3 um pad is under the minimum metal area
+    for level in levels[first:last + 1]:
+        rect(cell, level, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def mim(cell, x, y, side, top_x, bottom_x, toward):
+    pcell(cell, 'cmim', x, y, w=um(side), l=um(side))
+    edge = y - 0.6 if toward < 0 else y + side + 0.6
+    land = grid(edge + 0.9 * toward)
+
+    # top plate out on TopMetal1 to a Metal5 island
+    inner = y + 1.0 if toward < 0 else y + side - 1.0
+    rect(cell, 'topmetal1', top_x - 0.85, inner, top_x + 0.85, land + 0.85 * toward)
+    rect(cell, 'topvia1', top_x - 0.21, land - 0.21, top_x + 0.21, land + 0.21)
+    stack(cell, top_x, land, 'm4', 'm5')
+    rect(cell, 'm5', top_x - 0.4, land - 0.4, top_x + 0.4, land + 0.4)
+
+    # bottom plate out on a Metal5 tab
+    rect(cell, 'm5', bottom_x - 0.4, land + 0.4 * toward, bottom_x + 0.4, edge - 0.3 * toward)
+    stack(cell, bottom_x, land, 'm4', 'm5')
+    return land
+
+
+def resistor(cell, x, y, w, l):
+    pcell(cell, 'rppd', x, y, w=um(w), l=um(l))
+    return grid(x + w / 2), grid(y - 0.28), grid(y + l + 0.28)
