@@ -1,3 +1,5 @@
+.include chopper.spice
+
 .subckt summing_stage vdd vss fp fn gp gn nb nbc pb pbc stackp stackn s sb x xb
 
 * folding sources
@@ -6,8 +8,8 @@
 xsource_bias_casc source_gate nbc source_bias_mid vss sg13_hv_nmos w=4u l=1u
 xsource_bias source_bias_mid nb vss vss sg13_hv_nmos w=4u l=4u
 xsource_diode source_gate source_gate vdd vdd sg13_hv_pmos w=16u l=4u ng=4
-xsource_p fp source_gate vdd vdd sg13_hv_pmos w=192u l=4u ng=48    ; 12 uA, half tail plus 7 uA
-xsource_n fn source_gate vdd vdd sg13_hv_pmos w=192u l=4u ng=48
+xsource_p fp source_gate vdd vdd sg13_hv_pmos w=192u l=4u ng=24    ; 12 uA, half tail plus 7 uA
+xsource_n fn source_gate vdd vdd sg13_hv_pmos w=192u l=4u ng=24    ; 8 um fingers, one row with xsource_p
 
 * output chopper
 * The phases go in as xb, x, sb, s, so these switches overlap through the clock's non-overlap gap
@@ -48,8 +50,8 @@ xfloat_cascode top pb float_drain vss sg13_hv_nmos w=14u l=1u ng=7
 * The cascodes sit outside the mirror chopper, so their threshold difference reaches the chopped
 * offset through the mirror's output conductance. At 112 um^2 they gave about 3.8 uV of its spread,
 * so they have 576 um^2 at the same W/L.
-xmirror_in in_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=7    ; 7 uA, unit density
-xmirror_out out_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=7
+xmirror_in in_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=8    ; 7 uA, unit density
+xmirror_out out_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=8    ; 8 fingers for a common centroid
 xmirror_cascode_in bottom nbc in_source vss sg13_hv_nmos w=128u l=4.5u ng=16
 xmirror_cascode_out gn nbc out_source vss sg13_hv_nmos w=128u l=4.5u ng=16
 

@@ -249,3 +249,124 @@ def save(cell, name):
     layout.write(f'build/layout/{name}.gds', options)
     box = cell.dbbox()
     print(f'{name}: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2')
+
+
+def fingers(floor, x0, base, kind, wf, l, strips, gates, tap_net, bars=None):
+    # One PCell whose every strip and finger carries its own net, so devices can be interleaved or
+    # crossed in one diffusion. Strips on tap_net are tied down to the tap below, and so are the
+    # gates of dummy fingers, which are the fingers that tap_net gates.
+    cell = floor.cell
+    ng = len(gates)
+    pitch = l + 0.38
+    pcell(cell, 'nmosHV' if kind == 'n' else 'pmosHV', x0, base, w=um(wf * ng), l=um(l), ng=ng)
+    xs = [grid(x0 + 0.15 + i * pitch) for i in range(ng + 1)]
+    gate_xs = [grid(x0 + 0.34 + i * pitch) for i in range(ng)]
+    right = grid(x0 + ng * pitch + 0.3)
+    top = grid(base + wf)
+
+    # gate bars, the first pinned on the right and the second on the left
+    bars = bars or [net for net in dict.fromkeys(gates) if net != tap_net]
+    for k, net in enumerate(bars):
+        y = top + 0.54 + 0.8 * k
+        own = [x for x, gate in zip(gate_xs, gates) if gate == net]
+        for x in own:
+            rect(cell, 'poly', x, top, x + l, y + 0.2)
+            contacts(cell, x, y - 0.2, x + l, y + 0.2)
+        pin_x = right + 0.6 if k % 2 == 0 else x0 - 0.6
+        rect(cell, 'm1', min(own[0], pin_x - 0.2), y - 0.15, max(own[-1] + l, pin_x + 0.2), y + 0.15)
+        via(cell, 1, pin_x, y)
+        floor.pin(net, pin_x, y)
+
+    # dummies
+    for i, (x, gate) in enumerate(zip(gate_xs, gates)):
+        if gate == tap_net:
+            rect(cell, 'poly', x, base - 0.65, x + l, base)
+            contacts(cell, x, base - 0.65, x + l, base - 0.35)
+            rect(cell, 'm1', xs[i] - 0.08, base - 1.0, xs[i + 1] + 0.08, base - 0.35)
+
+    # strips
+    via_y = grid(base + wf / 2 if wf < 1 else top - 0.4 if wf < 2 else top - 0.6)
+    for x, net in zip(xs, strips):
+        if net == tap_net:
+            rect(cell, 'm1', x - 0.08, base - 1.0, x + 0.08, base)
+        else:
+            via(cell, 1, x, via_y)
+            floor.pin(net, x, via_y)
+    return right, top + 0.74 + 0.8 * (len(bars) - 1)
+
+
+def strip_row(floor, base, kind, tap_net, devices, x=0.0, gap=GAP):
+    # devices as (finger width, length, strip nets, gate nets), left to right on one tap
+    cell = floor.cell
+    left = x + 1.2
+    x, top = left, base
+    for wf, l, strips, gates, *bars in devices:
+        right, device_top = fingers(floor, x, base, kind, wf, l, strips, gates, tap_net, *bars)
+        top = max(top, device_top)
+        x = right + gap
+    right = x - gap
+    tap(cell, left - 1.35, right, base - 1.6, base - 1.0, kind == 'n')
+    via(cell, 1, left - 1.2, base - 1.3)
+    floor.pin(tap_net, left - 1.2, base - 1.3)
+    if kind == 'p':
+        rect(cell, 'nwell', left - 2.1, base - 2.3, right + 0.8, top + 0.8)
+    rect(cell, 'tgo', left - 2.1, base - 2.3, right + 0.8, top + 0.8)
+    return right + 0.8, top + (0.8 if kind == 'p' else 0.0)
+
+
+def stack(cell, low, high, x, y):
+    # vias from metal low up to metal high at one point
+    for level in range(low, high):
+        rect(cell, f'via{level}', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for level in range(low, high + 1):
+        rect(cell, f'm{level}', x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def mim(floor, x, y, size, top_net, bottom_net):
+    # A square cmim pinned on Metal2: the bottom plate at its upper left corner, and the top plate
+    # through TopMetal1 and a Metal5 island right of the plate. Returns its outline.
+    cell = floor.cell
+    pcell(cell, 'cmim', x, y, w=um(size), l=um(size))
+    corner_x, corner_y = x - 0.3, y + size + 0.3
+    stack(cell, 2, 5, corner_x, corner_y)
+    floor.pin(bottom_net, corner_x, corner_y)
+
+    island_x, island_y = x + size + 1.6, y + size - 1.5
+    rect(cell, 'topmetal1', x + size - 1.5, island_y - 0.82, island_x + 0.82, island_y + 0.82)
+    rect(cell, 'topvia1', island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
+    rect(cell, 'm5', island_x - 0.4, island_y - 0.4, island_x + 0.4, island_y + 0.4)
+    stack(cell, 2, 5, island_x, island_y)
+    floor.pin(top_net, island_x, island_y)
+    return x - 0.6, y - 0.6, island_x + 0.82, y + size + 0.6
+
+
+def rppd_string(floor, x0, y0, w, length, count, start, end, dummy_net, pitch=0.9):
+    # count straight rppd segments along x, stacked upwards and joined end to end on Metal1, between
+    # two dummy segments tied to dummy_net; start is the left head of the lowest segment
+    cell = floor.cell
+    ys = [grid(y0 + i * pitch) for i in range(count + 2)]
+    master = layout.create_cell('rppd', 'SG13_dev', {'w': um(w), 'l': um(length)})
+    for y in ys:
+        cell.insert(db.DCellInstArray(master.cell_index(), db.DTrans(db.DTrans.R90, grid(x0 + length), y)))
+
+    # pSD and EXTBlock in one piece, since the segments' own leave gaps under the rules' spacing
+    outline = (x0 - 0.61, ys[0] - 0.18, x0 + length + 0.61, ys[-1] + w + 0.18)
+    rect(cell, 'psd', *outline)
+    cell.shapes(layout.layer(111, 0)).insert(db.DBox(*outline))
+    left, right = x0 - 0.28, x0 + length + 0.28
+
+    # joins, alternately on the right and the left
+    for j in range(1, count):
+        x = right if j % 2 else left
+        rect(cell, 'm1', x - 0.15, ys[j] + 0.02, x + 0.15, ys[j + 1] + w - 0.02)
+
+    # pins, each head taken out sideways to a column of its own
+    heads = [(start, left, ys[1], -1.0), (end, right, ys[count], 1.0) if count % 2 else (end, left, ys[count], -2.8)]
+    for y, offset in ((ys[0], 1.6), (ys[-1], 2.2)):
+        heads += [(dummy_net, left, y, -offset), (dummy_net, right, y, offset)]
+    for net, x, y, offset in heads:
+        pin_x = x + offset
+        rect(cell, 'm1', min(x, pin_x) - 0.15, y + w / 2 - 0.15, max(x, pin_x) + 0.15, y + w / 2 + 0.15)
+        via(cell, 1, pin_x, y + w / 2)
+        floor.pin(net, pin_x, y + w / 2)
+    return x0 - 3.1, ys[0] - 0.2, x0 + length + 2.5, ys[-1] + w + 0.2
