@@ -1,6 +1,6 @@
 import sys
 
-from primitives import Floor, layout, mim, picture, rect, resistor, row, save, stack, via
+from primitives import Floor, grid, layout, pcell, picture, rect, resistor, row, save, stack, um, via
 
 PORTS = ['vdd', 'vss', 'gp', 'gn', 'out', 'nb', 'pb', 'stackp', 'stackn', 'pd']
 
@@ -8,6 +8,24 @@ SUPPLIES = {'vdd', 'vss'}
 
 MIM_SIDE = 68.3
 RESISTOR_X = 64.0
+
+
+def miller_mim(cell, x, y, side, top_x, bottom_x, toward):
+    pcell(cell, 'cmim', x, y, w=um(side), l=um(side))
+    edge = y - 0.6 if toward < 0 else y + side + 0.6
+    land = grid(edge + 0.9 * toward)
+
+    # top plate out on TopMetal1 to a Metal5 island
+    inner = y + 1.0 if toward < 0 else y + side - 1.0
+    rect(cell, 'topmetal1', top_x - 0.85, inner, top_x + 0.85, land + 0.85 * toward)
+    rect(cell, 'topvia1', top_x - 0.21, land - 0.21, top_x + 0.21, land + 0.21)
+    stack(cell, 4, 5, top_x, land)
+    rect(cell, 'm5', top_x - 0.4, land - 0.4, top_x + 0.4, land + 0.4)
+
+    # bottom plate out on a Metal5 tab
+    rect(cell, 'm5', bottom_x - 0.4, land + 0.4 * toward, bottom_x + 0.4, edge - 0.3 * toward)
+    stack(cell, 4, 5, bottom_x, land)
+    return land
 
 
 def output_stage():
@@ -53,9 +71,9 @@ def draw_stage(floor):
     ]
 
     # n-side miller capacitor, its top plate straight into rz_n
-    land_n = mim(cell, -0.3, 0.6, MIM_SIDE, top_x=RESISTOR_X, bottom_x=out_x, toward=1)
+    land_n = miller_mim(cell, -0.3, 0.6, MIM_SIDE, top_x=RESISTOR_X, bottom_x=out_x, toward=1)
     x, low, high = resistor(cell, RESISTOR_X - 0.5, land_n + 0.28, 1.0, 15.0)
-    stack(cell, x, low, 'm1', 'm4')
+    stack(cell, 1, 4, x, low)
 
     # control pair with the second stack diodes, then the output devices with the first
     base = land_n + 3.0
@@ -76,12 +94,12 @@ def draw_stage(floor):
     base = floor.close_channel(top) + 3.0
     if high < base - 3.5:
         raise ValueError('rz_p ends inside the channel below it')
-    stack(cell, x, high, 'm1', 'm4')
+    stack(cell, 1, 4, x, high)
     top = row(floor, base, 'p', [('vdd', pulls_p + [control_p, stack_p2], True)])
 
     # p-side miller capacitor, mirrored
     land_p = floor.close_channel(top) + 0.6
-    mim(cell, -0.3, land_p + 1.5, MIM_SIDE, top_x=RESISTOR_X, bottom_x=out_x, toward=-1)
+    miller_mim(cell, -0.3, land_p + 1.5, MIM_SIDE, top_x=RESISTOR_X, bottom_x=out_x, toward=-1)
     rect(cell, 'm4', x - 0.15, high, x + 0.15, land_p)
 
     # out's trunk carried on to both bottom plates
