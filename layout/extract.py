@@ -3,7 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from toddle_rail.netlist import join_fingers
+from toddle_rail.netlist import join_fingers, name_devices
 
 ROOT = Path(__file__).resolve().parent.parent
 WELL = re.compile(r"(?m)^x\S+ .* isolbox .*$")
@@ -49,12 +49,14 @@ def main(leaf):
     text = extracted.read_text()
     if text.count(".ends") != 1 or not re.search(rf"(?mi)^\.subckt {leaf} ", text):
         raise SystemExit(f"{extracted.relative_to(ROOT)} is not one subcircuit {leaf}")
-    text = join_fingers(text)
+    # fingers joined, and each device named as in the schematic, for probes and the noise post
+    schematic = "\n".join((standin / f"{name}.spice").read_text() for name in files)
+    text = name_devices(join_fingers(text), schematic, leaf)
     if wells:
         text = re.sub(r"(?mi)^\.ends", "\n".join(wells) + "\n.ends", text)
     output = ROOT / "build" / "layout" / f"{leaf}.extracted.spice"
     output.write_text(text)
-    print(f"wrote {output.relative_to(ROOT)}: Magic's netlist of the drawn {leaf}, fingers joined"
+    print(f"wrote {output.relative_to(ROOT)}: Magic's netlist of the drawn {leaf}, fingers joined and devices named"
           + (f", with its {len(wells)} well boxes" if wells else ""))
 
 

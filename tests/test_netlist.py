@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from toddle_rail.netlist import NetlistError, current, flatten, join_fingers, value, widest_group
+from toddle_rail.netlist import NetlistError, current, flatten, join_fingers, name_devices, value, widest_group
 
 CASES = Path(__file__).parent / "cases"
 
@@ -106,3 +106,49 @@ def test_fingers_of_another_width_stay_apart():
     devices = {line.split()[0]: line for line in join_fingers(text).splitlines() if line.startswith("X")}
     assert "ng=2" in devices["X0"] and "w=8e-06" in devices["X0"]
     assert "ng=1" in devices["X2"] and "w=8e-06" in devices["X2"]
+
+
+NAMED_SCHEMATIC = """.subckt cell vdd vss a b s
+xload a s vdd vdd sg13_hv_pmos w=10u l=1u ng=2
+xswitch vdd vss a b s pass
+.ends
+.subckt pass vdd vss p q g
+xnarrow p g q vss sg13_hv_nmos w=1u l=0.45u
+xwide q g p vss sg13_hv_nmos w=4u l=0.45u
+.ends
+"""
+
+NAMED_EXTRACTED = """.subckt cell vdd vss a b s
+X3 vdd s a vdd sg13_hv_pmos w=10u l=1u ng=2
+X1 a s b vss sg13_hv_nmos w=3.9u l=0.45u ng=4
+X2 b s a vss sg13_hv_nmos w=1u l=0.45u ng=1
+X4 vdd vdd vdd vdd sg13_hv_pmos w=5u l=1u ng=1
+C1 a vss 1f
+.ends
+"""
+
+
+def test_devices_take_the_schematic_names():
+    named = name_devices(NAMED_EXTRACTED, NAMED_SCHEMATIC, "cell").splitlines()
+    assert named[1].startswith("xload vdd s a vdd")
+    assert named[2].startswith("xswitch_xwide a s b vss") and "w=3.9u" in named[2]
+    assert named[3].startswith("xswitch_xnarrow b s a vss")
+    assert named[4].startswith("X4 ") and named[5] == "C1 a vss 1f"
+
+
+def test_naming_needs_the_schematic_cell():
+    with pytest.raises(NetlistError):
+        name_devices(NAMED_EXTRACTED, NAMED_SCHEMATIC, "other")
+
+
+def test_subcircuit_parameters_reach_the_devices():
+    text = """.subckt top a b
+xone a b pair wn=3u
+xtwo a b pair
+.ends
+.subckt pair p q wn=10u
+xleft p q p p sg13_hv_nmos w={wn} l=1u
+.ends
+"""
+    widths = {device.path: device.width for device in flatten(text, "top")}
+    assert widths == {("xone", "xleft"): pytest.approx(3e-6), ("xtwo", "xleft"): pytest.approx(10e-6)}

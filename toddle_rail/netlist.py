@@ -61,7 +61,8 @@ def subcircuits(text):
         if keyword == ".subckt":
             name = words[1].lower()
             ports = [word.lower() for word in words[2:] if "=" not in word]
-            found[name] = (ports, [])
+            defaults = dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+            found[name] = (ports, [], defaults)
         elif keyword == ".ends":
             name = None
         elif name and keyword.startswith("x"):
@@ -78,15 +79,16 @@ def flatten(text, top, kit_cells=("sg13_hv_nmos", "sg13_hv_pmos")):
     if top.lower() not in cells:
         raise NetlistError(f"no subcircuit {top!r} in the netlist")
     devices = []
-    _flatten(cells, top.lower(), {}, (), "", kit_cells, devices)
+    _flatten(cells, top.lower(), {}, (), "", kit_cells, devices, cells[top.lower()][2])
     return devices
 
 
-def _flatten(cells, name, mapping, path, prefix, kit_cells, devices):
-    ports, instances = cells[name]
+def _flatten(cells, name, mapping, path, prefix, kit_cells, devices, known):
+    ports, instances, _ = cells[name]
     for words in instances:
         positional = [word.lower() for word in words[1:] if "=" not in word]
-        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        parameters = {key: re.sub(r"\{(\w+)\}", lambda found: known.get(found.group(1), found.group(0)), text)
+                      for key, text in (word.lower().split("=", 1) for word in words[1:] if "=" in word)}
         cell, nets = positional[-1], [mapping.get(net, prefix + net if net not in ("0",) else net) for net in positional[:-1]]
         instance = words[0].lower()
 
@@ -97,7 +99,8 @@ def _flatten(cells, name, mapping, path, prefix, kit_cells, devices):
             inner_ports = cells[cell][0]
             if len(inner_ports) != len(nets):
                 raise NetlistError(f"{instance} gives {len(nets)} nets to {cell}, which has {len(inner_ports)} ports")
-            _flatten(cells, cell, dict(zip(inner_ports, nets)), path + (instance,), prefix + instance + "_", kit_cells, devices)
+            _flatten(cells, cell, dict(zip(inner_ports, nets)), path + (instance,), prefix + instance + "_", kit_cells, devices,
+                     {**cells[cell][2], **parameters})
 
 
 def widest_group(devices, cell, **terminals):
@@ -171,4 +174,33 @@ def join_fingers(text, cells=("sg13_hv_nmos", "sg13_hv_pmos")):
         lines.append(f"{device['name']} {drain} {gate} {source} {body} {cell} w={device['w']:.6g} l={length} "
                      f"ng={device['fingers']} ad={ad:.6g} pd={pd:.6g} as={as_:.6g} ps={ps:.6g}{others}")
     lines += [line for line in kept if line.lower().startswith(".ends")]
+    return "\n".join(lines) + "\n"
+
+
+def name_devices(text, schematic, top, cells=("sg13_hv_nmos", "sg13_hv_pmos")):
+    """A flat extracted netlist of top whose transistors carry the names of the schematic's devices.
+
+    An extracted device takes the name of the schematic device of the same cell on the same gate, body
+    and pair of diffusion nets, its instance path joined by underscores as the extractor joins net
+    names (xchop_out/xstraight_an becomes xchop_out_xstraight_an). Where several match, the closest
+    width wins. Devices with no match, such as dummies, keep their extracted names.
+    """
+    free = {}
+    for device in flatten(schematic, top, cells):
+        key = (device.cell, device.nets["g"], device.nets["b"], *sorted((device.nets["d"], device.nets["s"])))
+        free.setdefault(key, []).append(device)
+
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        if words and words[0][0].lower() == "x" and len(positional) == 5 and positional[4] in cells:
+            drain, gate, source, body, cell = positional
+            candidates = free.get((cell, gate, body, *sorted((drain, source))), [])
+            if candidates:
+                width = value(dict(word.lower().split("=", 1) for word in words[1:] if "=" in word).get("w", "0"))
+                chosen = min(candidates, key=lambda device: abs(device.width - width))
+                candidates.remove(chosen)
+                line = " ".join(["_".join(chosen.path), *words[1:]])
+        lines.append(line)
     return "\n".join(lines) + "\n"
