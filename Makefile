@@ -64,7 +64,7 @@ chop-parts: venv layout
 # the drawn leaves and the netlists with joined fingers that the configurations simulate; each leaf
 # has its own target, so a fault rebuilds only the leaf that it patches
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-LEAVES := input_stage
+LEAVES := input_stage bias
 
 .PHONY: $(LEAVES)
 
@@ -89,6 +89,10 @@ build/layout/input_stage.extracted.spice: build/venv/.done build/layout/input_st
 
 build/layout/nmos_iso.gds: layout/input_stage.py layout/primitives.py
 	$(KLAYOUT_PYTHON) layout/input_stage.py nmos_iso
+
+build/layout/bias.extracted.spice: build/venv/.done build/layout/bias.gds layout/extract.py toddle_rail/netlist.py \
+		cells/bias.spice
+	PYTHONPATH=. $(PYTHON) layout/extract.py bias
 
 # the committed pictures of the layouts
 picture: $(foreach leaf,$(LEAVES),build/layout/$(leaf).gds)

@@ -24,9 +24,11 @@ xp_pbc pbc pbc p_pbc_src vdd sg13_hv_pmos w=4u l=1u
 xrp_pbc vdd p_pbc_src vss rppd w=0.5u l=575u
 
 * crossover string, 4 uA
+* The layout draws every segment from one 34 um unit, which keeps the steps in ratio. The base is
+* therefore 13 units (442 um).
 xp_xo p_xo_mid pb vdd vdd sg13_hv_pmos w=16u l=4u ng=4
 xp_xo_casc vxo pbc p_xo_mid vdd sg13_hv_pmos w=16u l=1u ng=4
-xrxo_base vxo xo_a vss rppd w=0.5u l=440u    ; code 7, the lowest vxo
+xrxo_base vxo xo_a vss rppd w=0.5u l=442u    ; code 7, the lowest vxo
 xrxo_4 xo_a xo_b vss rppd w=0.5u l=136u
 xrxo_2 xo_b xo_c vss rppd w=0.5u l=68u
 xrxo_1 xo_c vss vss rppd w=0.5u l=34u    ; about 70 mV a code, a spare code past each rppd corner

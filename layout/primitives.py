@@ -231,7 +231,7 @@ def row(floor, base, kind, groups):
     return row_top + (0.8 if kind == 'p' else 0.0)
 
 
-def picture(gds, png):
+def picture(gds, png, width=1400):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds, True)
@@ -239,7 +239,7 @@ def picture(gds, png):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    view.save_image(png, 1400, int(1400 * box.height() / box.width()) + 40)
+    view.save_image(png, width, int(width * box.height() / box.width()) + 40)
 
 
 def save(cell, name):
@@ -249,3 +249,65 @@ def save(cell, name):
     layout.write(f'build/layout/{name}.gds', options)
     box = cell.dbbox()
     print(f'{name}: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2')
+
+
+def rppd_row(floor, x, base, strings, pitch=1.4):
+    # each string is (segment lengths, [net, count, net, count, ..., net]); a lone net is a dummy
+    # segment with both heads on that net
+    cell = floor.cell
+    top = base
+    for lengths, nodes in strings:
+        count = sum(nodes[1::2])
+        lengths = lengths if isinstance(lengths, list) else [lengths] * max(count, 1)
+        xs = [grid(x + i * pitch) for i in range(len(lengths))]
+        heads = [(grid(base - 0.28), grid(base + length + 0.28)) for length in lengths]
+        for xi, length in zip(xs, lengths):
+            pcell(cell, 'rppd', xi, base, w='0.5u', l=um(length), b=0)
+            top = max(top, base + length + 0.43)
+
+        # dummy: both heads to one net
+        if count == 0:
+            for y in heads[0]:
+                via(cell, 1, xs[0] + 0.25, y)
+            rect(cell, 'm2', xs[0] + 0.1, heads[0][0] - 0.15, xs[0] + 0.4, heads[0][1] + 0.15)
+            floor.pin(nodes[0], xs[0] + 0.25, heads[0][1])
+            x = xs[0] + pitch
+            continue
+
+        # heads joined in turn at the top and at the bottom
+        for i in range(count - 1):
+            side = 1 if i % 2 == 0 else 0
+            y = heads[i][side]
+            if heads[i + 1][side] != y:
+                raise ValueError(f'segments {i} and {i + 1} of the {nodes[0]} string end at different heights')
+            rect(cell, 'm1', xs[i] + 0.02, y - 0.15, xs[i + 1] + 0.48, y + 0.15)
+
+        # taps at the string's ends and between its resistors
+        done = 0
+        for net, segments in zip(nodes[0::2], [0] + nodes[1::2]):
+            done += segments
+            i = max(done - 1, 0)
+            y = heads[i][done % 2]
+            via(cell, 1, xs[i] + 0.25, y)
+            floor.pin(net, xs[i] + 0.25, y)
+        x = xs[-1] + pitch
+    return grid(x - pitch + 0.7), top
+
+
+def via4(cell, x, y):
+    rect(cell, 'via4', x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, 'm4', x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, 'm5', x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def mim(cell, x, y, side, landing):
+    # cap_cmim with its corner at (x, y), and TopMetal1 from the top plate to a TopVia1 and Metal4 pad
+    # at the landing; the landing's Metal5 keeps its spacing to the plate from 1.6 um outside the MIM
+    pcell(cell, 'cmim', x, y, w=um(side), l=um(side))
+    lx, ly = landing
+    px = min(max(lx, x + 0.33), x + side - 0.33)
+    py = min(max(ly, y + 0.33), y + side - 0.33)
+    rect(cell, 'topmetal1', min(lx, px) - 0.82, min(ly, py) - 0.82, max(lx, px) + 0.82, max(ly, py) + 0.82)
+    rect(cell, 'topvia1', lx - 0.21, ly - 0.21, lx + 0.21, ly + 0.21)
+    rect(cell, 'm5', lx - 0.31, ly - 0.31, lx + 0.31, ly + 0.31)
+    via4(cell, lx, ly)
