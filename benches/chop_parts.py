@@ -48,16 +48,24 @@ def subcircuit_end(text, name, lines, where):
     return text[:end.start()] + "\n".join(lines + [end.group(0)]) + text[end.end():]
 
 
-def wide_switches(netlist):
-    def widen(line):
-        width = re.search(r"\bwp=([0-9.]+)u\b", line.group(0))
-        fingers = re.search(r"\bngp=(\d+)\b", line.group(0))
-        if not width or not fingers:
-            raise SimulationError(f"the output chopper gives no wp and ngp: {line.group(0)}")
-        text = line.group(0).replace(width.group(0), f"wp={float(width.group(1)) * WIDEN:g}u")
-        return text.replace(fingers.group(0), f"ngp={int(fingers.group(1)) * WIDEN}")
+def widened(line, width_key, fingers_key):
+    width = re.search(rf"\b{width_key}=([0-9.]+)u\b", line)
+    fingers = re.search(rf"\b{fingers_key}=(\d+)\b", line)
+    if not width or not fingers:
+        raise SimulationError(f"the output chopper gives no {width_key} and {fingers_key}: {line}")
+    text = line.replace(width.group(0), f"{width_key}={float(width.group(1)) * WIDEN:g}u")
+    return text.replace(fingers.group(0), f"{fingers_key}={int(fingers.group(1)) * WIDEN}")
 
-    return replace_line(netlist, r"^xchop_out\s.*$", widen, "the netlist")
+
+def wide_switches(netlist):
+    """The output chopper's pmos switches WIDEN times wider, on its instance in a schematic or on the four
+    devices that an extracted summing stage names xchop_out_*p."""
+    if re.search(r"^xchop_out\s", netlist, re.M):
+        return replace_line(netlist, r"^xchop_out\s.*$", lambda line: widened(line.group(0), "wp", "ngp"), "the netlist")
+    pattern = re.compile(r"^xchop_out_x(straight|cross)_[ab]p\s.*$", re.M)
+    if len(pattern.findall(netlist)) != 4:
+        raise SimulationError("the netlist has neither xchop_out nor its four extracted pmos switches")
+    return pattern.sub(lambda line: widened(line.group(0), "w", "ng"), netlist)
 
 
 def cascode_area(netlist, instance):
@@ -83,7 +91,8 @@ def shifted_cascode(netlist, instance):
 def skewed_top(delay, vdd):
     """The top cell with the input chopper's phases redrawn by ideal bridges after delay.
 
-    The bridges' edges are 2 ns ramps, so the skew is read against a copy with a 1 ps delay.
+    The bridges' edges are 2 ns ramps, and s and xb follow sb and x, so the skew is read against a copy
+    with a 1 ps delay.
     """
     top = (ROOT / "cells" / "toddle_rail.spice").read_text()
     top = replace_line(top, r"^xchop_in\s.*$",
@@ -91,11 +100,15 @@ def skewed_top(delay, vdd):
                                            + r" \1", line.group(0)), "cells/toddle_rail.spice")
     if " s_input " not in top:
         raise SimulationError("the input chopper's phases are not s sb x xb")
+    # XSPICE's digital nodes start at zero, which held all four phases low at the operating point,
+    # so both pmos pairs of the input chopper shorted the pins and the point failed. s and xb are
+    # taken inverted from sb and x, so the phases stand straight there as the stopped clock sets them.
     lines = []
-    for phase in PHASES:
+    for phase in ("sb", "x"):
         lines += [f"askew_in_{phase} [{phase}] [{phase}_sensed] skew_sense",
-                  f"askew_{phase} {phase}_sensed {phase}_delayed skew_delay",
-                  f"askew_out_{phase} [{phase}_delayed] [{phase}_input] skew_drive"]
+                  f"askew_{phase} {phase}_sensed {phase}_delayed skew_delay"]
+    for phase, source in (("s", "~sb"), ("sb", "sb"), ("x", "x"), ("xb", "~x")):
+        lines.append(f"askew_out_{phase} [{source}_delayed] [{phase}_input] skew_drive")
     lines += [f".model skew_sense adc_bridge(in_low={0.45 * vdd:g} in_high={0.55 * vdd:g})",
               f".model skew_delay d_buffer(rise_delay={delay:g} fall_delay={delay:g})",
               f".model skew_drive dac_bridge(out_low=0 out_high={vdd:g} t_rise={SKEW_EDGE:g} t_fall={SKEW_EDGE:g})"]

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from toddle_rail.noise import (CHOP_HZ, HIGHEST_HZ, INSIDE_BLOCKS, INSIDE_SUMMING, chopped_density, device_totals,
-                               inside, instance_path, outside_contributors)
+                               inside, instance_path, outside_contributors, summing_device)
 from toddle_rail.spice_output import read_raw
 
 FREQUENCY = 10e3
@@ -38,7 +38,8 @@ for name in ranked[:SHOWN]:
 
 # every instance named inside must be found, so that a renamed device fails here
 found = {instance_path(name)[1:3] for name in device_totals(plot.names) if len(instance_path(name)) > 2}
-missing = [name for name in INSIDE_SUMMING if ("xsumming", name) not in found]
+missing = [name for name in INSIDE_SUMMING if ("xsumming", name) not in {(block, summing_device(device))
+                                                                         for block, device in found}]
 missing += [name for name in INSIDE_BLOCKS if not any(path[0] == name for path in found)]
 if missing:
     raise SystemExit(f"{folder / 'noise_worst.raw'}: no noise from {', '.join(sorted(missing))}")

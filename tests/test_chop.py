@@ -12,7 +12,7 @@ from benches.chop_parts import CASCODES, SKEW, cascode_area, shifted_cascode, sk
 from toddle_rail.checks import MeasurementError
 from toddle_rail.chop import folded_floor, peak_to_peak, period_means, settle_time, window_mean
 from toddle_rail.marks import step_marks
-from toddle_rail.noise import chopped_density, device_totals, instance_path, outside_contributors
+from toddle_rail.noise import chopped_density, device_totals, inside, instance_path, outside_contributors
 from toddle_rail.spice_output import Plot
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -223,6 +223,16 @@ def test_wide_switches_copy():
     assert wide.replace("wp=400u ngp=40", "wp=40u ngp=4") == SUMMING
 
 
+def test_wide_switches_of_an_extracted_chopper():
+    switches = "".join(f"xchop_out_x{kind}_{side}p a g b vdd sg13_hv_pmos w=20u l=0.4u ng=2 ad=1p\n"
+                       for kind in ("straight", "cross") for side in "ab")
+    extracted = switches + "xchop_out_xstraight_an a g b vss sg13_hv_nmos w=0.3u l=0.45u ng=1\n"
+    wide = wide_switches(extracted)
+    assert wide.count("w=200u l=0.4u ng=20 ad=1p") == 4 and "w=0.3u l=0.45u ng=1" in wide
+    with pytest.raises(MeasurementError):
+        wide_switches(switches.replace("xchop_out_xcross_bp", "x9"))
+
+
 def test_shifted_cascode_copies():
     shifted = shifted_cascode(SUMMING, "xcascode_p")
     assert "xcascode_p gp pbc_shifted cascode_source_p vdd" in shifted
@@ -260,6 +270,17 @@ def test_skewed_top_moves_only_the_input_chopper():
     assert re.search(r"(?m)^xchop_in .* s_input sb_input x_input xb_input input_chopper$", top)
     assert re.search(r"(?m)^xsumming .* s sb x xb summing_stage$", top)
     assert top.rstrip().endswith(".ends")
-    assert len(re.findall(r"(?m)^askew_", top)) == 12
+    assert len(re.findall(r"(?m)^askew_", top)) == 8
+    assert "askew_out_s [~sb_delayed] [s_input] skew_drive" in top
+    assert "askew_out_xb [~x_delayed] [xb_input] skew_drive" in top
     assert "d_buffer(rise_delay=5e-09 fall_delay=5e-09)" in top
     assert "dac_bridge(out_low=0 out_high=3.3 " in top
+
+
+def test_inside_the_choppers_by_schematic_or_extracted_name():
+    assert inside(("xdut", "xsumming", "xchop_out", "xstraight_an"))
+    assert inside(("xdut", "xsumming", "xchop_out_xstraight_an"))
+    assert inside(("xdut", "xsumming", "xsource_p")) and inside(("xdut", "xinput", "x12"))
+    assert not inside(("xdut", "xsumming", "xsource_pb"))
+    assert not inside(("xdut", "xsumming", "xcascode_p")) and not inside(("xdut", "xsumming", "x40"))
+    assert not inside(("xdut", "xoutput", "xout_p")) and not inside(("xsumming", "xsource_p"))

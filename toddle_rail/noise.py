@@ -31,11 +31,19 @@ def instance_path(name):
     return tuple(name[len("onoise_"):].split(".")[1:-1])
 
 
+def summing_device(name):
+    """The summing stage's own device that an instance name stands for, or None.
+
+    An extracted leaf names a device inside a subcircuit by its joined path (xchop_out_xstraight_an).
+    """
+    return next((device for device in INSIDE_SUMMING if name == device or name.startswith(device + "_")), None)
+
+
 def inside(path):
     """Whether a device of the follower bench's instance xdut sits inside the choppers."""
     if len(path) < 2 or path[0] != "xdut":
         return False
-    return path[1] in INSIDE_BLOCKS or (path[1] == "xsumming" and len(path) > 2 and path[2] in INSIDE_SUMMING)
+    return path[1] in INSIDE_BLOCKS or (path[1] == "xsumming" and len(path) > 2 and summing_device(path[2]) is not None)
 
 
 def input_powers(plot, inside):
