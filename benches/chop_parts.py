@@ -6,6 +6,7 @@ from pathlib import Path
 
 from benches.chop import transients
 from benches.offset import TRIM_INSET, production_trim
+from toddle_rail.netlist import value
 from toddle_rail.ngspice import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,11 +50,11 @@ def subcircuit_end(text, name, lines, where):
 
 
 def widened(line, width_key, fingers_key):
-    width = re.search(rf"\b{width_key}=([0-9.]+)u\b", line)
+    width = re.search(rf"\b{width_key}=(\S+)", line)
     fingers = re.search(rf"\b{fingers_key}=(\d+)\b", line)
     if not width or not fingers:
         raise SimulationError(f"the output chopper gives no {width_key} and {fingers_key}: {line}")
-    text = line.replace(width.group(0), f"{width_key}={float(width.group(1)) * WIDEN:g}u")
+    text = line.replace(width.group(0), f"{width_key}={value(width.group(1)) * WIDEN * 1e6:g}u")
     return text.replace(fingers.group(0), f"{fingers_key}={int(fingers.group(1)) * WIDEN}")
 
 
@@ -72,10 +73,10 @@ def cascode_area(netlist, instance):
     line = re.search(rf"^{instance}\s.*$", netlist, re.M)
     if not line:
         raise SimulationError(f"the netlist has no {instance}")
-    size = {key: float(value) for key, value in re.findall(r"\b([wl])=([0-9.]+)u\b", line.group(0))}
+    size = {key: value(text) for key, text in re.findall(r"\b([wl])=(\S+)", line.group(0))}
     if set(size) != {"w", "l"}:
         raise SimulationError(f"no w and l in {line.group(0)}")
-    return size["w"] * size["l"] * 1e-12
+    return size["w"] * size["l"]
 
 
 def shifted_cascode(netlist, instance):

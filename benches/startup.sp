@@ -2,7 +2,8 @@ toddle-rail start-up with the supply ramp
 .include ../cells/toddle_rail.spice
 .include ../cells/trim_codes.spice
 
-* cases 0 to 2 ramp in 1 us with the input at 0.2 v, mid-supply and vdd - 0.2 v; case 3 ramps in 10 us at mid-supply
+* cases 0 to 2 ramp in 1 us with the input at 0.2 v, mid-supply and vdd - 0.2 v; case 3 ramps in 10 us
+* and case 4 in 1 ms, as a wearable's regulator can, both at mid-supply
 .param ramp=1u level=0.2
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vsupply supply 0 {vdd}
@@ -38,7 +39,7 @@ let target = 0
 op
 let full = v(supply)
 setplot const
-foreach case 0 1 2 3
+foreach case 0 1 2 3 4
   let ramp_now = 1e-6
   let target = 0.2
   if $case = 1
@@ -51,16 +52,27 @@ foreach case 0 1 2 3
     let ramp_now = 10e-6
     let target = full/2
   end
+  if $case = 4
+    let ramp_now = 1e-3
+    let target = full/2
+  end
+  let stop = ramp_now + 100e-6
+  let window = stop - 10e-6
   alterparam ramp=$&ramp_now
   alterparam level=$&target
   reset
   save v(out) v(inp)
 
-  * a 20 ns step limit carries the well boxes' diode model through the ramp at sf, 3.0 V, -20 C
-  tran 0.05u 100u 0 0.02u uic
+  * a 20 ns step limit carries the well boxes' diode model through the fast ramps at sf, 3.0 V,
+  * -20 C; the slow ramp starts from the operating point at zero supply, as a user's deck must
+  if $case = 4
+    tran 0.05u $&stop 0 0.2u
+  else
+    tran 0.05u $&stop 0 0.02u uic
+  end
   let error = abs(v(out)-v(inp))
   meas tran last_out when error=0.01 cross=last
-  meas tran final_error_v max error from=90u to=100u
+  meas tran final_error_v max error from=$&window to=$&stop
   let settle = (last_out - ramp_now)*1e6
   if settle < 0
     let settle = 0

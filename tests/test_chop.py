@@ -224,7 +224,7 @@ def test_wide_switches_copy():
 
 
 def test_wide_switches_of_an_extracted_chopper():
-    switches = "".join(f"xchop_out_x{kind}_{side}p a g b vdd sg13_hv_pmos w=20u l=0.4u ng=2 ad=1p\n"
+    switches = "".join(f"xchop_out_x{kind}_{side}p a g b vdd sg13_hv_pmos w=2e-05 l=0.4u ng=2 ad=1p\n"
                        for kind in ("straight", "cross") for side in "ab")
     extracted = switches + "xchop_out_xstraight_an a g b vss sg13_hv_nmos w=0.3u l=0.45u ng=1\n"
     wide = wide_switches(extracted)
