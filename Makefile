@@ -16,8 +16,18 @@ build/venv/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
+# the configurations run side by side, each to its end even when another fails; the amplifier's
+# takes most of the cores and each leaf's one
+SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+MODELS_CORES ?= 6
+.PHONY: $(SIGNOFFS)
+
 signoff: venv layout
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory --output-sync=target --keep-going -j $(words $(SIGNOFFS)) $(SIGNOFFS)
+
+$(SIGNOFFS): signoff-%:
+	@start=$$(date +%s); signoff run signoff/$*.toml -j $(if $(filter toddle_rail,$*),$(MODELS_CORES),1); \
+	status=$$?; echo "signoff/$*.toml took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -158,3 +158,33 @@ Folding cascodes' flicker noise and their gate
 ----------------------------------------------
 
 At fast_hot with the input near VDD the folding cascodes gave 56.5 nV/rtHz each at 1 Hz, outside the choppers, because the direct pair and the idle shifted pair raise the conductance at fp and fn there. Four times their area at W/L 10 on pbc took the phase margin at fast_hot to 54 deg, since their gm stays at 48 uS while their capacitance grows. They were then given W/L 40 (806 um²) on a gate of their own, a diode at their density one rppd drop from vdd, and the mirror cascodes four times their area. Fed through the rppd alone, the diode lost its dc path during gmin stepping, and the loop and noise benches' operating point at VDD - 0.5 V failed at fast_hot, as nb once did. The rppd now sits below the diode, 620 um long so fp stays 0.19 V (fast_hot) to 0.23 V (slow_cold) below vdd as before, and the same point converged by dynamic gmin stepping. The sign-off run of commit 9b50c30 still lost two operating points near VDD at fast_hot, the step bench's at VDD - 0.5 V and the chopped bench's at VDD - 0.3 V, both failing every stepping method. In a scratch copy of the step deck the point converged with the folding cascodes at 202 um², failed at W/L 40 with two and four times that area, and converged at W/L 40 with three times, and at W/L 20 and 30 with four times, where fp sat only 0.15 V and 0.18 V below vdd at fast_hot, against the folding sources' vdsat of 0.16 V. The cascodes are now 605 um² (155 um by 3.9 um) at W/L 40, and the CI run of f63c410 measured every row at every corner with them. The outside share at fast_hot is then 39.8 nV/rtHz and chop_noise 51.8 nV/rtHz. Operating points close to a rail, where one pair's tail is steered off, remain the amplifier's weakest for ngspice.
+
+Drawing the summing stage
+-------------------------
+
+The first drawing of the summing stage failed drc in three places. Each segment of the cascode-gate rppd carried its own pSD and EXTBlock, which left gaps of 0.04 um at 0.9 um pitch (pSD.b, EXTB.b), so one pSD and one EXTBlock now cover the whole string. The gate extensions of 0.3 um fingers were placed for a wider finger pitch than the PCell draws, which is l + 0.38 um down to 0.3 um fingers (Cnt.f, Gat.d). The via stacks of the bypass MIM had pads of 0.3 um on Metal3 and Metal4, under the minimum area (M3.d, M4.d), and are now 0.4 um. The mirror devices were refingered from 7 to 8 fingers, because seven fingers a device cannot be placed common-centroid in one row.
+
+Drawing the bias
+----------------
+
+The first placement of the bypass MIMs failed TM1.b between the vxo and nbc capacitors, because the kit's 36.5 um cmim PCell draws its TopMetal1 0.02 um past the MIM edge while the smaller ones keep it 0.3 um inside. The MIMs are now 2.0 um apart, with Metal5 filling the gap between plates on the same supply. The first TopMetal1 landings left each TopVia1 half outside TopMetal1, and the kit's deck did not flag it, because its TV1.d enclosure check only looks at via edges inside TopMetal1. The strap now ends in a pad 0.82 um around each landing. The crossover string first lay half under the vxo plate, and it now lies wholly under it, so every segment has the same metal above.
+
+Crossover code moved by the drawn string
+----------------------------------------
+
+With the drawn bias in the amplifier, the gm bench's search at tt chose code 4 where the table held 3, and trim_table read 1 (``signoff sim signoff/toddle_rail.toml gm --corner tt --samples 0`` with the bias extracted). Each of the string's 20 drawn segments has its own two contact heads of about 70 Ohm, so the part of the string in use at code 3 carries about 2.1 kOhm more than the four schematic segments, which raises vxo by about 8 mV and moves the handover by about 10 mV. At tt the code was already nearly a tie, 41 mV and 45 mV from the handover's centre for codes 3 and 4. ``make trim-table`` was rerun on the drawn leaves, and the table now holds code 4 at tt, with the other locked and crossing corners unchanged. The base segment went from 440 um to 442 um (13 units of 34 um), which moved the handover by 5 mV on the schematic and did not change the code.
+
+Planted faults on the drawn leaves
+----------------------------------
+
+pd_gn_clamp_missing and output_chopper_phases_exchanged first patched only the schematics. Once their leaves were drawn, the extraction's match stopped on the patched schematic, which signoff counts as a crash and not as a catch, or the rows simulated the unpatched drawing. Each patch now edits the leaf's layout script in the same way, so the copy's layout still matches its patched schematic. On scratch copies ``make output_stage`` and ``make summing_stage`` matched the patched schematics, and with only the schematic patched they stopped at the match.
+
+Bridged phases of the parts bench at the operating point
+---------------------------------------------------------
+
+``make chop-parts`` stopped at the operating point of its buffered case, which redraws the input chopper's four phases through XSPICE bridges (``build/signoff/chop_parts.sim.chop_parts``, buffered_0, every stepping method and the transient op failed). XSPICE's digital nodes start at zero, so during the operating point the bridges held all four phases low. Both pmos pairs of the input chopper then conducted and shorted the two input pins while the bench's servo held the output at mid-supply. A scratch copy of the case with the four phases fixed at 0 V failed gmin and source stepping in the same way, and with the phases fixed straight it converged by dynamic gmin stepping. The copy now takes s and xb inverted from the delayed sb and x, so all four phases stand straight at the operating point, and the skewed copy is built the same way.
+
+Slow supply ramp started with uic
+---------------------------------
+
+A start-up deck with a 1 ms supply ramp, started with uic, was reported to stop 2.06 us into the ramp at slow_cold near 6 mV of supply ("timestep too small", node fp), while the same deck started from the operating point at zero supply settled. The stop was not reproduced here. Scratch copies of the start-up deck at slow_cold ran through 5 us to 1.1 ms with uic in every variant tried: with and without rshunt, with and without the pads on inp and iref, with the bench reference constant or ramped, with the input at 0.2 V, mid-supply and VDD - 0.2 V, with the schematic or the extracted input stage, with the mirror cascodes of f341c70, with trapezoidal integration at reltol 1e-3, and as the bench's own loop on f341c70 with its 10 us case set to 1 ms (``signoff sim signoff/toddle_rail.toml startup --corner slow_cold`` in a worktree of f341c70). The cause of the reported stop is therefore not known. The start-up bench's 1 ms case starts from the operating point at zero supply, which the report found to work, and the datasheet asks the same of a user's slow-ramp deck.

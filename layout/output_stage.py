@@ -112,6 +112,6 @@ def draw_stage(floor):
 
 if __name__ == '__main__':
     if sys.argv[1:] == ['picture']:
-        picture('build/layout/output_stage.gds', 'doc/output_stage_layout.png')
+        picture('build/layout/output_stage.gds', 'doc/output_stage_layout.png', 500)
         sys.exit()
     save(output_stage(), 'output_stage')
