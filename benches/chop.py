@@ -18,6 +18,7 @@ CLOCK_HIGH = 0.45
 CLOCK_DELAY = 10e-6
 EDGE = 5e-9
 CHOP_AT = 5e-6
+RAMP_END = 2e-6
 CHOP_PERIOD = 2 * CLOCK_PERIOD
 PERIODS = 4
 FINAL_PERIODS = 2
@@ -63,7 +64,9 @@ cpad_inn inn 0 1p
 
 * servo: inn follows out shifted by its distance from mid-supply, so out idles at mid-supply and
 * the input difference carries no error of the open-loop gain
-vcm src 0 {level}
+* The input starts at mid-supply and reaches its level before chop rises. With the leaves drawn, the
+* operating point at vdd - 0.3 v failed every stepping method at tt, while mid-supply converged.
+vcm src 0 pwl(0 {vdd/2} %(ramp_end)g {level})
 vmid mid 0 {vdd/2}
 rsource_p src inp %(source)g
 eservo drive out src mid 1
@@ -115,7 +118,7 @@ def transient(corner, deck, td_code, ts_code, level, max_step, temp, tolerance, 
     raw = corner.folder / f"{deck}.raw"
     raw.unlink(missing_ok=True)
     fields = {"root": ROOT, "top": top or ROOT / "cells" / "toddle_rail.spice", "trim_pins": trim_pins(),
-              "chop_at": CHOP_AT, "chop_end": CHOP_AT + EDGE, "clock_delay": CLOCK_DELAY, "edge": EDGE,
+              "chop_at": CHOP_AT, "chop_end": CHOP_AT + EDGE, "ramp_end": RAMP_END, "clock_delay": CLOCK_DELAY, "edge": EDGE,
               "clock_high": CLOCK_HIGH * CLOCK_PERIOD - EDGE, "clock_period": CLOCK_PERIOD, "source": source,
               "marks": step_marks(CLOCK_DELAY, CLOCK_PERIOD, CLOCK_HIGH, max_step), "td_code": td_code,
               "ts_code": ts_code, "level": level}
