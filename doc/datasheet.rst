@@ -493,7 +493,11 @@ The chopped residual offset is a mean over whole chopping periods of the input d
 
 The residual's parts were measured by ``make chop-parts`` on an earlier version of the circuit (record of the chopped residual's parts, commit db21a00): at tt the output chopper's switches gave 3.9 uV to 5.5 uV, the 1 kOhm source at most 0.6 uV, a 1 mV threshold difference 10.7 uV to 11.0 uV on the folding cascodes and 3.8 uV to 4.2 uV on the mirror cascodes, and a 5 ns delay of the input chopper's phases up to 1.9 uV. Since then the output chopper's switches are half as wide and both cascode pairs have three and four times the area. The same target on this circuit stopped at one case's operating point, so its parts are not given here.
 
-A deck of the user's own needs no nodeset. The row dc_path solves the follower's operating point and supply ac at VDD/2 without rshunt, and the row clock_op the stopped clock alone. The project's configurations still set rshunt=1e12, because gmin stepping failed at some common modes of the gm and offset sweeps without it. Each driven pin (inp, inn, iref, pd, chop and clk) should carry a pad's 1 pF behind its source resistance, because a pin node without capacitance stops ngspice's transient at its first edge. A chopped transient in ngspice also needs its step limited near each clk edge. The benches add a source on no node of the circuit with a breakpoint every 10 ns from 20 ns before each clk edge to 100 ns after it, because without it the transient stopped with "timestep too small" at a clk edge at every tolerance tried.
+A deck of the user's own needs no nodeset. The row dc_path solves the follower's operating point and supply ac at VDD/2 without rshunt, and the row clock_op the stopped clock alone. The project's configurations still set rshunt=1e12, because gmin stepping failed at some common modes of the gm and offset sweeps without it. Each driven pin (inp, inn, iref, pd, chop and clk) should carry a pad's 1 pF behind its source resistance, because a pin node without capacitance stops ngspice's transient at its first edge. A chopped transient in ngspice also needs its step limited near each clk edge. The benches add a source on no node of the circuit with a breakpoint every 10 ns from 20 ns before each clk edge to 100 ns after it, because without it the transient stopped with "timestep too small" at a clk edge at every tolerance tried. The plain decks include that source from a file written by ``tools/marks.py``.
+
+A start-up deck with a slow supply ramp (1 ms, as from a wearable's regulator) should start from the operating point at zero supply, without uic, as the start-up bench's 1 ms case does. Such a deck was reported to stop near 6 mV of supply at slow_cold when started with uic. That stop was not reproduced here, and its cause is not known (``doc/failures.rst``).
+
+Near a rail, with one pair's tail steered off, ngspice can fail to find the whole amplifier's operating point by gmin and source stepping although the point exists. With the leaves drawn, the chopped bench at VDD - 0.3 V and tt failed that way, while the same circuit converged at mid-supply. The chopped bench therefore starts its input at mid-supply and ramps it to the level in 2 us, before chop rises, and a user's deck near a rail can do the same.
 
 Characteristic curves
 ---------------------
@@ -530,15 +534,52 @@ Offset Monte Carlo and drift
 Layout
 ------
 
-The input stage (both pairs, the followers, the steer and the two offset DACs) is drawn from the kit's parameterised cells. It measures 287.6 um by 121.8 um (35,027 um²) in CI 291c1a4, where it passed the kit's DRC deck with no error. The bias, summing and output stages are schematics, as the specification sets, so the amplifier's own area is not known.
+Four leaves are drawn, each by its own KLayout script in ``layout/`` from the kit's parameterised cells on one shared module of drawing primitives. ``make layout`` draws them, and signoff extracts each with Magic. Every configuration simulates the project's netlist of each drawn leaf, in which ``layout/extract.py`` joins the parallel fingers into one device of ng fingers and gives each device its schematic name. The input chopper, the chopping clock and the top level are still schematics, and the top level still carries the estimated wire loads between leaves. The areas below are the drawn cells' bounding boxes, as signoff's lvs reports them.
 
-The picture below is drawn by ``make picture`` from the layout that ``make layout`` generates.
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size
+     - Area
+     - Budget
+     - Matching held
+   * - input_stage
+     - 287.6 um by 121.8 um
+     - 35,027 um²
+     - 35,027 um²
+     - both pairs interdigitated in their isolated wells with end dummies, the followers each in its own n-well beside its source, the current sources and DAC units in rows with end dummies
+   * - summing_stage
+     - SUMMING_SIZE
+     - SUMMING_AREA
+     - 26,000 um²
+     - folding sources interdigitated in one diffusion (24 fingers of 8 um, abba) with a dummy finger at each end; folding cascodes in one row of three-finger groups (abba) with a dummy at each end; mirror devices and mirror cascodes common-centroid (abba) with end dummies; each chopper's pmos quad beside its nmos quad, with a, b, ya and yb touching the same fingers of each phase; the cascode-gate rppd as five straight 124 um segments with a dummy at each end
+   * - output_stage
+     - 69.5 um by 186.6 um
+     - 12,966 um²
+     - 15,000 um²
+     - each translinear stack beside its output device with the same 5 um fingers and orientation (26:3); the control pair beside the stacks; the two Miller MIMs mirrored about the output rows, each with its Metal5 bottom plate on out and its top plate through a straight rppd to gp or gn
+   * - bias
+     - 79.8 um by 71.2 um
+     - 5,679 um²
+     - 7,000 um²
+     - the crossover string as 20 equal 34 um rppd segments (13, 4, 2 and 1) with a dummy at each end, wholly under the vxo MIM; the reference mirrors side by side in one row each; each bypass MIM over its own line
+
+The leaves add up to LEAVES_AREA. The crossover string's base is 442 um (13 units), because 440 um is no whole number of units, and the drawn string's contact heads moved the production table's code at tt from 3 to 4 (``doc/failures.rst``).
+
+The pictures are drawn by ``make picture`` from the layouts that ``make layout`` generates.
 
 .. image:: input_stage_layout.png
+
+.. image:: summing_stage_layout.png
+
+.. image:: output_stage_layout.png
+
+.. image:: bias_layout.png
 
 Scope
 -----
 
-No logic acts during a run, because the 13 trim pins are static. The parts of the specification that concern logic (a bench around the model, a reset test, the place-and-route flow and a logic fault) therefore do not apply.
+The 13 trim pins are static. The chopping clock is the only logic, built from sg13_hv transistors and judged by its transistor benches (chop_nonoverlap at every corner, clock_op for its stopped state) and by every chopped row. It has no RTL view yet, so it has no bench around a model, no reset test in Icarus and no pass through the place-and-route flow.
 
-The chopped mode and power-down are built on the schematic, and their rows are given under Modes: results, each measured at every corner or sample that it names.
+The chopped mode and power-down rows are given under Modes: results, each measured at every corner or sample that it names, with the four leaves drawn and extracted. The input chopper and the chopping clock are not drawn yet.

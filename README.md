@@ -79,14 +79,14 @@ The loop bench measures bandwidth and phase margin with the input at 0.5 V, 1.1 
 
 ## Use
 
-Two commands do everything on a fresh machine, from the project's root. The first builds the Python environment, draws and extracts the input stage and runs the sign-off, the second runs the tests and then the sign-off of every configuration in `signoff/`:
+Two commands do everything on a fresh machine, from the project's root. The first builds the Python environment, draws and extracts the four drawn leaves and runs the sign-off, the second runs the tests and then the sign-off of every configuration in `signoff/`. The configurations run side by side, each to its end, with the amplifier's on six cores (`MODELS_CORES`) and each leaf's on one, and each prints its wall time:
 
     make
     make check
 
 The project needs the sign-off command `signoff`, ngspice, Magic, netgen, KLayout and the IHP SG13G2 kit under `PDK_ROOT`, with `PYTHON_EXE` naming a Python that has the klayout module. Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, which `make check` prints.
 
-For design work, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner. `make layout` draws the input stage into `build/layout/` and writes the extracted netlist that both configurations simulate, and `make picture` redraws `doc/input_stage_layout.png`. `make trim-table` reruns the crossover code search at every locked and crossing corner and writes `cells/trim_codes.spice`, which must be rerun after any change to the input stage or the crossover string. `make crossings` runs the gm, follower, loop and startup benches at the crossing corners of `tools/crossings.toml` and writes `doc/crossings.rst`. `make plots` installs matplotlib into the environment, runs the gm_table, loop, noise and thd benches at single corners into `build/plots/` and redraws the datasheet's plots in `doc/plots/`. Its offset plot reads the curves that `make offset-mc` leaves in `build/records/`, and it fails without them. Neither target is part of `make check`.
+For design work, `make bench BENCH=loop CORNER=slow_cold` runs one bench at one corner. `make layout` draws the input stage, the summing stage, the output stage and the bias into `build/layout/` and writes for each the extracted netlist that the configurations simulate, with its parallel fingers joined and its devices named as in the schematic. Each leaf also has a target of its own (`make summing_stage`), so a planted fault rebuilds only the leaf that it patches. `make picture` redraws the pictures `doc/LEAF_layout.png`. `make trim-table` reruns the crossover code search at every locked and crossing corner and writes `cells/trim_codes.spice`, which must be rerun after any change to the input stage or the crossover string. `make crossings` runs the gm, follower, loop and startup benches at the crossing corners of `tools/crossings.toml` and writes `doc/crossings.rst`. `make plots` installs matplotlib into the environment, runs the gm_table, loop, noise and thd benches at single corners into `build/plots/` and redraws the datasheet's plots in `doc/plots/`. Its offset plot reads the curves that `make offset-mc` leaves in `build/records/`, and it fails without them. Neither target is part of `make check`.
 
 The model bench (`make bench BENCH=model CORNER=tt`) fits the model of errors and noise to block runs of the input stage at one corner, prints model.gm_error_pct and every fitted parameter, and holds the row model_agreement; the offset and drift benches trim each sample on it. `make offset-mc` runs the offset bench over 200 fixed-seed mismatch samples at tt, and `make drift` runs the drift bench over 50. Each writes its record in `doc/records/` from the run's sample folders, listing every failed or missing sample, and fails when any sample gave no value. `make offset-mc` also leaves each sample's trimmed offset over common mode in `build/records/offset_mc_curves.csv`. `SAMPLES=4` tries a target out with fewer samples, and its record then stays in `build/records/`. `JOBS` sets how many samples run at once (3 by default).
 
@@ -101,12 +101,12 @@ The chopping clock (`cells/chop_clock.spice`) is the one piece of logic, and it 
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit a file: bias, chop_clock, chopper (output and mirror choppers), input_chopper, input_stage (with follower, steer and trim_dac), summing_stage, output_stage and the top toddle_rail; trim_codes.spice is generated |
-| layout/ | the input stage's layout script, the extraction step that puts back the well boxes, the isolbox check, and the single isolated device that was checked first |
+| layout/ | one layout script a drawn leaf (input_stage, summing_stage, output_stage, bias) on one module of drawing primitives, the extraction step that joins fingers, names devices as the schematics do and puts back the input stage's well boxes, the isolbox check, and the single isolated device that was checked first |
 | benches/ | ngspice decks, and the Python command benches gm, offset, model, drift, chop, chop_drift, dc_path (with the clock_op cases), chop_parts (outside CI) and dac_step (the DAC step at -20 C, 27 C and 85 C in one sample, which no row reads) |
 | toddle_rail/ | the model of errors and noise (`model.py`, its equations in `doc/model.rst`) and the measurement code: raw and table reading, netlist flattening for probes, Gm and code choice, THD, two-point trim, worst-case picks, reading mismatch runs for the records |
-| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| signoff/ | the amplifier's configuration of kind models, one configuration of kind analog a drawn leaf, the locked limits and the pending list |
 | tests/ | pytest cases, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| tools/ | the trim table generator, the crossing corners' configuration and table writer, the residual parts' configuration, the record writer behind make offset-mc and make drift, and the datasheet's plots |
-| doc/ | the datasheet and its generated plots, the model, the design as built, its characterisation, the crossing corners, the design review, the design failures, the records of the long runs and the layout picture |
+| tools/ | the trim table generator, the crossing corners' configuration and table writer, the residual parts' configuration, the generator of the chopped decks' breakpoints near clk edges, the record writer behind make offset-mc and make drift, and the datasheet's plots |
+| doc/ | the datasheet and its generated plots, the model, the design as built, its characterisation, the crossing corners, the design review, the design failures, the records of the long runs and a picture of each drawn leaf |
 
 The Python packages are numpy, scipy and pytest, and matplotlib for the plots. spicelib was tried for raw files, but version 1.6.4 refuses ngspice 45's binary raw files ("This RAW file does not have an axis"), so `toddle_rail/spice_output.py` reads them itself.
