@@ -71,9 +71,16 @@ foreach case 0 1 2 3 4
     tran 0.05u $&stop 0 0.02u uic
   end
   let error = abs(v(out)-v(inp))
-  meas tran last_out when error=0.01 cross=last
+  meas tran peak_error_v max error
   meas tran final_error_v max error from=$&window to=$&stop
-  let settle = (last_out - ramp_now)*1e6
+
+  * the load's mid-supply ramps with the input, so on the slow ramp out can stay within 10 mV
+  * throughout, and then there is no crossing to find
+  let settle = 0
+  if peak_error_v > 0.01
+    meas tran last_out when error=0.01 cross=last
+    let settle = (last_out - ramp_now)*1e6
+  end
   if settle < 0
     let settle = 0
   end
