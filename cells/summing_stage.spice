@@ -23,11 +23,11 @@ xchop_out vdd vss fp fn cascode_source_p cascode_source_n xb x sb s chopper wn=0
 * folding cascodes
 * They sit outside the output chopper, which hands a cascode's threshold error to fp and fn in turn,
 * and their flicker noise reaches the input through the conductance at fp and fn, which the direct
-* pair and the idle shifted pair raise near vdd. Four times the area halves that noise. At W/L 10 on
-* pbc it took phase margin at fast_hot from 67 to 54 deg, because gm stays at 48 uS while the gate
-* capacitance grows, so they run at W/L 40 from a gate of their own. Three times the area, since at
-* four times the follower's operating point near vdd failed every stepping method at fast_hot.
-xcascode_p gp cascode_gate cascode_source_p vdd sg13_hv_pmos w=174u l=4.36u ng=18    ; 605 um^2
+* pair and the idle shifted pair raise near vdd. At W/L 10 on pbc a larger area took phase margin at
+* fast_hot from 67 to 54 deg, because gm stays at 48 uS while the gate capacitance grows, so they run
+* at W/L 40 from a gate of their own. Their threshold difference moves the chopped offset by about
+* 11 uV per mV, the largest part of its spread over mismatch, so they have 759 um^2.
+xcascode_p gp cascode_gate cascode_source_p vdd sg13_hv_pmos w=174u l=4.36u ng=18    ; 2.7 uV of spread
 xcascode_n top cascode_gate cascode_source_n vdd sg13_hv_pmos w=174u l=4.36u ng=18
 
 * cascode gate
@@ -48,8 +48,8 @@ xfloat_cascode top pb float_drain vss sg13_hv_nmos w=14u l=1u ng=7
 
 * wide-swing cascode mirror
 * The cascodes sit outside the mirror chopper, so their threshold difference reaches the chopped
-* offset through the mirror's output conductance. At 112 um^2 they gave about 3.8 uV of its spread,
-* so they have 576 um^2 at the same W/L.
+* offset through the mirror's output conductance, about 4.4 uV per mV. At 112 um^2 that was about
+* 3.8 uV of its spread, so they have 576 um^2 at the same W/L.
 xmirror_in in_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=8    ; 7 uA, unit density
 xmirror_out out_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=8    ; 8 fingers for a common centroid
 xmirror_cascode_in bottom nbc in_source vss sg13_hv_nmos w=128u l=4.5u ng=16
