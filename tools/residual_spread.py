@@ -28,7 +28,7 @@ def thresholds(folder):
     path = folder / "thresholds.sp"
     path.write_text(deck[:start] + ".control\nop\nprint " + " ".join(probes) + "\n" + deck[end:])
     # the run's own start-up file, which loads the kit's compiled models, is read from its HOME
-    home = folder.parent.parent.parent / "spice"
+    home = (folder.parent.parent.parent / "spice").resolve()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           env={**os.environ, "HOME": str(home)})
     values = {}

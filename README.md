@@ -1,6 +1,6 @@
 # toddle-rail
 
-toddle-rail is a rail-to-rail input, class-AB output amplifier for a wearable biosignal chip on IHP SG13G2, built from the kit's sg13_hv devices for a 3.0 V to 3.6 V supply and -20 C to 85 C. It buffers the sensor signal and drives the chip's ADC (20 kOhm and 20 pF). Two NMOS pairs in deep weak inversion, one behind PMOS source-follower level shifters, share one constant tail through a common-mode detection switch, so the input-stage transconductance stays flat from VSS to VDD without the doubling and the offset step of a complementary input. A folded-cascode summing stage drives a Monticelli class-AB output stage. Each pair has a 5-bit offset DAC scaled from its own tail. The input stage is drawn from the kit's parameterised cells, and every row simulates its extracted netlist inside the schematic amplifier.
+toddle-rail is a rail-to-rail input, class-AB output amplifier for a wearable biosignal chip on IHP SG13G2, built from the kit's sg13_hv devices for a 3.0 V to 3.6 V supply and -20 C to 85 C. It buffers the sensor signal and drives the chip's ADC (20 kOhm and 20 pF). Two NMOS pairs in deep weak inversion, one behind PMOS source-follower level shifters, share one constant tail through a common-mode detection switch, so the input-stage transconductance stays flat from VSS to VDD without the doubling and the offset step of a complementary input. A folded-cascode summing stage drives a Monticelli class-AB output stage. Each pair has a 5-bit offset DAC scaled from its own tail. The input stage, the summing stage with its output and mirror choppers, the output stage and the bias are drawn from the kit's parameterised cells, and every row simulates their extracted netlists inside the schematic top level. The input chopper and the chopping clock are still schematics.
 
 ```
   inp,inn ──┬──────────────── direct NMOS pair ──────┐
