@@ -16,13 +16,15 @@ build/venv/.done: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# the configurations run side by side, each to its end even when another fails; the amplifier's
-# takes most of the cores and each leaf's one
+# the configurations run side by side, each to its end even when another fails; each leaf's takes
+# one core, and the amplifier's asks for more than the machine has, since its four faults each get
+# a share of them and the dac fault's model runs at three corners
 SIGNOFFS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
-MODELS_CORES ?= 6
+MODELS_CORES ?= 12
 .PHONY: $(SIGNOFFS)
 
-signoff: venv layout
+signoff: venv
+	$(MAKE) --no-print-directory -j 4 layout
 	$(MAKE) --no-print-directory --output-sync=target --keep-going -j $(words $(SIGNOFFS)) $(SIGNOFFS)
 
 $(SIGNOFFS): signoff-%:

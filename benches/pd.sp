@@ -43,9 +43,13 @@ cload out 0 20p
 vmeter out pin 0
 xdut vdd 0 inp out pin iref xo2 xo1 xo0 0 0 0 0 0 0 0 0 0 0 pd chop clk toddle_rail
 
-* out is forced only in the leakage cases, which run in power-down from the start
+* out is forced only in the leakage cases; the first two run in power-down from the start, and the
+* third enters it from operation at 5 us and pulls out to vdd - 0.3 v through 1 kohm from 20 us, so
+* a gate that power-down leaves charged shows as leakage
+.param entry=0
 vforce force 0 0
 rforce force out 1e15
+bentry out 0 i = {entry} * (v(out) - ({vdd} - 0.3)) * 1e-3 * min(max((time - 20u)/1u, 0), 1)
 
 .options method=gear reltol=1e-4
 .control
@@ -84,6 +88,20 @@ foreach position 0 1
     let worst = leak_na
   end
   destroy all
+end
+
+* entered from operation
+alterparam pd_start=0
+alterparam entry=1
+reset
+alter vforce dc = 0
+alter rforce = 1e15
+tran 20n 205u 0 200n
+meas tran leak_mean avg i(vmeter) from=105u to=205u
+let leak_na = abs(leak_mean)*1e9
+echo "pd_leakage_2_na = $&leak_na"
+if leak_na > worst
+  let worst = leak_na
 end
 echo "pd_leakage_na = $&worst"
 .endc

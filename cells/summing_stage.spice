@@ -26,16 +26,17 @@ xchop_out vdd vss fp fn cascode_source_p cascode_source_n xb x sb s chopper wn=0
 * pair and the idle shifted pair raise near vdd. At W/L 10 on pbc a larger area took phase margin at
 * fast_hot from 67 to 54 deg, because gm stays at 48 uS while the gate capacitance grows, so they run
 * at W/L 40 from a gate of their own. Their threshold difference moves the chopped offset by about
-* 11 uV per mV, the largest part of its spread over mismatch, so they have 759 um^2.
-xcascode_p gp cascode_gate cascode_source_p vdd sg13_hv_pmos w=174u l=4.36u ng=18    ; 2.7 uV of spread
-xcascode_n top cascode_gate cascode_source_n vdd sg13_hv_pmos w=174u l=4.36u ng=18
+* 12 uV per mV, the largest part of its spread over mismatch. At 759 um^2 the drawn stage's loop
+* operating point at vdd - 0.5 V failed every stepping method at fast_hot, so they stay at 605 um^2.
+xcascode_p gp cascode_gate cascode_source_p vdd sg13_hv_pmos w=155u l=3.9u ng=24    ; 3.2 uV of spread
+xcascode_n top cascode_gate cascode_source_n vdd sg13_hv_pmos w=155u l=3.9u ng=24
 
 * cascode gate
 * A diode at the cascodes' density from vdd, then one rppd drop, so fp and fn stay that drop below
 * vdd at every corner, where pbc held them before. The rppd sits below the diode because a diode fed
 * through the rppd alone lost its dc path during gmin stepping, as nb once did, and the follower's
 * operating point at vdd - 0.5 V failed at fast_hot.
-xcascode_diode cascode_top cascode_top vdd vdd sg13_hv_pmos w=28.6u l=4.36u ng=4
+xcascode_diode cascode_top cascode_top vdd vdd sg13_hv_pmos w=25.6u l=3.9u ng=4
 xcascode_drop cascode_top cascode_gate vss rppd w=0.5u l=620u    ; fp 0.19 V to 0.23 V below vdd
 xcascode_bias_casc cascode_gate nbc cascode_bias_mid vss sg13_hv_nmos w=4u l=1u
 xcascode_bias cascode_bias_mid nb vss vss sg13_hv_nmos w=4u l=4u

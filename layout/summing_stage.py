@@ -4,7 +4,7 @@ from primitives import Floor, layout, mim, picture, rppd_string, save, strip_row
 
 # sizes as in the schematic (total width, length, fingers)
 SOURCE = (192.0, 4.0, 24)
-CASCODE = (174.0, 4.36, 18)
+CASCODE = (155.0, 3.9, 24)
 MIRROR = (28.0, 4.0, 8)
 MIRROR_CASCODE = (128.0, 4.5, 16)
 
@@ -118,7 +118,7 @@ def draw_stage(floor):
     output_chopper = ('fp', 'fn', 'cascode_source_p', 'cascode_source_n', OUTPUT_PHASES)
     mirror_chopper = ('in_drain', 'out_drain', 'in_source', 'out_source', MIRROR_PHASES)
     others = [plain((16.0, 4.0, 4), 'source_gate', 'source_gate', 'vdd'),
-              plain((28.6, 4.36, 4), 'cascode_top', 'cascode_top', 'vdd'),
+              plain((25.6, 3.9, 4), 'cascode_top', 'cascode_top', 'vdd'),
               plain((14.0, 2.0, 7), 'top', 'stackp', 'bottom')]
     right, top = band(floor, base, [('p', quad('p', 10.0, 0.4, 2, *output_chopper)),
                                     ('n', quad('n', 0.3, 0.45, 1, *output_chopper)

@@ -79,7 +79,7 @@ The loop bench measures bandwidth and phase margin with the input at 0.5 V, 1.1 
 
 ## Use
 
-Two commands do everything on a fresh machine, from the project's root. The first builds the Python environment, draws and extracts the four drawn leaves and runs the sign-off, the second runs the tests and then the sign-off of every configuration in `signoff/`. The configurations run side by side, each to its end, with the amplifier's on six cores (`MODELS_CORES`) and each leaf's on one, and each prints its wall time:
+Two commands do everything on a fresh machine, from the project's root. The first builds the Python environment, draws and extracts the four drawn leaves and runs the sign-off, the second runs the tests and then the sign-off of every configuration in `signoff/`. The configurations run side by side, each to its end, with each leaf's on one core and the amplifier's asking for twelve (`MODELS_CORES`), so that its four planted faults each get three, and each prints its wall time:
 
     make
     make check
