@@ -188,3 +188,18 @@ Slow supply ramp started with uic
 ---------------------------------
 
 A start-up deck with a 1 ms supply ramp, started with uic, was reported to stop 2.06 us into the ramp at slow_cold near 6 mV of supply ("timestep too small", node fp), while the same deck started from the operating point at zero supply settled. The stop was not reproduced here. Scratch copies of the start-up deck at slow_cold ran through 5 us to 1.1 ms with uic in every variant tried: with and without rshunt, with and without the pads on inp and iref, with the bench reference constant or ramped, with the input at 0.2 V, mid-supply and VDD - 0.2 V, with the schematic or the extracted input stage, with the mirror cascodes of f341c70, with trapezoidal integration at reltol 1e-3, and as the bench's own loop on f341c70 with its 10 us case set to 1 ms (``signoff sim signoff/toddle_rail.toml startup --corner slow_cold`` in a worktree of f341c70). The cause of the reported stop is therefore not known. The start-up bench's 1 ms case starts from the operating point at zero supply, which the report found to work, and the datasheet asks the same of a user's slow-ramp deck.
+
+Chopped bench's operating point near a rail on the drawn leaves
+---------------------------------------------------------------
+
+With the four leaves drawn, the chopped bench's operating point at VDD - 0.3 V failed dynamic gmin, true gmin and source stepping at tt, and the transient op failed as well (``make chop-parts``, bench_2, on commit fe1102d). The same deck converged by dynamic gmin stepping with the schematic summing stage in place of the drawn one, and by source stepping with only the output stage or only the bias as a schematic, with all three converged points within 0.5 mV of each other at fp and common_s. Neither the cascode-gate rppd's length (600 um to 660 um), nor rshunt, nor itl1 at 400, nor gminfactor, nor a stronger keeper on the pairs' common sources made the point converge by dynamic gmin stepping every time. The point sits where the shifted pair's tail is steered off, with common_s 0.11 V below fp, and the stepping methods reach it or not from one netlist detail to the next. A dc sweep of the input from mid-supply to VDD - 0.3 V converged at every step, and mid-supply alone converged by dynamic gmin stepping. The chopped bench's input now starts at mid-supply and reaches its level at 2 us, before chop rises at 5 us, and the datasheet tells a user's deck near a rail to do the same. The cause at the right depth is the pair's weak common source when its tail is steered off, in the drawn input stage.
+
+Larger folding cascodes for the chopped offset's spread
+-------------------------------------------------------
+
+The folding cascodes were taken from 605 um² to 759 um² (174 um by 4.36 um at W/L 40), which cut the chopped offset's spread over 30 samples with the leaves drawn from about 4.0 uV to 3.36 uV (``tools/residual_spread.py``, ``doc/records/chop_parts.rst``). Every row at tt and the loop and step benches at fast_hot passed with the schematic summing stage, but in the sign-off run of commit 32eb0e5, with the summing stage drawn, the loop bench's operating point at VDD - 0.5 V failed every stepping method at fast_hot, so ugb, phase_margin and open_loop_gain had no value there. This is the same weak point as above, which an earlier change of these cascodes met at 806 um². The cascodes are back at 605 um². With that size and the leaves drawn, an in-tree run of the spec rows started on commit fe1102d, whose chopped benches already started their input at mid-supply, measured and met every row at every corner except startup at fast_hot, where the bench's measure found no crossing on the slow ramp (mended in commit f9dfa17). The spread stays near 4 uV. The mirror cascodes keep their 576 um² (from 112 um²), which took their part of the spread from about 3.8 uV to 1.7 uV.
+
+Power-down fault masked on the drawn leaves
+-------------------------------------------
+
+In the sign-off run of commit 32eb0e5 the planted fault pd_gn_clamp_missing was no longer caught: with gn's power-down pull removed, pd_leakage read 0.0063 nA at tt and 0.895 nA at fast_hot against 10 nA (``build/signoff/toddle_rail/faults/pd_gn_clamp_missing``). The leakage cases start in power-down, so the floating gn settled where the leakages of the drawn devices put it, low enough to keep the output nmos off. With the mirror cascodes back at 112 um² in a scratch copy it still read only 2.85 nA. A user enters power-down from operation, where gn sits near 0.64 V. The pd bench now has a third leakage case that enters power-down at 5 us with the amplifier running and pulls out to VDD - 0.3 V through 1 kOhm from 20 us. Without the fault it reads 0.056 nA at fast_hot (``signoff sim signoff/toddle_rail.toml pd --corner fast_hot`` on commit e19c86e). With the fault, in a scratch copy of the faulted run's deck, gn stayed at 0.94 V and out drew 1.03 mA.
