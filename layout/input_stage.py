@@ -1,6 +1,6 @@
 import sys
 
-from primitives import GAP, Floor, contacts, grid, layout, pcell, picture, rect, row, save, tap, um, via
+from primitives import GAP, Floor, contacts, grid, layout, pcell, picture, rect, routed, row, save, tap, um, via
 
 
 def pair(floor, x_box, y_box, gate_a, gate_b, drain_a, drain_b, common, units):
@@ -100,14 +100,7 @@ PROBES = ['shift_p', 'shift_n', 'common_d', 'common_s', 'ref_d', 'ref_s', 'repli
 
 
 def input_stage():
-    # trunk columns come from a first pass, since the channel heights depend on them
-    scratch = layout.create_cell('scratch')
-    plan = draw_stage(Floor(scratch))
-    trunks = plan.plan_trunks(SUPPLIES)
-    layout.delete_cell(scratch.cell_index())
-    cell = layout.create_cell('input_stage')
-    draw_stage(Floor(cell, trunks)).route(PORTS, SUPPLIES, PROBES)
-    return cell
+    return routed('input_stage', draw_stage, PORTS, SUPPLIES, PROBES)
 
 
 # devices as (finger width, length, fingers, drain, gate, source)

@@ -1,6 +1,6 @@
 import sys
 
-from primitives import Floor, grid, layout, pcell, picture, rect, resistor, row, save, stack, um, via
+from primitives import grid, pcell, picture, rect, resistor, routed, row, save, stack, um, via
 
 PORTS = ['vdd', 'vss', 'gp', 'gn', 'out', 'nb', 'pb', 'stackp', 'stackn', 'pd']
 
@@ -28,17 +28,14 @@ def miller_mim(cell, x, y, side, top_x, bottom_x, toward):
     return land
 
 
-def output_stage():
-    # trunk columns come from a first pass, since the channel heights depend on them
-    scratch = layout.create_cell('scratch')
-    trunks = draw_stage(Floor(scratch)).plan_trunks(SUPPLIES)
-    layout.delete_cell(scratch.cell_index())
+def clear_of_resistors(trunks):
     crowded = [net for net, (x, width) in trunks.items() if x + width / 2 > RESISTOR_X - 2.0]
     if crowded:
         raise ValueError(f'trunks in the resistor column: {crowded}')
-    cell = layout.create_cell('output_stage')
-    draw_stage(Floor(cell, trunks)).route(PORTS, SUPPLIES)
-    return cell
+
+
+def output_stage():
+    return routed('output_stage', draw_stage, PORTS, SUPPLIES, check=clear_of_resistors)
 
 
 # devices as (finger width, length, fingers, drain, gate, source)

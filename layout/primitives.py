@@ -231,6 +231,19 @@ def row(floor, base, kind, groups):
     return row_top + (0.8 if kind == 'p' else 0.0)
 
 
+def routed(name, draw, ports, supplies, names=(), check=None):
+    # Trunk columns come from a first pass, since the channel heights depend on them. check, if
+    # given, sees the planned trunks before the cell is drawn.
+    scratch = layout.create_cell('scratch')
+    trunks = draw(Floor(scratch)).plan_trunks(supplies)
+    layout.delete_cell(scratch.cell_index())
+    if check:
+        check(trunks)
+    cell = layout.create_cell(name)
+    draw(Floor(cell, trunks)).route(ports, supplies, names)
+    return cell
+
+
 def picture(gds, png, width=1400):
     import klayout.lay as lay
     view = lay.LayoutView()

@@ -1,6 +1,6 @@
 import sys
 
-from primitives import Floor, layout, mim, picture, rppd_string, save, strip_row
+from primitives import mim, picture, routed, rppd_string, save, strip_row
 
 # sizes as in the schematic (total width, length, fingers)
 SOURCE = (192.0, 4.0, 24)
@@ -71,13 +71,7 @@ def band(floor, base, groups):
 
 
 def summing_stage():
-    scratch = layout.create_cell('scratch')
-    plan = draw_stage(Floor(scratch))
-    trunks = plan.plan_trunks(SUPPLIES)
-    layout.delete_cell(scratch.cell_index())
-    cell = layout.create_cell('summing_stage')
-    draw_stage(Floor(cell, trunks)).route(PORTS, SUPPLIES, PROBES)
-    return cell
+    return routed('summing_stage', draw_stage, PORTS, SUPPLIES, PROBES)
 
 
 def draw_stage(floor):
