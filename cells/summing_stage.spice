@@ -49,7 +49,7 @@ xfloat_cascode top pb float_drain vss sg13_hv_nmos w=14u l=1u ng=7
 
 * wide-swing cascode mirror
 * The cascodes sit outside the mirror chopper, so their threshold difference reaches the chopped
-* offset through the mirror's output conductance, about 4.4 uV per mV. At 112 um^2 that was about
+* offset through the mirror's output conductance, about 4 uV per mV. At 112 um^2 that was about
 * 3.8 uV of its spread, so they have 576 um^2 at the same W/L.
 xmirror_in in_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=8    ; 7 uA, unit density
 xmirror_out out_drain bottom vss vss sg13_hv_nmos w=28u l=4u ng=8    ; 8 fingers for a common centroid

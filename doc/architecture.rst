@@ -66,7 +66,7 @@ pd and chop are static pins in the vdd domain, and clk is a clock at twice the c
 
 In power-down (pd high) the bias opens iref with a series NMOS and clamps nb and nbc to vss and pb and pbc to vdd, so every current of the input, summing and output stages stops. The output stage pulls gp and stackp to vdd and gn and stackn to vss, so out is high-impedance and the class-AB control pair cannot conduct between the two pulls. The clock gates clk at its first NAND. The input stage is unchanged, since all its currents come from the bias lines.
 
-In the chopped mode (chop high) the clock divides clk by two in a master-slave flip-flop. Each phase rises once the flip-flop's output and a copy of it delayed by two long-gate stages agree, and falls as soon as the output leaves it, which gives about 40 ns of gap at every corner with no loop between the phases. The input chopper swaps inp and inn ahead of both pairs and their followers. The output chopper swaps the folding nodes fp and fn against the folding cascodes' sources, so the pairs, the trim DACs and the folding sources are inside the chop. The mirror chopper swaps the drains of the summing stage's two mirror devices against their cascodes. The output and mirror choppers take the phases as xb, x, sb and s, so they make before they break, because they carry the branch currents. The input chopper, a cell of its own with 3 um and 6 um transmission gates and half-size dummies on the opposite phase, breaks before it makes. The folding cascodes stay outside, at 759 um² and W/L 40 each, from a gate of their own one rppd drop below vdd, and the mirror cascodes outside the mirror chopper are 576 um² each. Their threshold differences move the chopped offset by about 11 uV and 4.4 uV per mV, which makes them most of its spread over mismatch (``doc/records/chop_parts.rst``). The floating source and the class-AB stage are outside too, and their offsets are divided by the gain ahead of them. The trim stays applied, so the ripple at the chopping frequency is twice the trimmed offset.
+In the chopped mode (chop high) the clock divides clk by two in a master-slave flip-flop. Each phase rises once the flip-flop's output and a copy of it delayed by two long-gate stages agree, and falls as soon as the output leaves it, which gives about 40 ns of gap at every corner with no loop between the phases. The input chopper swaps inp and inn ahead of both pairs and their followers. The output chopper swaps the folding nodes fp and fn against the folding cascodes' sources, so the pairs, the trim DACs and the folding sources are inside the chop. The mirror chopper swaps the drains of the summing stage's two mirror devices against their cascodes. The output and mirror choppers take the phases as xb, x, sb and s, so they make before they break, because they carry the branch currents. The input chopper, a cell of its own with 3 um and 6 um transmission gates and half-size dummies on the opposite phase, breaks before it makes. The folding cascodes stay outside, at 759 um² and W/L 40 each, from a gate of their own one rppd drop below vdd, and the mirror cascodes outside the mirror chopper are 576 um² each. Their threshold differences move the chopped offset by about 11.5 uV and 3.9 uV per mV, which makes them most of its spread over mismatch (``doc/records/chop_parts.rst``). The floating source and the class-AB stage are outside too, and their offsets are divided by the gain ahead of them. The trim stays applied, so the ripple at the chopping frequency is twice the trimmed offset.
 
 With chop low or pd high the clock holds s high and x low at its last stages and the amplifier is the continuous one. The divider is held in reset while stopped, so every chopped run starts in the straight phase, and the stopped clock has a single operating point.
 

@@ -222,7 +222,7 @@ The corners are the locked corners of the sign-off. Mismatch samples run at tt w
 Results
 -------
 
-Every figure in this section comes from ``signoff run signoff/toddle_rail.toml`` inside ``.ci/run`` on a clean clone of commit f63c410 ("CI f63c410"), unless it names a record of ``make offset-mc`` or ``make drift``. Each bench simulates the drawn input stage's extracted netlist inside the schematics of the bias, summing and output stages; signoff labels such figures "schematic" because three of the four blocks are. The Source column says where each figure comes from: "extracted" is the amplifier with the extracted input stage, and "model" is the model of errors and noise, fitted at the corner to block runs of the same netlist.
+Every figure in this section comes from ``signoff run signoff/toddle_rail.toml`` inside ``.ci/run`` on a clean clone of commit e19c86e ("CI e19c86e"), unless it names a record of ``make offset-mc`` or ``make drift``. Each bench simulates the extracted netlists of the four drawn leaves (input stage, summing stage, output stage and bias) inside the schematic top level, with the input chopper and the chopping clock as schematics; signoff labels such figures "schematic" because those two blocks are. The Source column says where each figure comes from: "extracted" is the amplifier with the four extracted leaves, and "model" is the model of errors and noise, fitted at the corner to block runs of the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -236,15 +236,15 @@ Every figure in this section comes from ``signoff run signoff/toddle_rail.toml``
    * - Input-stage Gm flatness (gm_flatness)
      - largest deviation from the mean over VSS to VDD, production code
      - at most 6 %
-     - 0.494 %
-     - 0.800 % (slow_cold)
-     - extracted, CI f63c410
+     - 0.493 %
+     - 0.802 % (slow_cold)
+     - extracted, CI e19c86e
    * - Trimmed offset (offset_trimmed)
      - largest magnitude over VSS to VDD after the two-point trim, 20 mismatch samples at tt
      - at most 1.0 mV
-     - 0.063 mV to 0.689 mV over the samples
-     - 0.689 mV (sample 6)
-     - extracted, CI f63c410
+     - 0.075 mV to 0.578 mV over the samples
+     - 0.578 mV (sample 10)
+     - extracted, CI e19c86e
    * - Trimmed offset, Monte Carlo
      - as above, 200 mismatch samples at tt
      - at most 1.0 mV
@@ -260,69 +260,69 @@ Every figure in this section comes from ``signoff run signoff/toddle_rail.toml``
    * - Follower THD (thd)
      - 10 kHz, 2.0 Vpp about VDD/2, harmonics 2 to 9
      - at most -60 dB
-     - -78.17 dB
-     - -77.38 dB (fast_hot)
-     - extracted, CI f63c410
+     - -78.28 dB
+     - -77.23 dB (fast_hot)
+     - extracted, CI e19c86e
    * - Unity-gain bandwidth (ugb)
      - lowest of four input levels
      - at least 1 MHz
-     - 1.536 MHz
-     - 1.378 MHz (fast_hot)
-     - extracted, CI f63c410
+     - 1.542 MHz
+     - 1.383 MHz (fast_hot)
+     - extracted, CI e19c86e
    * - Phase margin (phase_margin)
      - lowest of four input levels
      - at least 55 deg
-     - 69.3 deg
-     - 66.8 deg (fast_hot)
-     - extracted, CI f63c410
+     - 68.4 deg
+     - 65.8 deg (fast_hot)
+     - extracted, CI e19c86e
    * - Input noise (noise)
      - 10 kHz, worst of twelve common modes (from .noise)
      - at most 60 nV/rtHz
-     - 42.13 nV/rtHz
-     - 48.66 nV/rtHz (fast_hot)
-     - extracted, CI f63c410
+     - 42.01 nV/rtHz
+     - 48.53 nV/rtHz (fast_hot)
+     - extracted, CI e19c86e
    * - Supply current (supply_current)
      - 3.3 V, 27 C, tt only, bench reference excluded
      - at most 130 uA
-     - 118.41 uA
+     - 118.70 uA
      - tt only
-     - extracted, CI f63c410
+     - extracted, CI e19c86e
    * - Tracking error (function_tt, function)
      - 1 kHz sine from 0.3 V to VDD - 0.3 V
      - at most 10 mV
-     - 0.856 mV
-     - 1.055 mV (fast_hot)
-     - extracted, CI f63c410
+     - 0.857 mV
+     - 1.056 mV (fast_hot)
+     - extracted, CI e19c86e
    * - Small-step overshoot (stability)
      - 100 mV steps, worst of three input levels
      - at most 20 %
-     - 0.83 %
-     - 2.17 % (fast_hot)
-     - extracted, CI f63c410
+     - 0.81 %
+     - 2.19 % (fast_hot)
+     - extracted, CI e19c86e
    * - Start-up (startup)
-     - time from the end of the supply ramp until out stays within 10 mV of its input, worst of four cases
+     - time from the end of the supply ramp until out stays within 10 mV of its input, worst of five cases
      - at most 50 us
-     - 10.08 us
-     - 10.70 us (slow_cold)
-     - extracted, CI f63c410
+     - 10.95 us
+     - 11.69 us (slow_cold)
+     - extracted, CI e19c86e
    * - Model Gm against the input stage (model_agreement)
      - worst |Gm_model - Gm_circuit| / Gm_circuit over VSS to VDD
      - at most 2 %
-     - 0.304 %
-     - 0.452 % (slow_cold); 0.221 % at fast_hot
-     - model against extracted, CI f63c410
+     - 0.306 %
+     - 0.450 % (slow_cold); 0.220 % at fast_hot
+     - model against extracted, CI e19c86e
    * - Open-loop gain (open_loop_gain, stretch)
      - lowest of four input levels
      - at least 80 dB
-     - 117.08 dB
-     - 111.55 dB (fast_hot)
-     - extracted, CI f63c410
+     - 119.94 dB
+     - 114.60 dB (fast_hot)
+     - extracted, CI e19c86e
    * - Trimmed offset drift (offset_drift, stretch), **not met**
      - -20 C to 85 C, trim at 27 C, worst over common mode, tt
      - at most 3 uV/C
      - mean 3.26 uV/C over 50 samples
-     - 9.70 uV/C (sample 21); 24 of 50 samples over the limit. CI's 20 samples: 0.52 uV/C to 8.40 uV/C, 11 over
-     - extracted, drift record and CI f63c410
+     - 9.70 uV/C (sample 21); 24 of 50 samples over the limit. CI's 20 samples: 0.45 uV/C to 7.04 uV/C, 12 over
+     - extracted, drift record and CI e19c86e
 
 The drift row is a stretch row and is not met. One DAC step is u · 2 n U_T, which grows by 45.7% from -20 C to 85 C, while much of the offset it corrects does not. A step flat enough would take the DAC unit more than 10% away from 0.45% of its pair's tail over the corners. The drift attempts record holds the analysis and five attempts; the fifth met the row on the schematic but moved the unit by 24% to 32% at the cold and hot corners.
 
@@ -339,16 +339,16 @@ The project adds rows of its own, from the same run:
    * - DAC unit fitted by the model against 0.45% of its own pair's tail (dac_unit)
      - at most 10 %
      - 1.88 %
-     - 2.72 % (fast_hot)
+     - 2.71 % (fast_hot)
      - model
    * - Gm flatness in 10 mismatch samples, production code (gm_mismatch)
      - at most 6 %
-     - 0.404 % to 1.225 %
-     - 1.225 % (sample 8)
+     - 0.611 % to 2.253 %
+     - 2.253 % (sample 4)
      - extracted
    * - Gm change with the shifted DAC at 8 steps, 1.0 V to 1.3 V (gm_under_trim)
      - at most 1 %
-     - 0.113 %
+     - 0.073 %
      - tt only
      - extracted
    * - Searched crossover code against the production table (trim_table)
@@ -389,13 +389,13 @@ The rows hold over the ranges below. Closer to the rails than the loop's input l
      - 2.0 Vpp about VDD/2
      - thd
    * - Supply ramp
-     - 1 us with the input at 0.2 V, VDD/2 and VDD - 0.2 V, and 10 us at VDD/2
+     - 1 us with the input at 0.2 V, VDD/2 and VDD - 0.2 V, and 10 us and 1 ms at VDD/2
      - startup
 
 Modes: results
 --------------
 
-The figures below come from ``signoff run signoff/toddle_rail.toml`` inside ``.ci/run`` on a clean clone of commit f63c410, with the input stage extracted and every other block a schematic.
+The figures below come from ``signoff run signoff/toddle_rail.toml`` inside ``.ci/run`` on a clean clone of commit e19c86e, with the four leaves extracted and the input chopper and the chopping clock as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -421,33 +421,33 @@ The figures below come from ``signoff run signoff/toddle_rail.toml`` inside ``.c
    * - pd_current
      - VDD current in power-down, clk at 100 kHz, chop high, iref driven
      - at most 100 nA
-     - 2.92 nA
-     - 2.55 nA
-     - 5.62 nA
+     - 3.17 nA
+     - 2.79 nA
+     - 5.50 nA
    * - pd_leakage
-     - current into out in power-down, out at 0.3 V and VDD - 0.3 V
+     - current into out in power-down, out at 0.3 V and VDD - 0.3 V from power-down on, and at VDD - 0.3 V after entry from operation
      - at most 10 nA
-     - 0.0096 nA
-     - 0.0081 nA
-     - 1.05 nA
+     - 0.0035 nA
+     - 0.0033 nA
+     - 0.445 nA
    * - wake_up
      - pd falls, output within 10 mV, input at 0.2 V, VDD/2 and VDD - 0.2 V
      - at most 20 us
-     - 7.34 us
-     - 7.84 us
-     - 7.04 us
+     - 8.58 us
+     - 9.04 us
+     - 8.16 us
    * - chop_offset
      - chopped residual offset, production trim, output held at VDD/2
      - at most 10 uV
-     - 3.10 uV
-     - 2.72 uV
-     - 5.02 uV
+     - 2.11 uV
+     - 1.90 uV
+     - 1.48 uV
    * - chop_input_current
      - mean input current through 1 kOhm, chopped
      - at most 1 nA
-     - 0.017 nA
-     - 0.015 nA
-     - 0.169 nA
+     - 0.027 nA
+     - 0.025 nA
+     - 0.180 nA
    * - chop_settle
      - chop rises, period mean within 10 uV of its final value
      - at most 100 us
@@ -457,41 +457,41 @@ The figures below come from ``signoff run signoff/toddle_rail.toml`` inside ``.c
    * - chop_noise
      - input noise at 1 Hz, chopped at 20 kHz, estimated from .noise
      - at most 60 nV/rtHz
-     - 39.83 nV/rtHz
-     - 34.49 nV/rtHz
-     - 51.78 nV/rtHz
+     - 39.11 nV/rtHz
+     - 33.96 nV/rtHz
+     - 50.49 nV/rtHz
    * - (outside the choppers)
      - share of the devices outside the choppers, worst point, printed beside chop_noise
      -
-     - 16.89 nV/rtHz
-     - 14.15 nV/rtHz
-     - 39.79 nV/rtHz
+     - 15.34 nV/rtHz
+     - 13.00 nV/rtHz
+     - 38.24 nV/rtHz
    * - (continuous mode at 1 Hz)
      - at chop_noise's point, printed beside it
      -
-     - 4343 nV/rtHz
-     - 3982 nV/rtHz
-     - 4785 nV/rtHz
+     - 4335 nV/rtHz
+     - 3975 nV/rtHz
+     - 4778 nV/rtHz
    * - chop_function
      - chopped follower, 1 kHz sine from 0.3 V to VDD - 0.3 V, out against the source
      - at most 10 mV
-     - 6.54 mV
-     - 6.03 mV
-     - 6.93 mV
+     - 5.39 mV
+     - 4.57 mV
+     - 6.00 mV
    * - (input pin's kick)
      - largest jump of inp behind 1 kOhm and 1 pF at a chopping edge, printed by the same bench
      -
-     - 9.13 mV
-     - 7.26 mV
-     - 10.84 mV
+     - 6.33 mV
+     - 5.07 mV
+     - 7.67 mV
 
-Over the mismatch samples at tt, chop_offset_mismatch gave 0.29 uV to 9.88 uV in 10 samples (worst sample 6), chop_ripple 0.057 mV to 0.648 mV, and chop_drift 0.008 uV/C to 0.047 uV/C in 4 samples. The row chop_timestep gives 0.114 uV with the largest step halved and 0.036 uV with the tolerance tightened from reltol 1e-4 and abstol 1e-12 to 1e-5 and 1e-13, against 1 uV.
+Over the mismatch samples at tt, chop_offset_mismatch gave 1.07 uV to 7.20 uV in 10 samples (worst sample 1), chop_ripple 0.049 mV to 0.621 mV, and chop_drift 0.005 uV/C to 0.054 uV/C in 4 samples. The row chop_timestep gives 0.099 uV with the largest step halved and 0.155 uV with the tolerance tightened from reltol 1e-4 and abstol 1e-12 to 1e-5 and 1e-13, against 1 uV. The spread of the chopped residual over mismatch is 3.31 uV over 20 samples of seed 1001 (worst 7.21 uV) and 3.53 uV over CI's 10, with a mean of -1.2 uV. A fit of those 30 samples to each cascode pair's threshold difference (``tools/residual_spread.py``) gives 11.5 uV per mV on the folding cascodes and 3.9 uV per mV on the mirror cascodes, which now have 576 um² where they had 112 um² (record of the chopped residual's parts).
 
 The chopped noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench runs .noise of the follower in the continuous mode at twelve common modes. Each device inside the choppers (the input chopper, the input stage, the folding sources, the mirror devices and the output and mirror choppers) is taken with its density at the odd harmonics of 20 kHz, weighted by 8/(πk)², and every device outside them with its own density at 1 Hz. At fast_hot with the input near VDD the folding cascodes give 27.1 nV/rtHz each and the mirror cascodes 7.4 nV/rtHz each.
 
 The chopped residual offset is a mean over whole chopping periods of the input difference, with the output held at VDD/2 by a servo on inn, after the output has settled. The ripple is the step between the two phases' mean outputs. The pin's kick is the charge of the switches at each chopping edge, mostly the output chopper's, carried to the input through the direct pair's gate-drain capacitance. The figure is for a 1 kOhm source and a 1 pF pad, and a source of higher resistance raises the kick and its share of the residual.
 
-The residual's parts were measured by ``make chop-parts`` on an earlier version of the circuit (record of the chopped residual's parts, commit db21a00): at tt the output chopper's switches gave 3.9 uV to 5.5 uV, the 1 kOhm source at most 0.6 uV, a 1 mV threshold difference 10.7 uV to 11.0 uV on the folding cascodes and 3.8 uV to 4.2 uV on the mirror cascodes, and a 5 ns delay of the input chopper's phases up to 1.9 uV. Since then the output chopper's switches are half as wide and both cascode pairs have three and four times the area. The same target on this circuit stopped at one case's operating point, so its parts are not given here.
+The residual's parts were measured by ``make chop-parts`` with the four leaves drawn (record of the chopped residual's parts, commit 32eb0e5, whose folding cascodes were 759 um²). At tt the residual is about -2.2 uV without mismatch, the 1 kOhm source adds under 0.05 uV, and a 5 ns delay of the input chopper's phases at most 0.63 uV. A 1 mV threshold difference moves the residual by 11.7 uV to 12.0 uV on the folding cascodes and 4.0 uV on the mirror cascodes. A fit over 30 mismatch samples of the same circuit gives 11.5 uV and 4.4 uV per mV and a spread of 3.36 uV. With the folding cascodes at 605 um², as built, the same fit over 30 samples gave 12.2 uV and 4.0 uV per mV and a spread of 4.02 uV (``doc/failures.rst`` says why the larger cascodes were not kept).
 
 A deck of the user's own needs no nodeset. The row dc_path solves the follower's operating point and supply ac at VDD/2 without rshunt, and the row clock_op the stopped clock alone. The project's configurations still set rshunt=1e12, because gmin stepping failed at some common modes of the gm and offset sweeps without it. Each driven pin (inp, inn, iref, pd, chop and clk) should carry a pad's 1 pF behind its source resistance, because a pin node without capacitance stops ngspice's transient at its first edge. A chopped transient in ngspice also needs its step limited near each clk edge. The benches add a source on no node of the circuit with a breakpoint every 10 ns from 20 ns before each clk edge to 100 ns after it, because without it the transient stopped with "timestep too small" at a clk edge at every tolerance tried. The plain decks include that source from a file written by ``tools/marks.py``.
 
@@ -550,10 +550,10 @@ Four leaves are drawn, each by its own KLayout script in ``layout/`` from the ki
      - 35,027 um²
      - both pairs interdigitated in their isolated wells with end dummies, the followers each in its own n-well beside its source, the current sources and DAC units in rows with end dummies
    * - summing_stage
-     - SUMMING_SIZE
-     - SUMMING_AREA
+     - 236.7 um by 89.0 um
+     - 21,073 um²
      - 26,000 um²
-     - folding sources interdigitated in one diffusion (24 fingers of 8 um, abba) with a dummy finger at each end; folding cascodes in one row of three-finger groups (abba) with a dummy at each end; mirror devices and mirror cascodes common-centroid (abba) with end dummies; each chopper's pmos quad beside its nmos quad, with a, b, ya and yb touching the same fingers of each phase; the cascode-gate rppd as five straight 124 um segments with a dummy at each end
+     - folding sources interdigitated in one diffusion (24 fingers of 8 um, abba) with a dummy finger at each end; folding cascodes in one row of four-finger groups (abba) with a dummy at each end; mirror devices and mirror cascodes common-centroid (abba) with end dummies; each chopper's pmos quad beside its nmos quad, with a, b, ya and yb touching the same fingers of each phase; the cascode-gate rppd as five straight 124 um segments with a dummy at each end
    * - output_stage
      - 69.5 um by 186.6 um
      - 12,966 um²
@@ -565,7 +565,7 @@ Four leaves are drawn, each by its own KLayout script in ``layout/`` from the ki
      - 7,000 um²
      - the crossover string as 20 equal 34 um rppd segments (13, 4, 2 and 1) with a dummy at each end, wholly under the vxo MIM; the reference mirrors side by side in one row each; each bypass MIM over its own line
 
-The leaves add up to LEAVES_AREA. The crossover string's base is 442 um (13 units), because 440 um is no whole number of units, and the drawn string's contact heads moved the production table's code at tt from 3 to 4 (``doc/failures.rst``).
+The leaves add up to 74,745 um². The crossover string's base is 442 um (13 units), because 440 um is no whole number of units, and the drawn string's contact heads moved the production table's code at tt from 3 to 4 (``doc/failures.rst``).
 
 The pictures are drawn by ``make picture`` from the layouts that ``make layout`` generates.
 

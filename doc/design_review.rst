@@ -271,17 +271,17 @@ The plan for drawing the summing stage, the output stage and the bias was read a
      - Magic writes every finger as a device. The input stage gave 577 devices against 97 joined, and its first operating point inside the amplifier needed the transient fallback. Unjoined, the summing and output stages would take the amplifier from about 274 to about 560 devices.
      - serious
      - ``layout/extract.py LEAF`` joins each leaf's parallel fingers and names its devices as the schematic does, and both configurations name that netlist with ``extracted``.
-     - row dc_path and every row of the models configuration on the four extracted leaves (CI_RUN)
+     - row dc_path and every row of the models configuration on the four extracted leaves (CI run of e19c86e on a clean clone, 28 min 40 s on 8 cores)
    * - L2
      - output_chopper_phases_exchanged edited only the summing stage's schematic and pd_gn_clamp_missing only the output stage's. On drawn leaves the rows would simulate the unpatched drawing, or the extraction's match would stop on the patched schematic, which is a crash and no catch.
      - serious
      - Both patches edit the leaf's layout script as well, and each leaf has its own make target.
-     - both faults caught in the models configuration on the drawn leaves (CI_RUN)
+     - both faults caught in the models configuration on the drawn leaves (CI run of e19c86e on a clean clone, 28 min 40 s on 8 cores)
    * - L3
      - The kit's Magic deck extracts cap_cmim top plate first and netgen does not swap its plates, while the schematic wrote ``xcc_p out comp_p``, so both Miller capacitors would fail lvs.
      - serious
      - The schematic writes ``xcc_p comp_p out`` and ``xcc_n comp_n out``, with the Metal5 bottom plate on the driven out.
-     - output_stage lvs, and its planted fault miller_plates_exchanged caught by that lvs (CI_RUN)
+     - output_stage lvs, and its planted fault miller_plates_exchanged caught by that lvs (CI run of e19c86e on a clean clone, 28 min 40 s on 8 cores)
    * - L4
      - The wire loads in cells/toddle_rail.spice would make the macro's own lvs fail, since an ideal capacitor fails a match.
      - serious
@@ -291,9 +291,9 @@ The plan for drawing the summing stage, the output stage and the bias was read a
      - Six more configurations run one after another, with the chopped transients slower on extracted leaves, would take CI past 30 minutes.
      - serious
      - ``make signoff`` runs the configurations side by side, the amplifier's on most of the cores. The chopped benches were timed before and after the drawing, and the long ones have a time budget.
-     - one clean-clone CI run (CI_RUN)
+     - one clean-clone CI run (CI run of e19c86e on a clean clone, 28 min 40 s on 8 cores)
    * - l6
      - The summing stage cannot meet 12,000 um². Its sources at 48 fingers of 4 um make one row about 438 um long.
      - minor
      - The sources are 24 fingers of 8 um and the budget is 26,000 um². The drawn leaf is 21,073 um².
-     - summing_stage.area_um2 in its own configuration (CI_RUN)
+     - summing_stage.area_um2 in its own configuration (CI run of e19c86e on a clean clone, 28 min 40 s on 8 cores)

@@ -92,36 +92,38 @@ Run
 Spread over mismatch
 --------------------
 
-``tools/residual_spread.py`` reads the chop_mc samples of signoff runs, takes each cascode pair's threshold difference from the sample's own deck (an operating point that prints delvto of both devices, with the sample's seed), and fits the residual, averaged over the two trim points, to a systematic part and one sensitivity a pair. Over CI's 10 samples and 20 samples of seed 1001 of the same circuit (``signoff sim signoff/toddle_rail.toml chop_mc --corner tt --samples 10`` and ``--samples 20 --seed 1001``, on commit f84da2b with the leaves drawn), the fit gives:
+``tools/residual_spread.py`` reads the chop_mc samples of signoff runs, takes each cascode pair's threshold difference from the sample's own deck (an operating point that prints delvto of both devices, with the sample's seed), and fits the residual, averaged over the two trim points, to a systematic part and one sensitivity a pair. On the circuit as built, with all four leaves drawn, the folding cascodes at 605 um² and the mirror cascodes at 576 um², it read CI's 10 samples (the CI run of e19c86e) and 20 samples of seed 1001 (``signoff sim signoff/toddle_rail.toml chop_mc --corner tt --samples 20 --seed 1001`` on commit 2a2c17b, the same circuit):
 
 .. list-table::
    :header-rows: 1
 
    * - Term
-     - Fit
+     - Fit over 30 samples
      - Spread over the samples
    * - Systematic
-     - -2.26 uV
+     - -2.09 uV
      -
    * - Folding cascodes
      - -11.45 uV per mV
-     - 2.67 uV
+     - 2.86 uV
    * - Mirror cascodes
-     - -4.43 uV per mV
-     - 1.74 uV
+     - -3.88 uV per mV
+     - 1.42 uV
    * - Rest
      -
-     - 0.90 uV
+     - 1.04 uV
    * - Residual
-     - mean -1.24 uV
-     - 3.36 uV (30 samples), 3.68 uV (seed 1001), 2.72 uV (CI's 10)
+     - mean -1.17 uV
+     - 3.32 uV (30 samples), 3.31 uV (seed 1001, worst 7.21 uV), 3.53 uV (CI's 10, worst 7.20 uV)
 
-The sensitivities agree with the parts bench above within 5 %. The same fit on the circuit before the folding cascodes grew, at 605 um² with the mirror cascodes already at 576 um² and the other leaves as schematics (CI's 10 samples and 20 of seed 1001, commit 6056ff7), gave 12.21 uV per mV and 4.00 uV per mV, a spread of 4.02 uV over the 30 samples with a mean of +2.56 uV, and a worst sample of 10.82 uV in CI's 10. On f341c70, with the mirror cascodes at 112 um², a draw of 20 samples of another seed was reported with a spread of 4.2 uV and a worst sample of 13.19 uV; that run is not part of this record.
+With the kit's sigma of each pair (0.259 mV and 0.413 mV) the fit expects a spread of 3.5 uV. Before the mirror cascodes grew from 112 um² to 576 um², a draw of 20 samples of another seed on f341c70 was reported with a spread of 4.2 uV and a worst sample of 13.19 uV; that run is not part of this record.
+
+Two other states of the circuit were fitted the same way. With the folding cascodes at 759 um² (commit f84da2b, leaves drawn; CI's 10 and 20 of seed 1001) the fit gave 11.45 uV and 4.43 uV per mV and a spread of 3.36 uV, and that size was not kept (``doc/failures.rst``). With the folding cascodes at 605 um², the mirror cascodes at 576 um² and the other leaves as schematics (commit 6056ff7) it gave 12.21 uV and 4.00 uV per mV, a spread of 4.02 uV with a mean of +2.56 uV, and a worst sample of 10.82 uV in CI's 10.
 
 Reading
 -------
 
-Without mismatch the residual is about -2.2 uV at every level, and the source resistance adds under 0.05 uV. Widening the output chopper's pmos switches ten times moves the residual by about 10 uV, far more than their I·ΔR, because the wider switches also carry ten times the charge and gate overlap at each edge, so that case no longer separates the switches' resistance from their charge. With mismatch, the folding cascodes are the largest part of the spread, then the mirror cascodes. Their root sum square with the rest, 3.3 uV, puts the 10 uV limit at about three sigma from the mean. A skew of 5 ns between the input and output choppers' edges moves the residual by at most 0.63 uV.
+Without mismatch the residual is about -2.2 uV at every level, and the source resistance adds under 0.05 uV. Widening the output chopper's pmos switches ten times moves the residual by about 10 uV, far more than their I·ΔR, because the wider switches also carry ten times the charge and gate overlap at each edge, so that case no longer separates the switches' resistance from their charge. With mismatch, the folding cascodes are the largest part of the spread, then the mirror cascodes. Their root sum square with the rest, about 3.3 uV to 3.5 uV, puts the 10 uV limit about three sigma from the mean. A skew of 5 ns between the input and output choppers' edges moves the residual by at most 0.63 uV.
 
 Earlier runs
 ------------
