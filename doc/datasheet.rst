@@ -3,7 +3,7 @@ toddle-rail rail-to-rail amplifier
 
 toddle-rail is a rail-to-rail input, class-AB output amplifier for IHP SG13G2, built from the kit's sg13_hv devices for a supply of 3.0 V to 3.6 V and a temperature of -20 C to 85 C. It is meant to buffer a biosignal sensor and drive the chip's ADC, modelled as 20 kOhm and 20 pF. Two NMOS input pairs in weak inversion share one constant tail, so the input-stage transconductance stays flat from VSS to VDD, without the doubling at mid-supply and the offset step of a complementary input. The output stage drives the load from 0.3 V to VDD - 0.3 V.
 
-Every figure below comes from simulation in ngspice with the kit's models, and each one names the run that made it and says whether it comes from the drawn input stage's extracted netlist, from the schematic or from the model of errors and noise. The input stage is drawn and extracted, and the bias, summing and output stages are schematics, as the specification sets. No silicon has been measured.
+Every figure below comes from simulation in ngspice with the kit's models, and each one names the run that made it and says whether it comes from the drawn leaves' extracted netlists, from the schematic or from the model of errors and noise. The input stage, the summing stage, the output stage and the bias are drawn and extracted, and the input chopper, the chopping clock and the top level are schematics. No silicon has been measured.
 
 Block diagram
 -------------
