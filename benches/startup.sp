@@ -64,7 +64,8 @@ foreach case 0 1 2 3 4
   save v(out) v(inp)
 
   * a 20 ns step limit carries the well boxes' diode model through the fast ramps at sf, 3.0 V,
-  * -20 C; the slow ramp starts from the operating point at zero supply, as a user's deck must
+  * -20 C; the slow ramp starts from the operating point at zero supply, as the datasheet asks of a
+  * user's deck
   if $case = 4
     tran 0.05u $&stop 0 0.2u
   else
