@@ -491,7 +491,7 @@ The chopped noise is an estimate, because ngspice has no periodic noise analysis
 
 The chopped residual offset is a mean over whole chopping periods of the input difference, with the output held at VDD/2 by a servo on inn, after the output has settled. The ripple is the step between the two phases' mean outputs. The pin's kick is the charge of the switches at each chopping edge, mostly the output chopper's, carried to the input through the direct pair's gate-drain capacitance. The figure is for a 1 kOhm source and a 1 pF pad, and a source of higher resistance raises the kick and its share of the residual.
 
-The residual's parts were measured by ``make chop-parts`` with the four leaves drawn (record of the chopped residual's parts, commit 32eb0e5, whose folding cascodes were 759 um²). At tt the residual is about -2.2 uV without mismatch, the 1 kOhm source adds under 0.05 uV, and a 5 ns delay of the input chopper's phases at most 0.63 uV. A 1 mV threshold difference moves the residual by 11.7 uV to 12.0 uV on the folding cascodes and 4.0 uV on the mirror cascodes. A fit over 30 mismatch samples of the same circuit gives 11.5 uV and 4.4 uV per mV and a spread of 3.36 uV. With the folding cascodes at 605 um², as built, the same fit over 30 samples gave 12.2 uV and 4.0 uV per mV and a spread of 4.02 uV (``doc/failures.rst`` says why the larger cascodes were not kept).
+The residual's parts were measured by ``make chop-parts`` on the circuit as built, with the four leaves drawn (record of the chopped residual's parts, commit 2a2c17b). At tt the residual is about -2.1 uV without mismatch, the 1 kOhm source adds under 0.04 uV, and a 5 ns delay of the input chopper's phases at most 0.61 uV. A 1 mV threshold difference moves the residual by 11.7 uV to 12.0 uV on the folding cascodes and 4.0 uV on the mirror cascodes, about 3.1 uV and 1.6 uV at one sigma. Widening the output chopper's pmos switches ten times moves the residual by about 11 uV, because their charge grows with them, so that case does not separate their resistance.
 
 A deck of the user's own needs no nodeset. The row dc_path solves the follower's operating point and supply ac at VDD/2 without rshunt, and the row clock_op the stopped clock alone. The project's configurations still set rshunt=1e12, because gmin stepping failed at some common modes of the gm and offset sweeps without it. Each driven pin (inp, inn, iref, pd, chop and clk) should carry a pad's 1 pF behind its source resistance, because a pin node without capacitance stops ngspice's transient at its first edge. A chopped transient in ngspice also needs its step limited near each clk edge. The benches add a source on no node of the circuit with a breakpoint every 10 ns from 20 ns before each clk edge to 100 ns after it, because without it the transient stopped with "timestep too small" at a clk edge at every tolerance tried. The plain decks include that source from a file written by ``tools/marks.py``.
 

@@ -34,12 +34,12 @@ Cases
      - the same bridges after 5 ns
      - the skew between the input and output choppers' edges
 
-The threshold terms are the change per mV times the kit's mismatch sigma of the difference between the two devices of a pair, delvto over √(W·L) times √2, with delvto 4.5 mV·um for HV PMOS and 7 mV·um for HV NMOS. This is 0.231 mV for the folding cascodes (174 um by 4.36 um) and 0.413 mV for the mirror cascodes (128 um by 4.5 um). Both pairs lie outside their choppers. The rest is the residual less the source and switch parts.
+The threshold terms are the change per mV times the kit's mismatch sigma of the difference between the two devices of a pair, delvto over √(W·L) times √2, with delvto 4.5 mV·um for HV PMOS and 7 mV·um for HV NMOS. This is 0.259 mV for the folding cascodes (155 um by 3.9 um) and 0.413 mV for the mirror cascodes (128 um by 4.5 um). Both pairs lie outside their choppers. The rest is the residual less the source and switch parts.
 
 Run
 ---
 
-``make chop-parts`` on commit 32eb0e5, with all four leaves drawn and extracted and the input chopper and clock as schematics (``signoff sim tools/chop_parts.toml chop_parts --corner tt --samples 0``, 23 min on one core). Production codes 0 and 0.
+``make chop-parts`` on commit 2a2c17b, the circuit of the CI run of e19c86e, with all four leaves drawn and extracted and the input chopper and clock as schematics (``signoff sim tools/chop_parts.toml chop_parts --corner tt --samples 0``, 14 min on one core). Production codes 0 and 0. The bench case gives the chop row's tt figures of that CI run exactly.
 
 .. list-table::
    :header-rows: 1
@@ -49,45 +49,45 @@ Run
      - VDD/2
      - VDD - 0.3 V
    * - Residual
-     - -2.240
-     - -2.192
-     - -2.141
+     - -2.113
+     - -2.067
+     - -2.027
    * - Input chopper's charge into 1 kOhm
-     - +0.009
-     - +0.009
-     - +0.045
+     - +0.004
+     - -0.001
+     - +0.038
    * - Change with the output chopper's pmos switches ten times wider
-     - +10.804
-     - +9.551
-     - +10.470
+     - +11.743
+     - +10.744
+     - +11.459
    * - Rest
-     - -13.053
-     - -11.751
-     - -12.656
+     - -13.860
+     - -12.810
+     - -13.524
    * - Folding cascodes, per mV
-     - -11.858
-     - -11.744
-     - -11.985
+     - -11.823
+     - -11.716
+     - -11.950
    * - Folding cascodes, one sigma
-     - -2.740
-     - -2.714
-     - -2.769
+     - -3.061
+     - -3.033
+     - -3.094
    * - Mirror cascodes, per mV
-     - -4.017
-     - -4.001
-     - -4.023
+     - -3.999
+     - -3.986
+     - -4.003
    * - Mirror cascodes, one sigma
-     - -1.657
+     - -1.649
+     - -1.644
      - -1.651
-     - -1.659
    * - Input chopper 5 ns late
-     - +0.627
-     - +0.316
-     - +0.152
+     - +0.608
+     - +0.377
+     - +0.229
    * - Bridges against the clock's own edges
-     - -0.081
-     - -0.187
-     - -0.238
+     - -0.001
+     - -0.156
+     - -0.222
 
 Spread over mismatch
 --------------------
@@ -123,9 +123,9 @@ Two other states of the circuit were fitted the same way. With the folding casco
 Reading
 -------
 
-Without mismatch the residual is about -2.2 uV at every level, and the source resistance adds under 0.05 uV. Widening the output chopper's pmos switches ten times moves the residual by about 10 uV, far more than their I·ΔR, because the wider switches also carry ten times the charge and gate overlap at each edge, so that case no longer separates the switches' resistance from their charge. With mismatch, the folding cascodes are the largest part of the spread, then the mirror cascodes. Their root sum square with the rest, about 3.3 uV to 3.5 uV, puts the 10 uV limit about three sigma from the mean. A skew of 5 ns between the input and output choppers' edges moves the residual by at most 0.63 uV.
+Without mismatch the residual is about -2.1 uV at every level, and the source resistance adds under 0.04 uV. Widening the output chopper's pmos switches ten times moves the residual by about 11 uV, far more than their I·ΔR, because the wider switches also carry ten times the charge and gate overlap at each edge, so that case no longer separates the switches' resistance from their charge. With mismatch, the folding cascodes are the largest part of the spread, then the mirror cascodes. Their root sum square with the rest, about 3.3 uV to 3.5 uV, puts the 10 uV limit about three sigma from the mean. A skew of 5 ns between the input and output choppers' edges moves the residual by at most 0.61 uV.
 
 Earlier runs
 ------------
 
-The first record of this bench was made on commit db21a00, with the continuous input chopper, output chopper switches of 40 um, folding cascodes of 202 um² and mirror cascodes of 28 um². There the switch case moved the residual by 3.9 uV to 5.5 uV, and the folding and mirror cascodes gave 10.7 uV and 4.1 uV per mV, at one sigma about 4.9 uV and 7.7 uV. On the final circuit before the drawing, the bench's buffered case failed its operating point (``doc/failures.rst``).
+The first record of this bench was made on commit db21a00, with the continuous input chopper, output chopper switches of 40 um, folding cascodes of 202 um² and mirror cascodes of 28 um². There the switch case moved the residual by 3.9 uV to 5.5 uV, and the folding and mirror cascodes gave 10.7 uV and 4.1 uV per mV, at one sigma about 4.9 uV and 7.7 uV. On the final circuit before the drawing, the bench's buffered case failed its operating point (``doc/failures.rst``). On commit 32eb0e5, with the folding cascodes at 759 um², the bench gave a residual of -2.24 uV to -2.14 uV, 11.7 uV to 12.0 uV per mV on the folding cascodes (2.7 uV at one sigma) and 4.0 uV per mV on the mirror cascodes.
