@@ -99,20 +99,15 @@ build/layout/input_stage.extracted.spice: build/venv/.done build/layout/input_st
 	$(KLAYOUT_PYTHON) layout/check_wells.py build/layout/input_stage.gds cells/input_stage.spice
 	PYTHONPATH=. $(PYTHON) layout/extract.py input_stage
 
-build/layout/output_stage.extracted.spice: build/venv/.done build/layout/output_stage.gds layout/extract.py \
-		toddle_rail/netlist.py cells/output_stage.spice
-	PYTHONPATH=. $(PYTHON) layout/extract.py output_stage
+# each leaf's schematic files, on top of the pattern rule's prerequisites
+build/layout/output_stage.extracted.spice: cells/output_stage.spice
 
 build/layout/nmos_iso.gds: layout/input_stage.py layout/primitives.py
 	$(KLAYOUT_PYTHON) layout/input_stage.py nmos_iso
 
-build/layout/summing_stage.extracted.spice: build/venv/.done build/layout/summing_stage.gds layout/extract.py \
-		toddle_rail/netlist.py cells/summing_stage.spice cells/chopper.spice
-	PYTHONPATH=. $(PYTHON) layout/extract.py summing_stage
+build/layout/summing_stage.extracted.spice: cells/summing_stage.spice cells/chopper.spice
 
-build/layout/bias.extracted.spice: build/venv/.done build/layout/bias.gds layout/extract.py toddle_rail/netlist.py \
-		cells/bias.spice
-	PYTHONPATH=. $(PYTHON) layout/extract.py bias
+build/layout/bias.extracted.spice: cells/bias.spice
 
 # the committed pictures of the layouts
 picture: $(foreach leaf,$(LEAVES),build/layout/$(leaf).gds)

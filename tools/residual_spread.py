@@ -48,6 +48,17 @@ def residual(folder):
     return sum(found) / 2
 
 
+def spread_fit(residuals, deltas):
+    """The fit residual = systematic + sum of sensitivity times threshold difference, and the spread
+    that it leaves, with one degree of freedom a fitted term."""
+    residuals, deltas = np.asarray(residuals, float), np.asarray(deltas, float)
+    if deltas.ndim != 2 or len(deltas) != len(residuals) or len(residuals) <= deltas.shape[1] + 2:
+        raise SystemExit(f"{len(residuals)} residuals for {deltas.shape} threshold differences, too few to fit")
+    matrix = np.column_stack([np.ones(len(residuals)), deltas])
+    fit, *_ = np.linalg.lstsq(matrix, residuals, rcond=None)
+    return fit, float((residuals - matrix @ fit).std(ddof=len(fit)))
+
+
 def main(runs):
     folders = sorted(folder for run in runs for folder in Path(run).glob("spec/chop_mc/tt_sample_*"))
     if len(folders) < 6:
@@ -55,24 +66,20 @@ def main(runs):
     with ThreadPoolExecutor(3) as pool:
         deltas = np.array(list(pool.map(thresholds, folders))) * 1e3
     residuals = np.array([residual(folder) for folder in folders])
-
-    # residual = systematic part + each pair's sensitivity times its threshold difference
-    matrix = np.column_stack([np.ones(len(folders)), deltas])
-    fit, *_ = np.linalg.lstsq(matrix, residuals, rcond=None)
-    rest = residuals - matrix @ fit
+    fit, rest = spread_fit(residuals, deltas)
     for folder, value, delta in zip(folders, residuals, deltas):
         print(f"{folder.parent.parent.parent.name}/{folder.name}: residual {value:+.3f} uV, "
               + ", ".join(f"{name} {d:+.4f} mV" for name, d in zip(PAIRS, delta)))
     print(f"samples {len(folders)}: mean {residuals.mean():+.3f} uV, spread {residuals.std(ddof=1):.3f} uV")
     print(f"fit: systematic {fit[0]:+.3f} uV, " + ", ".join(f"{name} {value:+.2f} uV/mV"
                                                           for name, value in zip(PAIRS, fit[1:]))
-          + f", rest {rest.std(ddof=len(fit)):.3f} uV")
+          + f", rest {rest:.3f} uV")
     parts = []
     for (name, (first, _, kind)), sensitivity in zip(PAIRS.items(), fit[1:]):
         drawn = deltas[:, list(PAIRS).index(name)].std(ddof=1)
         parts.append(abs(sensitivity) * drawn)
         print(f"{name}: threshold difference {drawn:.4f} mV over the samples, {parts[-1]:.3f} uV of spread")
-    total = np.sqrt(sum(part**2 for part in parts) + rest.std(ddof=len(fit))**2)
+    total = np.sqrt(sum(part**2 for part in parts) + rest**2)
     print(f"spread from the fit: {total:.3f} uV")
 
 
