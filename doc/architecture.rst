@@ -55,7 +55,7 @@ Both pairs are sg13_hv_nmos devices of w = 600 um, l = 0.6 um in 60 fingers (W/L
 
 The replica detector copies the shifted common mode one NMOS VGS lower. The PMOS steer pair compares it with vxo and splits 2 uA between two cascoded NMOS diodes. The two tails, ten units each, are mirrored from the diodes, so they sum to 10 uA whatever the split. The DAC of each pair samples its pair's tail at one tenth, so a code's correction scales with that pair's share and fades out with it. A keeper of about 27 nA at tt (w = 0.3 um, l = 10 um on nb) sits on each common source, so a pair whose tail is steered off still has a dc path through its source and isolated well.
 
-The crossover string is 4 uA from PMOS units in about 290 kohm of rppd (at code 3) referred to VSS. XO[2:0] short binary segments at the string's foot, so code 7 gives the lowest vxo. One code moves vxo by 71 mV with typical rppd, 79 mV with wcs and 64 mV with bcs (a dc run of the bias alone with tt devices at 3.3 V and 27 C, from 1.427 V at code 0 to 0.927 V at code 7 with typical rppd), and moves the handover by 77 mV to 95 mV in the gm bench's search at the three locked corners. Because the followers' VSG and the replica's VGS track, the right vxo moves little between transistor corners, and the code mainly absorbs the rppd spread. The search chose code 3 at tt, 5 at slow_cold (wcs rppd) and 2 at fast_hot (bcs rppd), and codes 2 to 5 at the crossing corners (``doc/crossings.rst``), so at least two codes are left on each side.
+The crossover string is 4 uA from PMOS units in about 290 kohm of rppd (at code 3) referred to VSS. XO[2:0] short binary segments at the string's foot, so code 7 gives the lowest vxo. One code moves vxo by 71 mV with typical rppd, 79 mV with wcs and 64 mV with bcs (a dc run of the bias alone with tt devices at 3.3 V and 27 C, from 1.427 V at code 0 to 0.927 V at code 7 with typical rppd), and moves the handover by 77 mV to 95 mV in the gm bench's search at the three locked corners. Because the followers' VSG and the replica's VGS track, the right vxo moves little between transistor corners, and the code mainly absorbs the rppd spread. With the leaves drawn, the search chose code 4 at tt, 5 at slow_cold (wcs rppd) and 2 at fast_hot (bcs rppd), and codes 2 to 5 at the crossing corners (``doc/crossings.rst``), so at least two codes are left on each side.
 
 The folding sources carry 12 uA each (half the tail plus 7 uA). They run at a quarter of the unit's density from a local gate made by one nb unit, so they stay saturated with the folding nodes 0.18 V to 0.25 V below vdd, and the direct pair keeps 0.2 V to 0.37 V across it at vcm = vdd. The output devices (w = 130 um, l = 1 um) idle near 30 uA. Miller capacitors of 7.0 pF (cap_cmim) with 3.9 kohm nulling resistors (rppd) go from the output to gp and to gn.
 

@@ -6,7 +6,7 @@ The figures on this page come from the CI run of commit 291c1a4 (``signoff run``
 Input stage
 -----------
 
-The gm bench chose crossover codes 3 (tt), 5 (slow_cold) and 2 (fast_hot) at 3.3 V and 27 C. At the corner itself these put the handover's middle at 1.136 V, 1.076 V and 1.085 V and its 1% end at 1.371 V, 1.277 V and 1.366 V. In the search the chosen codes end the handover 0.70 V, 0.69 V and 0.83 V below the common mode where the follower gain has fallen 1%, against the 0.4 V that the search requires. One code moves the handover by 86 mV at tt, 95 mV at slow_cold (wcs rppd) and 77 mV at fast_hot (bcs rppd). At slow_cold codes 0 and 1 end the handover too close to the follower's gain drop and do not qualify.
+The gm bench chose crossover codes 3 (tt), 5 (slow_cold) and 2 (fast_hot) at 3.3 V and 27 C in that run, and with the leaves drawn the production trim table holds code 4 at tt (datasheet, Trim registers). At the corner itself the codes of that run put the handover's middle at 1.136 V, 1.076 V and 1.085 V and its 1% end at 1.371 V, 1.277 V and 1.366 V. In the search the chosen codes end the handover 0.70 V, 0.69 V and 0.83 V below the common mode where the follower gain has fallen 1%, against the 0.4 V that the search requires. One code moves the handover by 86 mV at tt, 95 mV at slow_cold (wcs rppd) and 77 mV at fast_hot (bcs rppd). At slow_cold codes 0 and 1 end the handover too close to the follower's gain drop and do not qualify.
 
 .. list-table::
    :header-rows: 1

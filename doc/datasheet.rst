@@ -135,7 +135,7 @@ Trim registers
      - vxo from 1.427 V at code 0 to 0.927 V at code 7 with typical rppd
      - chosen at 3.3 V and 27 C for each part and held over supply and temperature
 
-The vxo figures come from a dc run of the bias block alone with tt devices at 3.3 V and 27 C, and the handover steps from the gm bench's code search at the three locked corners in the CI run of commit 235125f. The production trim table holds code 3 for tt, 5 for slow_cold and 2 for fast_hot, and codes 2 to 5 at the crossing corners, so at least two codes are left on each side.
+The vxo figures come from a dc run of the bias block alone with tt devices at 3.3 V and 27 C, and the handover steps from the gm bench's code search at the three locked corners in the CI run of commit 235125f. The production trim table (``make trim-table`` on the drawn leaves) holds code 4 for tt, 5 for slow_cold and 2 for fast_hot, and codes 2 to 5 at the crossing corners, so at least two codes are left on each side.
 
 .. list-table:: Offset DACs (td4..td0 for the direct pair, ts4..ts0 for the shifted pair)
    :header-rows: 1
@@ -362,7 +362,7 @@ The project adds rows of its own, from the same run:
      - 2 (slow_cold and fast_hot)
      - extracted
 
-The rows hold over the ranges below. Closer to the rails than the loop's input levels, the output saturates into 20 kOhm and 20 pF and the bandwidth falls, so no row is claimed there.
+The rows are run over the ranges below, and the loop rows at their four input levels alone.
 
 .. list-table::
    :header-rows: 1
@@ -493,7 +493,7 @@ The chopped residual offset is a mean over whole chopping periods of the input d
 
 The residual's parts were measured by ``make chop-parts`` on the circuit as built, with the four leaves drawn (record of the chopped residual's parts, commit 2a2c17b). At tt the residual is about -2.1 uV without mismatch, the 1 kOhm source adds under 0.04 uV, and a 5 ns delay of the input chopper's phases at most 0.61 uV. A 1 mV threshold difference moves the residual by 11.7 uV to 12.0 uV on the folding cascodes and 4.0 uV on the mirror cascodes, about 3.1 uV and 1.6 uV at one sigma. Widening the output chopper's pmos switches ten times moves the residual by about 11 uV, because their charge grows with them, so that case does not separate their resistance.
 
-A deck of the user's own needs no nodeset. The row dc_path solves the follower's operating point and supply ac at VDD/2 without rshunt, and the row clock_op the stopped clock alone. The project's configurations still set rshunt=1e12, because gmin stepping failed at some common modes of the gm and offset sweeps without it. Each driven pin (inp, inn, iref, pd, chop and clk) should carry a pad's 1 pF behind its source resistance, because a pin node without capacitance stops ngspice's transient at its first edge. A chopped transient in ngspice also needs its step limited near each clk edge. The benches add a source on no node of the circuit with a breakpoint every 10 ns from 20 ns before each clk edge to 100 ns after it, because without it the transient stopped with "timestep too small" at a clk edge at every tolerance tried. The plain decks include that source from a file written by ``tools/marks.py``.
+A deck of the user's own should set reltol=1e-4 or tighter, as every bench of the amplifier here does, and check that out sits at its input, because at ngspice's default tolerance a plain follower deck can fail to find its operating point, or land on a false one far from its input without an error. No bench carries a nodeset. The row dc_path solves the follower's operating point and supply ac at VDD/2 without rshunt, and the row clock_op the stopped clock alone. The project's configurations still set rshunt=1e12, because gmin stepping failed at some common modes of the gm and offset sweeps without it. Each driven pin (inp, inn, iref, pd, chop and clk) should carry a pad's 1 pF behind its source resistance, because a pin node without capacitance stops ngspice's transient at its first edge. A chopped transient in ngspice also needs its step limited near each clk edge. The benches add a source on no node of the circuit with a breakpoint every 10 ns from 20 ns before each clk edge to 100 ns after it, because without it the transient stopped with "timestep too small" at a clk edge at every tolerance tried. The plain decks include that source from a file written by ``tools/marks.py``.
 
 A start-up deck with a slow supply ramp (1 ms, as from a wearable's regulator) should start from the operating point at zero supply, without uic, as the start-up bench's 1 ms case does. Such a deck was reported to stop near 6 mV of supply at slow_cold when started with uic. That stop was not reproduced here, and its cause is not known (``doc/failures.rst``).
 
