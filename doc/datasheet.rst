@@ -362,7 +362,7 @@ The project adds rows of its own, from the same run:
      - 2 (slow_cold and fast_hot)
      - extracted
 
-The rows are run over the ranges below, and the loop rows at their four input levels alone.
+The rows are run over the ranges below.
 
 .. list-table::
    :header-rows: 1

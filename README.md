@@ -84,7 +84,7 @@ The input stage's lvs item stays open with a reason that starts with 'tool:', be
 
 The amplifier's configuration ended in SIGNOFF PASS, with 32 of 32 items and all four of its planted faults caught, among them output_chopper_phases_exchanged and pd_gn_clamp_missing, which patch the drawn leaves' layout scripts as well as their schematics. The configurations ran side by side and took 28 min 18 s (toddle_rail), 10 min 45 s (input_stage), 12 min (bias), 7 min (output_stage) and 2 min 40 s (summing_stage), and the whole `.ci/run` took 28 min 40 s on 8 cores.
 
-The loop bench measures bandwidth and phase margin with the input at 0.5 V, 1.1 V, mid-supply and VDD - 0.5 V, and its rows are run at those four levels alone. `doc/datasheet.rst` is the datasheet, with pins, trim registers, conditions, these results and the plots.
+The loop bench measures bandwidth and phase margin with the input at 0.5 V, 1.1 V, mid-supply and VDD - 0.5 V. `doc/datasheet.rst` is the datasheet, with pins, trim registers, conditions, these results and the plots.
 
 ## Use
 
